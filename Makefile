@@ -1,0 +1,58 @@
+# dufband-mixer build
+CELLS := dufband_gm dufband_rfarray dufband_quad dufband_ifarray dufband_ifbuf dufband_bias
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists ctrl sim test unit ctrl-check signoff pending clean
+
+all: netlists ctrl
+
+# netlist each leaf cell from its schematic
+# A home without .xschem makes some parallel xschem runs exit with no netlist.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlist $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { echo "netlist $* has no subcircuit"; exit 1; }
+
+netlists: $(NETLISTS)
+
+# synthesise the control logic into kit cells
+build/ctrl/dufband_ctrl.spice: rtl/dufband_ctrl.sv rtl/synth_ctrl.tcl rtl/write_ctrl_spice.py
+	@echo "synthesise dufband_ctrl"
+	@TMPDIR=/tmp TERM=xterm yosys -q -c rtl/synth_ctrl.tcl
+
+ctrl: build/ctrl/dufband_ctrl.spice
+
+# run the typical conversion at 28 GHz
+sim: all
+	signoff sim signoff/dufband.toml gain --corner tt --at rf_ghz=28
+
+# test the measurement code
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# check the synthesised logic on transistors
+ctrl-check: ctrl
+	@echo "check dufband_ctrl on transistors"
+	@cd tests/ctrl && ngspice -b ctrl_netlist.sp > ../../build/ctrl/ctrl_netlist.log 2>&1; \
+		status=$$?; grep 'ctrl_netlist:' ../../build/ctrl/ctrl_netlist.log; exit $$status
+
+# sign off every configuration
+signoff: all
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# print what is not met or not built
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: unit ctrl-check signoff pending
+
+clean:
+	rm -rf build

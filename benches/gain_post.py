@@ -1,0 +1,34 @@
+"""Conversion gain from the IF transient."""
+
+import os
+
+import numpy as np
+
+from report import figure, read, trim_report
+
+from meas.gain import conversion_gain_db, supply_power_mw
+from meas.tone import tone_phasor
+
+IF_HZ = 8e9
+GRID_HZ = 0.5e9
+PERIODS = 2
+
+# Report the trim
+rf_ghz = float(os.environ["SIGNOFF_RF_GHZ"])
+trim_report(rf_ghz)
+
+# Read the transient
+run = read("gain.txt")
+t = run["time"]
+vs_peak = float(run["vs"][-1])
+vdd = float(run["vsup"][-1])
+
+# Take the 8 GHz tone over whole periods of the common grid
+vout = abs(tone_phasor(t, run["v(if_out)"], IF_HZ, GRID_HZ, PERIODS))
+figure("vout_mv", vout * 1e3)
+figure("gain_db", conversion_gain_db(vout, vs_peak))
+figure("p_mw", supply_power_mw(t, run["isupply"], vdd, GRID_HZ, PERIODS))
+
+# Report the quad's tail current with the LO on
+window = t >= t[-1] - PERIODS / GRID_HZ
+figure("tail_lo_on_ma", float(np.mean(run["itail"][window])) * 1e3)

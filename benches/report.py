@@ -1,0 +1,45 @@
+"""Shared helpers of the bench post scripts."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas.ngspice import read_wrdata  # noqa: E402
+from meas.peaks import local_peaks, peak_near  # noqa: E402
+
+GHZ = 1e9
+
+
+def run_folder():
+    """Return the folder that the deck wrote its files in."""
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def read(name):
+    """Read one wrdata file of this run."""
+    return read_wrdata(run_folder() / name)
+
+
+def figure(name, value, unit_format="%.4g"):
+    """Print one figure in the form that the sign-off reads."""
+    print(f"{name} = {unit_format % value}", flush=True)
+
+
+def trim_report(rf_ghz):
+    """Print the peaks of the chosen RF and IF codes."""
+    rf = read("rf_trim.txt")
+    f, swing = rf["frequency"], rf["rf_swing"]
+    swing_db = 20 * np.log10(swing)
+    peaks = local_peaks(f, swing_db)
+    print("rf trim peaks: " + ", ".join(f"{p / GHZ:.2f} GHz" for p, _ in peaks), flush=True)
+    near = peak_near(f, swing_db, rf_ghz * GHZ)
+    if near is not None:
+        figure("rf_peak_ghz", near[0] / GHZ)
+    if_trim = read("if_trim.txt")
+    if_peaks = local_peaks(if_trim["frequency"], if_trim["if_response"])
+    print("if trim peaks: " + ", ".join(f"{p / GHZ:.2f} GHz" for p, _ in if_peaks), flush=True)
+    return if_trim

@@ -1,0 +1,59 @@
+dufband-mixer Gm stage stability
+
+.include spice/coils.spice
+.param band=1
+
+* supply and reference as in the whole-macro benches
+vsupply vdd 0 {vdd}
+vbench bench_rail 0 1.2
+iset ref_diode 0 100u
+xbench_p1 ref_diode ref_diode bench_rail bench_rail sg13_lv_pmos w=8u l=1u ng=2 m=1
++ as=1.84e-12 ad=1.52e-12 ps=10.36e-6 pd=8.76e-6
+xbench_p2 iref ref_diode bench_rail bench_rail sg13_lv_pmos w=8u l=1u ng=2 m=1
++ as=1.84e-12 ad=1.52e-12 ps=10.36e-6 pd=8.76e-6
+ven en_drive 0 {vdd}
+ren en_drive bias_en 1k
+venb enb_drive 0 0
+renb enb_drive bias_en_n 1k
+vband band_drive 0 {band*vdd}
+rband band_drive band_low 1k
+
+* bias the Gm stage from its own bias cell
+xbias vdd 0 iref bias_en bias_en_n vb_gm vb_quad vg_tail ibuf dufband_bias
+xgm rf_p rf_n gm_emit_p gm_emit_n gm_base_p gm_base_n coll_p coll_n band_low 0 dufband_gm
+xgmcoil gm_emit_p gm_emit_n 0 gm_base_p gm_base_n vb_gm xfmr_gm
+
+* load the bias outputs that the Gm stage does not use
+rquad vb_quad 0 80k
+vibuf ibuf_load 0 0.6
+ribuf ibuf_load ibuf 1k
+
+* feed the collectors through bench bias tees
+ltee_p vdd coll_p 1u
+ltee_n vdd coll_n 1u
+cblock_p coll_p port3 1u
+cblock_n coll_n port4 1u
+
+* measure four 50 ohm ports
+vport1 rf_p 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_n 0 dc 0 ac 1 portnum 2 z0 50
+vport3 port3 0 dc 0 ac 1 portnum 3 z0 50
+vport4 port4 0 dc 0 ac 1 portnum 4 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* sweep with the low-band tuning on, then off
+alterparam band=1
+reset
+sp lin 119 1e9 60e9
+wrdata sp_band1.txt all
+destroy all
+alterparam band=0
+reset
+sp lin 119 1e9 60e9
+wrdata sp_band0.txt all
+.endc
+.end

@@ -1,0 +1,71 @@
+* RF and IF trim
+*
+* Runs first in every whole-macro deck. It leaves rf_code and if_code altered
+* to the chosen codes and writes the chosen codes' sweeps for the post script.
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* pick the RF code with the largest secondary swing at the test frequency
+* At one frequency the quad's input admittance is the same for every code, so
+* the largest swing across the secondary is the largest current into the quad.
+set rf_best = 0
+set rf_best_swing = 0
+alterparam rf_ac=1
+alterparam inj=0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam rf_code=$code
+  reset
+  ac lin 1 $&rf_hz $&rf_hz
+  let swing = mag(v(xdut.rf_sec_p)-v(xdut.rf_sec_n))
+  if swing gt $rf_best_swing
+    set rf_best_swing = "$&swing"
+    set rf_best = $code
+  end
+  destroy all
+end
+echo "rf_code = $rf_best"
+
+* sweep the chosen RF code for its peaks
+alterparam rf_code=$rf_best
+reset
+ac lin 181 15e9 60e9
+let rf_swing = mag(v(xdut.rf_sec_p)-v(xdut.rf_sec_n))
+wrdata rf_trim.txt rf_swing
+destroy all
+
+* pick the IF code whose response is most even at 7.6 and 8.4 GHz
+* A response centred on 8 GHz stands equally high at both points.
+set if_best = 0
+set if_best_score = -1000
+alterparam rf_ac=0
+alterparam inj=1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam if_code=$code
+  reset
+  ac lin 81 6e9 10e9
+  let response = db(mag(v(if_out)))
+  let score = -abs(response[32] - response[48])
+  if score gt $if_best_score
+    set if_best_score = "$&score"
+    set if_best = $code
+  end
+  destroy all
+end
+echo "if_code = $if_best"
+
+* sweep the chosen IF code for its shape
+alterparam if_code=$if_best
+reset
+ac lin 161 4e9 12e9
+let if_response = db(mag(v(if_out)))
+wrdata if_trim.txt if_response
+destroy all
+
+* open the injection and return to the stimulus
+alterparam inj=0
+alterparam rinj=1e12
+alterparam rf_ac=0
+.endc

@@ -1,0 +1,9 @@
+"""Mixer measurement package.
+
+The bench post scripts import the functions from the modules: ngspice,
+tone, gain, bandwidth, intercept and stability.
+"""
+
+from meas.checks import MeasurementError
+
+__all__ = ["MeasurementError"]

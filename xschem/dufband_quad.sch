@@ -1,0 +1,107 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Switching quad with tail} -400 -520 0 0 0.5 0.5 {}
+C {iopin.sym} -400 -380 0 0 {name=p1 lab=sec_p}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=sec_n}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=tail}
+C {ipin.sym} -400 -320 0 0 {name=p4 lab=lo_p}
+C {ipin.sym} -400 -300 0 0 {name=p5 lab=lo_n}
+C {opin.sym} -400 -280 0 0 {name=p6 lab=if_p}
+C {opin.sym} -400 -260 0 0 {name=p7 lab=if_n}
+C {ipin.sym} -400 -240 0 0 {name=p8 lab=vb_quad}
+C {ipin.sym} -400 -220 0 0 {name=p9 lab=vg_tail}
+C {iopin.sym} -400 -200 0 0 {name=p10 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -30 0 1 {name=l12 lab=if_p}
+C {lab_pin.sym} -20 0 0 0 {name=l13 lab=base_p}
+C {lab_pin.sym} 20 30 0 1 {name=l14 lab=sec_p}
+C {lab_pin.sym} 20 0 0 1 {name=l15 lab=vss}
+T {Nx=1: 1 mA peak near top fT} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 -30 0 1 {name=l18 lab=if_n}
+C {lab_pin.sym} 240 0 0 0 {name=l19 lab=base_n}
+C {lab_pin.sym} 280 30 0 1 {name=l20 lab=sec_p}
+C {lab_pin.sym} 280 0 0 1 {name=l21 lab=vss}
+T {Nx=1: 1 mA peak near top fT} 300 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 540 -30 0 1 {name=l24 lab=if_p}
+C {lab_pin.sym} 500 0 0 0 {name=l25 lab=base_n}
+C {lab_pin.sym} 540 30 0 1 {name=l26 lab=sec_n}
+C {lab_pin.sym} 540 0 0 1 {name=l27 lab=vss}
+T {Nx=1: 1 mA peak near top fT} 560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 780 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 800 -30 0 1 {name=l30 lab=if_n}
+C {lab_pin.sym} 760 0 0 0 {name=l31 lab=base_p}
+C {lab_pin.sym} 800 30 0 1 {name=l32 lab=sec_n}
+C {lab_pin.sym} 800 0 0 1 {name=l33 lab=vss}
+T {Nx=1: 1 mA peak near top fT} 820 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M1 w=400u l=0.5u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.75e-11 ad=7.6e-11 ps=0.000441 pd=0.0004304}
+C {lab_pin.sym} 1060 -30 0 1 {name=l36 lab=tail}
+C {lab_pin.sym} 1020 0 0 0 {name=l37 lab=vg_tail}
+C {lab_pin.sym} 1060 30 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 1060 0 0 1 {name=l39 lab=vss}
+T {400u/0.5u: 2 mA, 20 bias units, saturated above 0.2 V} 1080 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 model=rppd spiceprefix=X m=1 b=0 w=0.5u l=6u body=vss}
+C {lab_pin.sym} 1300 -30 0 0 {name=l42 lab=vb_quad}
+C {lab_pin.sym} 1300 30 0 0 {name=l43 lab=base_p}
+T {3.2 k: base feed, LO sees it open} 1340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R2 model=rppd spiceprefix=X m=1 b=0 w=0.5u l=6u body=vss}
+C {lab_pin.sym} 0 230 0 0 {name=l46 lab=vb_quad}
+C {lab_pin.sym} 0 290 0 0 {name=l47 lab=base_n}
+T {3.2 k: base feed, LO sees it open} 40 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=C1 model=cap_cmim spiceprefix=X m=1 w=8u l=8u}
+C {lab_pin.sym} 260 230 0 0 {name=l50 lab=lo_p}
+C {lab_pin.sym} 260 290 0 0 {name=l51 lab=base_p}
+T {96 fF: divider puts 0.15 to 0.2 V on the base} 300 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C2 model=cap_cmim spiceprefix=X m=1 w=8u l=8u}
+C {lab_pin.sym} 520 230 0 0 {name=l54 lab=lo_n}
+C {lab_pin.sym} 520 290 0 0 {name=l55 lab=base_n}
+T {96 fF: divider puts 0.15 to 0.2 V on the base} 560 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 260 0 0 {name=R3 model=rppd spiceprefix=X m=1 b=0 w=4.5u l=0.6u body=vss}
+C {lab_pin.sym} 780 230 0 0 {name=l58 lab=lo_p}
+C {lab_pin.sym} 780 290 0 0 {name=l59 lab=vss}
+T {50 ohm LO termination} 820 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=R4 model=rppd spiceprefix=X m=1 b=0 w=4.5u l=0.6u body=vss}
+C {lab_pin.sym} 1040 230 0 0 {name=l62 lab=lo_n}
+C {lab_pin.sym} 1040 290 0 0 {name=l63 lab=vss}
+T {50 ohm LO termination} 1080 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=C3 model=cap_cmim spiceprefix=X m=1 w=14.49u l=14.49u}
+C {lab_pin.sym} 1300 230 0 0 {name=l66 lab=if_p}
+C {lab_pin.sym} 1300 290 0 0 {name=l67 lab=if_n}
+T {315 fF: centres the IF primary on 8 GHz} 1340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R5 model=rppd spiceprefix=X m=1 b=0 w=1u l=4.5u body=vss}
+C {lab_pin.sym} 0 490 0 0 {name=l70 lab=if_p}
+C {lab_pin.sym} 0 550 0 0 {name=l71 lab=if_n}
+T {1.2 k: damps the IF pair to a flat 1 dB band} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 260 520 0 0 {name=Cw_sec_p model=cparasitic spiceprefix=X C=8f}
+C {lab_pin.sym} 260 490 0 0 {name=l74 lab=sec_p}
+C {lab_pin.sym} 260 550 0 0 {name=l75 lab=vss}
+T {wire estimate} 300 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 520 0 0 {name=Cw_sec_n model=cparasitic spiceprefix=X C=8f}
+C {lab_pin.sym} 520 490 0 0 {name=l78 lab=sec_n}
+C {lab_pin.sym} 520 550 0 0 {name=l79 lab=vss}
+T {wire estimate} 560 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 520 0 0 {name=Cw_base_p model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 780 490 0 0 {name=l82 lab=base_p}
+C {lab_pin.sym} 780 550 0 0 {name=l83 lab=vss}
+T {wire estimate} 820 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 520 0 0 {name=Cw_base_n model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 1040 490 0 0 {name=l86 lab=base_n}
+C {lab_pin.sym} 1040 550 0 0 {name=l87 lab=vss}
+T {wire estimate} 1080 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 520 0 0 {name=Cw_if_p model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 1300 490 0 0 {name=l90 lab=if_p}
+C {lab_pin.sym} 1300 550 0 0 {name=l91 lab=vss}
+T {wire estimate} 1340 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=Cw_if_n model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 0 750 0 0 {name=l94 lab=if_n}
+C {lab_pin.sym} 0 810 0 0 {name=l95 lab=vss}
+T {wire estimate} 40 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 260 780 0 0 {name=Cw_tail model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 260 750 0 0 {name=l98 lab=tail}
+C {lab_pin.sym} 260 810 0 0 {name=l99 lab=vss}
+T {wire estimate} 300 820 0 0 0.2 0.2 {}

@@ -1,0 +1,220 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {RF arrays on both windings} -400 -520 0 0 0.5 0.5 {}
+C {iopin.sym} -400 -380 0 0 {name=p1 lab=pri_p}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=pri_n}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=sec_p}
+C {iopin.sym} -400 -320 0 0 {name=p4 lab=sec_n}
+C {ipin.sym} -400 -300 0 0 {name=p5 lab=sw0}
+C {ipin.sym} -400 -280 0 0 {name=p6 lab=sw1}
+C {ipin.sym} -400 -260 0 0 {name=p7 lab=sw2}
+C {ipin.sym} -400 -240 0 0 {name=p8 lab=sw3}
+C {iopin.sym} -400 -220 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cpri0a model=cap_cmim spiceprefix=X m=1 w=2.45u l=2.45u}
+C {lab_pin.sym} 0 -30 0 0 {name=l11 lab=pri_p}
+C {lab_pin.sym} 0 30 0 0 {name=l12 lab=a_pri0}
+T {9 fF a side, bit 0} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=Cpri0b model=cap_cmim spiceprefix=X m=1 w=2.45u l=2.45u}
+C {lab_pin.sym} 260 -30 0 0 {name=l15 lab=pri_n}
+C {lab_pin.sym} 260 30 0 0 {name=l16 lab=b_pri0}
+T {9 fF a side, bit 0} 300 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Mpri0 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.44e-12 ad=1.44e-12 ps=9.44e-06 pd=9.44e-06}
+C {lab_pin.sym} 540 -30 0 1 {name=l19 lab=a_pri0}
+C {lab_pin.sym} 500 0 0 0 {name=l20 lab=sw0}
+C {lab_pin.sym} 540 30 0 1 {name=l21 lab=b_pri0}
+C {lab_pin.sym} 540 0 0 1 {name=l22 lab=vss}
+T {6u: Q near 10 at 41 GHz} 560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=Rpri0a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 780 -30 0 0 {name=l25 lab=a_pri0}
+C {lab_pin.sym} 780 30 0 0 {name=l26 lab=vss}
+T {10 k: holds the off switch at vss} 820 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=Rpri0b model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 1040 -30 0 0 {name=l29 lab=b_pri0}
+C {lab_pin.sym} 1040 30 0 0 {name=l30 lab=vss}
+T {10 k: holds the off switch at vss} 1080 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=Cpri1a model=cap_cmim spiceprefix=X m=1 w=3.46u l=3.46u}
+C {lab_pin.sym} 1300 -30 0 0 {name=l33 lab=pri_p}
+C {lab_pin.sym} 1300 30 0 0 {name=l34 lab=a_pri1}
+T {18 fF a side, bit 1} 1340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=Cpri1b model=cap_cmim spiceprefix=X m=1 w=3.46u l=3.46u}
+C {lab_pin.sym} 0 230 0 0 {name=l37 lab=pri_n}
+C {lab_pin.sym} 0 290 0 0 {name=l38 lab=b_pri1}
+T {18 fF a side, bit 1} 40 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=Mpri1 w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.88e-12 ad=2.28e-12 ps=1.888e-05 pd=1.428e-05}
+C {lab_pin.sym} 280 230 0 1 {name=l41 lab=a_pri1}
+C {lab_pin.sym} 240 260 0 0 {name=l42 lab=sw1}
+C {lab_pin.sym} 280 290 0 1 {name=l43 lab=b_pri1}
+C {lab_pin.sym} 280 260 0 1 {name=l44 lab=vss}
+T {12u: Q near 10 at 41 GHz} 300 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 260 0 0 {name=Rpri1a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 520 230 0 0 {name=l47 lab=a_pri1}
+C {lab_pin.sym} 520 290 0 0 {name=l48 lab=vss}
+T {10 k: holds the off switch at vss} 560 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 260 0 0 {name=Rpri1b model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 780 230 0 0 {name=l51 lab=b_pri1}
+C {lab_pin.sym} 780 290 0 0 {name=l52 lab=vss}
+T {10 k: holds the off switch at vss} 820 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 260 0 0 {name=Cpri2a model=cap_cmim spiceprefix=X m=1 w=4.90u l=4.90u}
+C {lab_pin.sym} 1040 230 0 0 {name=l55 lab=pri_p}
+C {lab_pin.sym} 1040 290 0 0 {name=l56 lab=a_pri2}
+T {36 fF a side, bit 2} 1080 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=Cpri2b model=cap_cmim spiceprefix=X m=1 w=4.90u l=4.90u}
+C {lab_pin.sym} 1300 230 0 0 {name=l59 lab=pri_n}
+C {lab_pin.sym} 1300 290 0 0 {name=l60 lab=b_pri2}
+T {36 fF a side, bit 2} 1340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Mpri2 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16e-12 ad=4.56e-12 ps=3.316e-05 pd=2.856e-05}
+C {lab_pin.sym} 20 490 0 1 {name=l63 lab=a_pri2}
+C {lab_pin.sym} -20 520 0 0 {name=l64 lab=sw2}
+C {lab_pin.sym} 20 550 0 1 {name=l65 lab=b_pri2}
+C {lab_pin.sym} 20 520 0 1 {name=l66 lab=vss}
+T {24u: Q near 10 at 41 GHz} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 520 0 0 {name=Rpri2a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 260 490 0 0 {name=l69 lab=a_pri2}
+C {lab_pin.sym} 260 550 0 0 {name=l70 lab=vss}
+T {10 k: holds the off switch at vss} 300 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 520 0 0 {name=Rpri2b model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 520 490 0 0 {name=l73 lab=b_pri2}
+C {lab_pin.sym} 520 550 0 0 {name=l74 lab=vss}
+T {10 k: holds the off switch at vss} 560 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 520 0 0 {name=Cpri3a model=cap_cmim spiceprefix=X m=1 w=6.93u l=6.93u}
+C {lab_pin.sym} 780 490 0 0 {name=l77 lab=pri_p}
+C {lab_pin.sym} 780 550 0 0 {name=l78 lab=a_pri3}
+T {72 fF a side, bit 3} 820 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=Cpri3b model=cap_cmim spiceprefix=X m=1 w=6.93u l=6.93u}
+C {lab_pin.sym} 1040 490 0 0 {name=l81 lab=pri_n}
+C {lab_pin.sym} 1040 550 0 0 {name=l82 lab=b_pri3}
+T {72 fF a side, bit 3} 1080 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=Mpri3 w=48u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.72e-12 ad=9.12e-12 ps=6.172e-05 pd=5.712e-05}
+C {lab_pin.sym} 1320 490 0 1 {name=l85 lab=a_pri3}
+C {lab_pin.sym} 1280 520 0 0 {name=l86 lab=sw3}
+C {lab_pin.sym} 1320 550 0 1 {name=l87 lab=b_pri3}
+C {lab_pin.sym} 1320 520 0 1 {name=l88 lab=vss}
+T {48u: Q near 10 at 41 GHz} 1340 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=Rpri3a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 0 750 0 0 {name=l91 lab=a_pri3}
+C {lab_pin.sym} 0 810 0 0 {name=l92 lab=vss}
+T {10 k: holds the off switch at vss} 40 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 780 0 0 {name=Rpri3b model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 260 750 0 0 {name=l95 lab=b_pri3}
+C {lab_pin.sym} 260 810 0 0 {name=l96 lab=vss}
+T {10 k: holds the off switch at vss} 300 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 780 0 0 {name=Csec0a model=cap_cmim spiceprefix=X m=1 w=6.00u l=6.00u}
+C {lab_pin.sym} 520 750 0 0 {name=l99 lab=sec_p}
+C {lab_pin.sym} 520 810 0 0 {name=l100 lab=a_sec0}
+T {54 fF a side, bit 0, scaled by L1/L2} 560 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 780 0 0 {name=Csec0b model=cap_cmim spiceprefix=X m=1 w=6.00u l=6.00u}
+C {lab_pin.sym} 780 750 0 0 {name=l103 lab=sec_n}
+C {lab_pin.sym} 780 810 0 0 {name=l104 lab=b_sec0}
+T {54 fF a side, bit 0} 820 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=Msec0 w=36u l=0.13u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.44e-12 ad=6.84e-12 ps=4.744e-05 pd=4.284e-05}
+C {lab_pin.sym} 1060 750 0 1 {name=l107 lab=a_sec0}
+C {lab_pin.sym} 1020 780 0 0 {name=l108 lab=sw0}
+C {lab_pin.sym} 1060 810 0 1 {name=l109 lab=b_sec0}
+C {lab_pin.sym} 1060 780 0 1 {name=l110 lab=vss}
+T {36u: Q near 10 at 41 GHz} 1080 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 780 0 0 {name=Rsec0a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 1300 750 0 0 {name=l113 lab=a_sec0}
+C {lab_pin.sym} 1300 810 0 0 {name=l114 lab=vss}
+T {10 k: holds the off switch at vss} 1340 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=Rsec0b model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 0 1010 0 0 {name=l117 lab=b_sec0}
+C {lab_pin.sym} 0 1070 0 0 {name=l118 lab=vss}
+T {10 k: holds the off switch at vss} 40 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1040 0 0 {name=Csec1a model=cap_cmim spiceprefix=X m=1 w=8.49u l=8.49u}
+C {lab_pin.sym} 260 1010 0 0 {name=l121 lab=sec_p}
+C {lab_pin.sym} 260 1070 0 0 {name=l122 lab=a_sec1}
+T {108 fF a side, bit 1, scaled by L1/L2} 300 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1040 0 0 {name=Csec1b model=cap_cmim spiceprefix=X m=1 w=8.49u l=8.49u}
+C {lab_pin.sym} 520 1010 0 0 {name=l125 lab=sec_n}
+C {lab_pin.sym} 520 1070 0 0 {name=l126 lab=b_sec1}
+T {108 fF a side, bit 1} 560 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=Msec1 w=72u l=0.13u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.428e-11 ad=1.368e-11 ps=9.028e-05 pd=8.568e-05}
+C {lab_pin.sym} 800 1010 0 1 {name=l129 lab=a_sec1}
+C {lab_pin.sym} 760 1040 0 0 {name=l130 lab=sw1}
+C {lab_pin.sym} 800 1070 0 1 {name=l131 lab=b_sec1}
+C {lab_pin.sym} 800 1040 0 1 {name=l132 lab=vss}
+T {72u: Q near 10 at 41 GHz} 820 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1040 0 0 {name=Rsec1a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 1040 1010 0 0 {name=l135 lab=a_sec1}
+C {lab_pin.sym} 1040 1070 0 0 {name=l136 lab=vss}
+T {10 k: holds the off switch at vss} 1080 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 1040 0 0 {name=Rsec1b model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 1300 1010 0 0 {name=l139 lab=b_sec1}
+C {lab_pin.sym} 1300 1070 0 0 {name=l140 lab=vss}
+T {10 k: holds the off switch at vss} 1340 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=Csec2a model=cap_cmim spiceprefix=X m=1 w=12.00u l=12.00u}
+C {lab_pin.sym} 0 1270 0 0 {name=l143 lab=sec_p}
+C {lab_pin.sym} 0 1330 0 0 {name=l144 lab=a_sec2}
+T {216 fF a side, bit 2, scaled by L1/L2} 40 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1300 0 0 {name=Csec2b model=cap_cmim spiceprefix=X m=1 w=12.00u l=12.00u}
+C {lab_pin.sym} 260 1270 0 0 {name=l147 lab=sec_n}
+C {lab_pin.sym} 260 1330 0 0 {name=l148 lab=b_sec2}
+T {216 fF a side, bit 2} 300 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=Msec2 w=144u l=0.13u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.796e-11 ad=2.736e-11 ps=0.000176 pd=0.0001714}
+C {lab_pin.sym} 540 1270 0 1 {name=l151 lab=a_sec2}
+C {lab_pin.sym} 500 1300 0 0 {name=l152 lab=sw2}
+C {lab_pin.sym} 540 1330 0 1 {name=l153 lab=b_sec2}
+C {lab_pin.sym} 540 1300 0 1 {name=l154 lab=vss}
+T {144u: Q near 10 at 41 GHz} 560 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 1300 0 0 {name=Rsec2a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 780 1270 0 0 {name=l157 lab=a_sec2}
+C {lab_pin.sym} 780 1330 0 0 {name=l158 lab=vss}
+T {10 k: holds the off switch at vss} 820 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1300 0 0 {name=Rsec2b model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 1040 1270 0 0 {name=l161 lab=b_sec2}
+C {lab_pin.sym} 1040 1330 0 0 {name=l162 lab=vss}
+T {10 k: holds the off switch at vss} 1080 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=Csec3a model=cap_cmim spiceprefix=X m=1 w=16.97u l=16.97u}
+C {lab_pin.sym} 1300 1270 0 0 {name=l165 lab=sec_p}
+C {lab_pin.sym} 1300 1330 0 0 {name=l166 lab=a_sec3}
+T {432 fF a side, bit 3, scaled by L1/L2} 1340 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=Csec3b model=cap_cmim spiceprefix=X m=1 w=16.97u l=16.97u}
+C {lab_pin.sym} 0 1530 0 0 {name=l169 lab=sec_n}
+C {lab_pin.sym} 0 1590 0 0 {name=l170 lab=b_sec3}
+T {432 fF a side, bit 3} 40 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1560 0 0 {name=Msec3 w=288u l=0.13u ng=144 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.532e-11 ad=5.472e-11 ps=0.0003473 pd=0.0003427}
+C {lab_pin.sym} 280 1530 0 1 {name=l173 lab=a_sec3}
+C {lab_pin.sym} 240 1560 0 0 {name=l174 lab=sw3}
+C {lab_pin.sym} 280 1590 0 1 {name=l175 lab=b_sec3}
+C {lab_pin.sym} 280 1560 0 1 {name=l176 lab=vss}
+T {288u: Q near 10 at 41 GHz} 300 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 1560 0 0 {name=Rsec3a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 520 1530 0 0 {name=l179 lab=a_sec3}
+C {lab_pin.sym} 520 1590 0 0 {name=l180 lab=vss}
+T {10 k: holds the off switch at vss} 560 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 1560 0 0 {name=Rsec3b model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
+C {lab_pin.sym} 780 1530 0 0 {name=l183 lab=b_sec3}
+C {lab_pin.sym} 780 1590 0 0 {name=l184 lab=vss}
+T {10 k: holds the off switch at vss} 820 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1560 0 0 {name=Cpri_p model=cap_cmim spiceprefix=X m=1 w=4.90u l=4.90u}
+C {lab_pin.sym} 1040 1530 0 0 {name=l187 lab=pri_p}
+C {lab_pin.sym} 1040 1590 0 0 {name=l188 lab=vss}
+T {36 fF: sets code 0 above the top of the range} 1080 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1560 0 0 {name=Cpri_n model=cap_cmim spiceprefix=X m=1 w=4.90u l=4.90u}
+C {lab_pin.sym} 1300 1530 0 0 {name=l191 lab=pri_n}
+C {lab_pin.sym} 1300 1590 0 0 {name=l192 lab=vss}
+T {36 fF: sets code 0 above the top of the range} 1340 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=Csec model=cap_cmim spiceprefix=X m=1 w=9.49u l=9.49u}
+C {lab_pin.sym} 0 1790 0 0 {name=l195 lab=sec_p}
+C {lab_pin.sym} 0 1850 0 0 {name=l196 lab=sec_n}
+T {135 fF differential: secondary at six times the primary} 40 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 260 1820 0 0 {name=Cw_pri_p model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 260 1790 0 0 {name=l199 lab=pri_p}
+C {lab_pin.sym} 260 1850 0 0 {name=l200 lab=vss}
+T {wire estimate} 300 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 1820 0 0 {name=Cw_pri_n model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 520 1790 0 0 {name=l203 lab=pri_n}
+C {lab_pin.sym} 520 1850 0 0 {name=l204 lab=vss}
+T {wire estimate} 560 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 1820 0 0 {name=Cw_sec_p model=cparasitic spiceprefix=X C=15f}
+C {lab_pin.sym} 780 1790 0 0 {name=l207 lab=sec_p}
+C {lab_pin.sym} 780 1850 0 0 {name=l208 lab=vss}
+T {wire estimate} 820 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 1820 0 0 {name=Cw_sec_n model=cparasitic spiceprefix=X C=15f}
+C {lab_pin.sym} 1040 1790 0 0 {name=l211 lab=sec_n}
+C {lab_pin.sym} 1040 1850 0 0 {name=l212 lab=vss}
+T {wire estimate} 1080 1860 0 0 0.2 0.2 {}

@@ -1,0 +1,65 @@
+# Measurement package
+
+The package `meas` turns ngspice outputs into the mixer's figures. Your bench
+post script writes vectors with `wrdata`, reads them with `read_wrdata`, and
+passes the arrays to the functions below. Every function raises
+`meas.MeasurementError` (a `ValueError`) on a missing, garbled or
+out-of-range input rather than return a doubtful figure.
+
+## Writing the data
+
+Before `wrdata`, set both variables in the control block:
+
+```
+set wr_singlescale
+set wr_vecnames
+wrdata out.txt v(outp) v(outn)
+```
+
+ngspice 45 then writes one header line of names and one row of numbers a point.
+
+| vector | columns | header |
+| --- | --- | --- |
+| scale (`time`, `frequency`) | one, real | its name once |
+| real vector (transient) | one | its name once |
+| complex vector (AC, `sp`) | two, real then imaginary | its name twice |
+
+An `sp` analysis names its results `S_i_j`, `Y_i_j` and `Z_i_j`, where
+`S_i_j` is the wave out of port i over the wave into port j. Write the 16
+`S_i_j` vectors by name, or write `all`.
+
+## Functions
+
+| module | function | returns |
+| --- | --- | --- |
+| `ngspice` | `read_wrdata(path)` | dict of name to array; float for the scale and real vectors, complex for complex ones |
+| `tone` | `tone_phasor(t, v, f, grid_hz, periods, points_per_period=64)` | complex peak amplitude at f, phase of a cosine at t = 0 |
+| `tone` | `last_window(t, v, grid_hz, periods)` | (t, v) of the last whole-period window |
+| `gain` | `conversion_gain_db(vout_peak, vs_peak, r_source=100.0, r_load=50.0)` | float, dB |
+| `gain` | `supply_power_mw(t, i_supply, vdd, grid_hz, periods)` | float, mW |
+| `bandwidth` | `centred_bandwidth(f, mag_db, f_centre=8e9, drop_db=1.0)` | `Band(bandwidth, lower_edge, upper_edge, width, peak_db)` |
+| `intercept` | `oip3_dbm(v_f1, v_f2, v_lower_im3, v_upper_im3, r_load=50.0)` | `Intercept(oip3_dbm, lower_dbm, upper_dbm)` |
+| `intercept` | `two_tone_oip3_dbm(t, v, f1, f2, grid_hz, periods, r_load=50.0)` | `Intercept` measured on a record |
+| `intercept` | `power_dbm(v_peak, r_load=50.0)` | float, dBm |
+| `stability` | `read_sparameters(path, ports=4)` | (frequency, s) with s of shape (points, 4, 4) |
+| `stability` | `differential_sparameters(frequency, s)` | Sdd, shape (points, 2, 2), 100 ohm reference |
+| `stability` | `differential_stability(frequency, s, f_min=1e9, f_max=60e9)` | `Stability(k_min, k_frequency, mu_min, mu_frequency)` |
+
+Frequencies are in Hz, times in seconds, voltages are peak values.
+
+## Conventions
+
+- **Common grid.** Every tone of a bench is a whole multiple of `grid_hz`. The
+  measurements use the last `periods` periods of the grid, so your transient
+  must run at least that long after it settles.
+- **Supply current.** Pass the current into the macro. `i(vdd)` of a supply
+  source is the current into its positive terminal, so you negate it.
+- **Gain.** The source is differential, with open-circuit peak `vs_peak`
+  behind `r_source`; the output is the peak across `r_load`.
+- **Bandwidth.** The result is twice the smaller distance from `f_centre` to a
+  band edge, so an off-centre band counts only its centred part. It is 0 when
+  `f_centre` lies more than `drop_db` below the peak; the edges are then None.
+- **Intercept.** The lower product (2 f1 - f2) pairs with f1, the upper one
+  with f2; `oip3_dbm` is the worse side.
+- **Stability.** Port order is input p, input n, output p, output n, all
+  50 ohm. The sweep must cover the band.
