@@ -4,7 +4,7 @@
 * that includes it sets rf_ghz and range_hi, and may alter the parameters below.
 
 .param rf_code=8 if_code=8 rf_ac=0 rf_on=0 rf2_on=0 rf2_offset=0.1 lo_on=1 inj=0 rinj=100k
-.param en0=1 en1=1 en_delay=1n rf_dbm=-30 lo_vpk=0.447
+.param en0=1 en1=1 en_delay=1n rf_dbm=-30 lo_vpk=0.447 if_shift=0
 .param vs_side={sqrt(8*100*1e-3*pwr(10,rf_dbm/10))/2}
 .csparam rf_hz={rf_ghz*1e9}
 .csparam vs_peak={2*vs_side}
@@ -58,9 +58,9 @@ vrf2_n rf_src_n rf_tone_n sin(0 {-vs_side*rf2_on} {(rf_ghz+rf2_offset)*1e9})
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
-* drive LO from 50 ohm a side, 8 GHz below RF
-vlo_p lo_src_p 0 dc 0 sin(0 {lo_vpk*lo_on} {(rf_ghz-8)*1e9})
-vlo_n lo_src_n 0 dc 0 sin(0 {-lo_vpk*lo_on} {(rf_ghz-8)*1e9})
+* drive LO from 50 ohm a side, 8 GHz below RF unless if_shift moves it
+vlo_p lo_src_p 0 dc 0 sin(0 {lo_vpk*lo_on} {(rf_ghz-8+if_shift)*1e9})
+vlo_n lo_src_n 0 dc 0 sin(0 {-lo_vpk*lo_on} {(rf_ghz-8+if_shift)*1e9})
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 

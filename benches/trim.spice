@@ -36,10 +36,9 @@ let rf_swing = mag(v(xdut.rf_sec_p)-v(xdut.rf_sec_n))
 wrdata rf_trim.txt rf_swing
 destroy all
 
-* pick the IF code whose response is most even at 7.6 and 8.4 GHz
-* A response centred on 8 GHz stands equally high at both points.
+* pick the IF code whose 1 dB band has its middle nearest 8 GHz
 set if_best = 0
-set if_best_score = -1000
+set if_best_score = -1e30
 alterparam rf_ac=0
 alterparam inj=1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -47,7 +46,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   reset
   ac lin 81 6e9 10e9
   let response = db(mag(v(if_out)))
-  let score = -abs(response[32] - response[48])
+  let inband = response ge (vecmax(response) - 1)
+  let centre = real(mean(inband * frequency) / mean(inband))
+  let score = -abs(centre - 8e9)
   if score gt $if_best_score
     set if_best_score = "$&score"
     set if_best = $code

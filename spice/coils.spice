@@ -12,7 +12,7 @@
 * set the coil values once, for the models and the benches
 .param gm_lpri=0.45n gm_lsec=0.15n gm_k=0.6 gm_q=15 gm_fq=33e9
 .param rf_lpri=0.2n rf_ratio=6 rf_k=0.38 rf_q=15 rf_fq=33e9
-.param if_l=0.6n if_k=0.13 if_q=11 if_fq=8e9 if_cwind=40f
+.param if_l=0.6n if_k=0.13 if_q=11 if_fq=8e9 if_cwind=25f
 .param gm_rpri={2*coil_pi*gm_fq*gm_lpri/gm_q} gm_rsec={2*coil_pi*gm_fq*gm_lsec/gm_q}
 .param rf_rpri={2*coil_pi*rf_fq*rf_lpri/rf_q} rf_rsec={2*coil_pi*rf_fq*rf_lpri/rf_ratio/rf_q}
 .param if_r={2*coil_pi*if_fq*if_l/if_q}
@@ -50,7 +50,7 @@ krf_p lpri_p lsec_p {rf_k}
 krf_n lpri_n lsec_n {rf_k}
 .ends xfmr_rf
 
-* IF coupled resonator, k 0.13, Q 11 at 8 GHz, winding capacitance 40 fF
+* IF coupled resonator, k 0.13, Q 11 at 8 GHz, winding capacitance 25 fF
 * The winding capacitance joins opposite-dotted ends, so it loads the lower
 * peak alone and brings the two peaks to one height.
 .subckt xfmr_if pri_p pri_n pri_ct sec_p sec_n sec_ct

@@ -26,8 +26,8 @@ xrfarray rf_pri_p rf_pri_n rf_sec_p rf_sec_n rf_sw0 rf_sw1 rf_sw2 rf_sw3 vss duf
 * commutate into the IF coil
 xquad rf_sec_p rf_sec_n rf_tail lo_p lo_n if_pri_p if_pri_n vb_quad vg_tail vss dufband_quad
 
-* tune the IF secondary
-xifarray if_sec_p if_sec_n if_sw0 if_sw1 if_sw2 if_sw3 vss dufband_ifarray
+* tune both windings of the IF resonator
+xifarray if_pri_p if_pri_n if_sec_p if_sec_n if_sw0 if_sw1 if_sw2 if_sw3 vss dufband_ifarray
 
 * drive 50 ohm
 xifbuf vdd vss if_sec_p if_sec_n if_out vcs ibuf bias_en bias_en_n dufband_ifbuf

@@ -55,7 +55,7 @@ C {lab_pin.sym} 920 -630 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -570 0 1 {name=l26 sig_type=std_logic lab=gm_replica}
 C {lab_pin.sym} 880 -600 0 0 {name=l27 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 920 -600 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {245 uA; width trimmed for 0.5 mA per Gm device at tt, 2 % above the replica density from self-heating at Vce = vdd} 990 -620 0 0 0.2 0.2 {}
+T {250 uA into the replica; width trimmed for 0.5 mA per Gm device at tt} 990 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=Mmirror_tail l=1u w=40.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.2138p ad=7.695p ps=54.265u pd=43.54u}
 C {lab_pin.sym} 920 -430 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -370 0 1 {name=l30 sig_type=std_logic lab=tail_replica}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1820 -830 0 1 {name=l37 sig_type=std_logic lab=gm_replica}
 C {lab_pin.sym} 1820 -770 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 -800 0 0 {name=l39 sig_type=std_logic lab=gm_replica}
 C {lab_pin.sym} 1820 -800 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {245 uA, Nx=1: the current per emitter of the Nx=2 Gm pair at 0.5 mA} 1890 -820 0 0 0.2 0.2 {}
+T {250 uA, Nx=1: the current per emitter of the Nx=2 Gm pair at 0.5 mA} 1890 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 -600 0 0 {name=Rgm_filter w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=494}
 C {lab_pin.sym} 1800 -630 0 1 {name=l41 sig_type=std_logic lab=gm_replica}
 C {lab_pin.sym} 1800 -570 0 1 {name=l42 sig_type=std_logic lab=vb_gm}
@@ -81,7 +81,7 @@ T {494 ohm: 1.6 mV drop from the Gm base current at ss 85 C; 1.5 ns pole with Cg
 C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=Cgm_filter model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -430 0 1 {name=l43 sig_type=std_logic lab=vb_gm}
 C {lab_pin.sym} 1800 -370 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {2.0 pF: decouples the centre tap; small, so that 245 uA charges it in 7 ns} 1890 -420 0 0 0.2 0.2 {}
+T {2.0 pF: decouples the centre tap; small, so that 250 uA charges it in 7 ns} 1890 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=Mgm_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1820 -230 0 1 {name=l45 sig_type=std_logic lab=vb_gm}
 C {lab_pin.sym} 1820 -170 0 1 {name=l46 sig_type=std_logic lab=vss}

@@ -39,12 +39,12 @@ C {lab_pin.sym} 760 0 0 0 {name=l31 lab=base_p}
 C {lab_pin.sym} 800 30 0 1 {name=l32 lab=sec_n}
 C {lab_pin.sym} 800 0 0 1 {name=l33 lab=vss}
 T {Nx=1: 1 mA peak near top fT} 820 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M1 w=400u l=0.5u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.75e-11 ad=7.6e-11 ps=0.000441 pd=0.0004304}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M1 w=800u l=0.5u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.535e-10 ad=1.52e-10 ps=0.0008714 pd=0.0008608}
 C {lab_pin.sym} 1060 -30 0 1 {name=l36 lab=tail}
 C {lab_pin.sym} 1020 0 0 0 {name=l37 lab=vg_tail}
 C {lab_pin.sym} 1060 30 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l39 lab=vss}
-T {400u/0.5u: 2 mA, 20 bias units, saturated above 0.2 V} 1080 40 0 0 0.2 0.2 {}
+T {800u/0.5u: 4 mA, 40 bias units, saturated above 0.2 V} 1080 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 model=rppd spiceprefix=X m=1 b=0 w=0.5u l=6u body=vss}
 C {lab_pin.sym} 1300 -30 0 0 {name=l42 lab=vb_quad}
 C {lab_pin.sym} 1300 30 0 0 {name=l43 lab=base_p}
@@ -69,14 +69,14 @@ C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=R4 model=rppd spiceprefix=X m=1 b=0 w=
 C {lab_pin.sym} 1040 230 0 0 {name=l62 lab=lo_n}
 C {lab_pin.sym} 1040 290 0 0 {name=l63 lab=vss}
 T {50 ohm LO termination} 1080 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=C3 model=cap_cmim spiceprefix=X m=1 w=14.49u l=14.49u}
+C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=C3 model=cap_cmim spiceprefix=X m=1 w=13.29u l=13.29u}
 C {lab_pin.sym} 1300 230 0 0 {name=l66 lab=if_p}
 C {lab_pin.sym} 1300 290 0 0 {name=l67 lab=if_n}
-T {315 fF: centres the IF primary on 8 GHz} 1340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R5 model=rppd spiceprefix=X m=1 b=0 w=1u l=4.5u body=vss}
+T {265 fF: centres the IF primary at mid code} 1340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R5 model=rppd spiceprefix=X m=1 b=0 w=1u l=8.18u body=vss}
 C {lab_pin.sym} 0 490 0 0 {name=l70 lab=if_p}
 C {lab_pin.sym} 0 550 0 0 {name=l71 lab=if_n}
-T {1.2 k: damps the IF pair to a flat 1 dB band} 40 560 0 0 0.2 0.2 {}
+T {2.2 k: damps the IF pair to a flat 1 dB band} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 260 520 0 0 {name=Cw_sec_p model=cparasitic spiceprefix=X C=8f}
 C {lab_pin.sym} 260 490 0 0 {name=l74 lab=sec_p}
 C {lab_pin.sym} 260 550 0 0 {name=l75 lab=vss}

@@ -1,0 +1,89 @@
+# dufband-mixer
+
+dufband-mixer is a dual-band down-conversion mixer macro on IHP SG13G2. It takes RF from 24.25 to 43.5 GHz at a 100 ohm differential port, in a low range (24.25 to 29.5 GHz) and a high range (37 to 43.5 GHz), and delivers an 8 GHz IF into 50 ohm. It is meant for the IF-interface receive path of a 5G NR FR2 handset, where one mixer and one LO route replace a Gilbert cell per band group. The LO comes from outside, 8 GHz below RF, at 0 dBm. The macro powers down to under 1 uA and wakes within a symbol.
+
+The design rests on a capacitor-tuned current-to-current coupled resonator (k = 0.38) between the Gm stage and the switching quad. Its two peaks sit about 1.4 apart in frequency, and one 4-bit cap_cmim code on both windings retunes them, so one resonator serves both ranges.
+
+## Block diagram
+
+```
+            iref  en range rf_code[3:0] if_code[3:0]
+              |    |    |        |            |
+          +--------+  +------------------------------+
+          |  bias  |<-|  ctrl (SystemVerilog, sg13g2 |
+          +--------+  |  cells): gating and decode   |
+            |  |  |   +------------------------------+
+            |  |  |        | band_low   | rf_sw     | if_sw
+   rf_p  +--v--+--|--------v--+   +-----v----+  +---v------+
+   rf_n->| Gm: common-base      |-->| xfmr_rf   |  | IF array |
+         | npn13G2, xfmr_gm     |   | k = 0.38, |  +---+------+
+         | gm boost             |   | step-down |      |
+         +----------------------+   | + RF array|      |
+                                    +-----+-----+      |
+   lo_p  +--------------------------+     v       +----v------+   +---------+
+   lo_n->| quad: npn13G2, tail sink,|------------>| xfmr_if   |-->| IF      |--> if_out
+         | AC-coupled LO            |  IF current | k = 0.13  |   | buffer  |    50 ohm
+         +--------------------------+             +-----------+   +---------+
+```
+
+## Results
+
+Every figure below comes from the schematic: the leaf cells are xschem netlists of kit devices with estimated wire loads, the coils are lumped models, and the control logic is its synthesised gate netlist on transistors. No layout exists yet, so no figure is extracted. The figures were made by `signoff run signoff/dufband.toml` (the run that `make test` makes), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C).
+
+RESULTS_TABLE
+
+A row marked pending stands in `signoff/pending` with its reason. The specification asks for gain_26, gain_41, both mismatch rows, wake and gain_43p5 on the extracted core; they are judged here on the schematic, and the drawn core that will judge them extracted is listed as pending.
+
+## Tools you need
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off. It runs every bench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list. |
+| ngspice 45 | Every bench, with the kit's compiled models |
+| xschem | Netlists of the leaf cells |
+| yosys | Synthesis of the control logic into sg13g2 cells |
+| Python 3.11 with numpy, scikit-rf and pytest | The measurement package `meas/` and its tests (`requirements.txt`) |
+
+The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
+
+## Using the macro
+
+The macro is `dufband_mixer` in `spice/dufband_mixer.spice`. It includes `dufband_core` (the drawn part) and the three coil models from `spice/coils.spice`.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V +-10 %, -40 to 85 C |
+| rf_p, rf_n | input | RF, 100 ohm differential, AC-coupled on chip |
+| lo_p, lo_n | input | LO sine, RF - 8 GHz, 0 dBm available differential power, terminated in 50 ohm a side and AC-coupled on chip |
+| if_out | output | 8 GHz IF into 50 ohm, AC-coupled on chip |
+| iref | input | 100 uA from a current source, sunk at about one Vbe |
+| en | input | high: on; low: every bias off, every switch off, iref path open |
+| range | input | low: 24.25 to 29.5 GHz; high: 37 to 43.5 GHz |
+| rf_code[3:0] | input | RF array code; a larger code lowers both peaks |
+| if_code[3:0] | input | IF array code, same sense |
+
+Digital pins take 1.2 V CMOS levels. Pick the RF code with the largest current into the quad at your frequency and the IF code that centres the IF response on 8 GHz; `benches/trim.spice` shows how.
+
+## Building and testing
+
+| Command | What it does |
+|---|---|
+| `make` | Netlists the leaf cells into `build/xschem/` and synthesises the logic into `build/ctrl/` |
+| `make sim` | Runs the typical conversion at 28 GHz and prints it |
+| `make test` | The test command: the measurement tests, the logic's transistor check, `signoff run` on every configuration in `signoff/`, and `signoff/pending` |
+| `make ifbw-lo` | Repeats the IF bandwidth with LO-stepped transients at tt and records it in `doc/records/ifbw_lo_stepped.txt` |
+
+CI runs `.ci/run`, which installs what it needs and calls `make test`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf cells and symbols: dufband_gm, dufband_rfarray, dufband_quad, dufband_ifarray, dufband_ifbuf, dufband_bias |
+| `spice/` | `coils.spice`, `dufband_core.spice`, `dufband_mixer.spice` |
+| `rtl/` | The control logic and its synthesis script |
+| `benches/` | One ngspice deck a bench, the shared fixture and trim, and the post scripts; `blocks/` holds block benches that run outside CI |
+| `meas/` | The measurement package (tone DFT, gain, bandwidth, intercept, stability, settling) |
+| `tests/` | Tests of `meas/`, the logic's transistor check, test inputs in `cases/`, planted faults in `faults/` |
+| `signoff/` | The configuration, the copy of the locked limits, and `pending` |
+| `doc/` | The design review table, design-failure notes and records |
