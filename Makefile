@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists ctrl sim test unit ctrl-check signoff pending clean
+.PHONY: all netlists ctrl sim test unit ctrl-check signoff pending clean ifbw-lo
 
 all: netlists ctrl
 
@@ -56,3 +56,10 @@ test: unit ctrl-check signoff pending
 
 clean:
 	rm -rf build
+
+# repeat the IF bandwidth with LO-stepped transients at tt and record it
+IF_STEPS := 7.0,7.2,7.4,7.6,7.8,8.0,8.2,8.4,8.6,8.8,9.0
+ifbw-lo: all
+	signoff sim benches/ifbw_lo.toml ifbw --corner tt --samples 0
+	signoff sim benches/ifbw_lo.toml ifbw_lo --corner tt --samples 0 --at if_ghz=$(IF_STEPS)
+	$(PYTHON) benches/ifbw_lo_record.py

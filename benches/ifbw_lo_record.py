@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 from meas import MeasurementError  # noqa: E402
 from meas.bandwidth import centred_bandwidth  # noqa: E402
 
-SWEEP = ROOT / "build/signoff/dufband.sim.ifbw_lo/spec/ifbw_lo"
-AC_VALUES = ROOT / "build/signoff/dufband.sim.ifbw/spec/values.csv"
+SWEEP = ROOT / "build/signoff/dufband_ifbw_lo.sim.ifbw_lo/spec/ifbw_lo"
+AC_VALUES = ROOT / "build/signoff/dufband_ifbw_lo.sim.ifbw/spec/values.csv"
 RECORD = ROOT / "doc/records/ifbw_lo_stepped.txt"
 AGREEMENT_GHZ = 0.1
 

@@ -29,16 +29,17 @@ def figure(name, value, unit_format="%.4g"):
     print(f"{name} = {unit_format % value}", flush=True)
 
 
-def trim_report(rf_ghz):
-    """Print the peaks of the chosen RF and IF codes."""
+def trim_report(rf_ghz=None):
+    """Print the peaks of the chosen RF and IF codes, and the RF peak nearest rf_ghz."""
     rf = read("rf_trim.txt")
     f, swing = rf["frequency"], rf["rf_swing"]
     swing_db = 20 * np.log10(swing)
     peaks = local_peaks(f, swing_db)
     print("rf trim peaks: " + ", ".join(f"{p / GHZ:.2f} GHz" for p, _ in peaks), flush=True)
-    near = peak_near(f, swing_db, rf_ghz * GHZ)
-    if near is not None:
-        figure("rf_peak_ghz", near[0] / GHZ)
+    if rf_ghz is not None:
+        near = peak_near(f, swing_db, rf_ghz * GHZ)
+        if near is not None:
+            figure("rf_peak_ghz", near[0] / GHZ)
     if_trim = read("if_trim.txt")
     if_peaks = local_peaks(if_trim["frequency"], if_trim["if_response"])
     print("if trim peaks: " + ", ".join(f"{p / GHZ:.2f} GHz" for p, _ in if_peaks), flush=True)

@@ -2,6 +2,9 @@
 *
 * Runs first in every whole-macro deck. It leaves rf_code and if_code altered
 * to the chosen codes and writes the chosen codes' sweeps for the post script.
+* The code sources are altered in place rather than reloaded, so each code's
+* operating point starts from the last one. A fresh start failed to converge
+* for one code at ff and 85 C.
 
 .control
 set num_threads=1
@@ -15,9 +18,16 @@ set rf_best = 0
 set rf_best_swing = 0
 alterparam rf_ac=1
 alterparam inj=0
+reset
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam rf_code=$code
-  reset
+  let level0 = vdd_bench*($code - 2*floor($code/2))
+  let level1 = vdd_bench*(floor($code/2) - 2*floor($code/4))
+  let level2 = vdd_bench*(floor($code/4) - 2*floor($code/8))
+  let level3 = vdd_bench*floor($code/8)
+  alter vrf0 dc = $&level0
+  alter vrf1 dc = $&level1
+  alter vrf2 dc = $&level2
+  alter vrf3 dc = $&level3
   ac lin 1 $&rf_hz $&rf_hz
   let swing = mag(v(xdut.rf_sec_p)-v(xdut.rf_sec_n))
   if swing gt $rf_best_swing
@@ -41,9 +51,16 @@ set if_best = 0
 set if_best_score = -1e30
 alterparam rf_ac=0
 alterparam inj=1
+reset
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam if_code=$code
-  reset
+  let level0 = vdd_bench*($code - 2*floor($code/2))
+  let level1 = vdd_bench*(floor($code/2) - 2*floor($code/4))
+  let level2 = vdd_bench*(floor($code/4) - 2*floor($code/8))
+  let level3 = vdd_bench*floor($code/8)
+  alter vif0 dc = $&level0
+  alter vif1 dc = $&level1
+  alter vif2 dc = $&level2
+  alter vif3 dc = $&level3
   ac lin 81 6e9 10e9
   let response = db(mag(v(if_out)))
   let inband = response ge (vecmax(response) - 1)

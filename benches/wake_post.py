@@ -1,6 +1,6 @@
 """Wake-up time of the bias currents."""
 
-from report import figure, read
+from report import figure, read, trim_report
 
 from meas.settling import settling_time, slowest
 
@@ -12,6 +12,9 @@ NAMES = {
     "i_supply": "supply, mostly the IF buffer",
     "i_iref": "iref branch",
 }
+
+# Report the trim
+trim_report()
 
 # Settle each current to 2 %
 run = read("wake.txt")

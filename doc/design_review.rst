@@ -32,16 +32,18 @@ unless the row says otherwise.
        7 to 11 mA and its input resistance moves with the LO.
      - high
      - An sg13_lv tail sink at the secondary's centre tap, mirrored from the
-       bias. The LO reaches the bases through a capacitive divider at 0.15 to
-       0.2 V a side.
+       bias, carrying 4 mA at tt (raised from the planned 2 mA to hold the
+       gain at ss). The LO reaches the bases through a capacitive divider at
+       about 0.19 V a side.
      - Bench ``gain`` prints the tail current with the LO off and on; row power.
    * - R3
      - Both gate sets of the IF buffer at the coil's centre-tap level put the
        common-source device in triode and cost 3.9 dB of gain.
      - high
      - The follower gate is AC-coupled through cap_cmim and biased through
-       rppd from a replica of the stack; the common-source gate takes the
-       replica's level at the centre tap.
+       rppd at vdd, which at ss_cold is the only level that leaves the
+       common-source device its margin; the common-source gate takes a
+       replica's level at the centre tap through 2.2 kohm.
      - Block bench ``benches/blocks/ifbuf_block.sp`` prints every stack
        device's saturation margin at five corners; rows convert and if_bw.
    * - R4
@@ -88,18 +90,21 @@ unless the row says otherwise.
      - At ss_cold the quad's bases would need to sit above the supply, and the
        tail would fall into triode, so the quad's current would follow the LO.
      - high
-     - The quad's bases are fed from switched vdd. The quad uses Nx=1 devices,
-       whose Vbe at ss_cold leaves about 0.17 V for the tail, and the tail is a
-       400 um long-channel device that holds its current there.
+     - The quad's bases are fed from switched vdd through a PMOS switch in
+       dufband_bias, and the tail's reference unit runs with about 0.2 V on its
+       drain, like the tail. At ss_cold the tail still carries about 3.1 mA
+       with the LO off against 3.5 mA with it on, for 4 mA intended, so the
+       case stays open.
      - Bench ``gain`` prints the tail current with the LO off and on at every
-       corner.
+       corner; the case stands in ``signoff/pending``.
    * - C2
      - Code 0 with the plan's peak ratio leaves the upper peak short of
        43.5 GHz, worse at high MIM values and after extraction.
      - high
      - Code 0 is set by the upper peak, with fixed capacitance lowered until
-       that peak lies near 46 GHz at tt on the schematic, and the array units
-       raised to keep code 15 below 24 GHz.
+       that peak lies near 44.75 GHz at tt on the schematic, and the array
+       units raised to keep code 15 below 24 GHz. Extracted wiring will lower
+       it, which the drawn core must check.
      - Bench ``gain`` at 41 and 43.5 GHz prints the peaks of the chosen code;
        rows gain_41 and gain_43p5.
    * - C3

@@ -13,7 +13,8 @@ Cause
    at Q 11 the equalised peaks then split too far for a 1 dB band.
 
 Fix
-   The winding capacitance (40 fF) joins opposite-dotted ends in the coil
-   model, and a 1.2 kohm rppd across each winding (one in dufband_quad, one in
-   dufband_ifarray) damps the pair. The centred 1 dB band is 1.5 GHz at tt for
-   about 4 dB less transimpedance than the undamped pair.
+   The winding capacitance joins opposite-dotted ends in the coil model, at
+   25 fF, and a 2.2 kohm rppd across each winding (one in dufband_quad, one in
+   dufband_ifarray) damps the pair. With 40 fF and 2.2 kohm the dip reached
+   1.25 dB at tt; with 40 fF and 1.2 kohm the band was flat but the IF
+   transimpedance was about 2 dB lower.

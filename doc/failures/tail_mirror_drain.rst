@@ -14,4 +14,5 @@ Cause
 Fix
    The reference unit in dufband_bias has a 1.77 kohm rppd in its drain, with
    the gate at the top of the resistor, so it runs at about 0.21 V like the
-   tail. The tail carries 2.0 mA at tt with the LO off and 2.19 mA with it on.
+   tail. At ss_cold the tail still sits lower than that, so its current
+   depends on the LO there (see ``signoff/pending``).
