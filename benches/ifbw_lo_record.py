@@ -43,7 +43,7 @@ if not rows:
     sys.exit(f"ifbw-lo: no if_bw value at tt in {AC_VALUES}")
 ac = float(rows[0]["value"])
 agrees = abs(stepped - ac) <= AGREEMENT_GHZ
-verdict = "agrees" if agrees else "does not agree"
+verdict = "agree" if agrees else "do not agree"
 
 # Write the record
 lines = [
@@ -55,7 +55,7 @@ lines = [
     "",
     f"LO-stepped transients: {stepped:.3f} GHz",
     f"IF injection AC (bench ifbw): {ac:.3f} GHz",
-    f"The two {verdict} within {AGREEMENT_GHZ} GHz.",
+    f"The two figures {verdict} within {AGREEMENT_GHZ} GHz.",
 ]
 RECORD.parent.mkdir(parents=True, exist_ok=True)
 RECORD.write_text("\n".join(lines) + "\n")

@@ -84,8 +84,9 @@ unless the row says otherwise.
      - medium
      - RF is held at 26 GHz; the IF shape comes from the IF injection after
        the 26 GHz trim.
-     - Bench ``ifbw``; row if_bw. The LO-stepped transient that confirms it is
-       not built yet and stands in ``signoff/pending``.
+     - Bench ``ifbw``; row if_bw. ``make ifbw-lo`` repeats it with
+       LO-stepped transients at tt and records both figures in
+       ``doc/records/ifbw_lo_stepped.txt``.
    * - C1
      - At ss_cold the quad's bases would need to sit above the supply, and the
        tail would fall into triode, so the quad's current would follow the LO.
