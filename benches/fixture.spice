@@ -1,7 +1,8 @@
 * Mixer testbench fixture
 *
 * The whole macro with its ports driven and loaded as a receiver would. A deck
-* that includes it sets rf_ghz and range_hi, and may alter the parameters below.
+* that includes it sets rf_ghz and range_hi, includes benches/reference.spice,
+* and may alter the parameters below.
 
 .param rf_code=8 if_code=8 rf_ac=0 rf_on=0 rf2_on=0 rf2_offset=0.1 lo_on=1 inj=0 rinj=100k
 .param en0=1 en1=1 en_delay=1n rf_dbm=-30 lo_vpk=0.447 if_shift=0
@@ -17,15 +18,7 @@
 * supply the macro
 vsupply vdd 0 {vdd}
 
-* source iref from a PMOS mirror on the bench rail
-vbench bench_rail 0 1.2
-iset ref_diode 0 100u
-xbench_p1 ref_diode ref_diode bench_rail bench_rail sg13_lv_pmos w=8u l=1u ng=2 m=1
-+ as=1.84e-12 ad=1.52e-12 ps=10.36e-6 pd=8.76e-6
-xbench_p2 iref_bench ref_diode bench_rail bench_rail sg13_lv_pmos w=8u l=1u ng=2 m=1
-+ as=1.84e-12 ad=1.52e-12 ps=10.36e-6 pd=8.76e-6
-
-* sense the reference current
+* sense the reference current from benches/reference.spice
 viref iref_bench iref 0
 
 * drive the digital pins through 1 kohm with 50 ps edges

@@ -4,6 +4,7 @@ dufband-mixer conversion gain
 .include spice/dufband_core.spice
 .include spice/dufband_mixer.spice
 .param range_hi={rf_ghz > 33 ? 1 : 0}
+.include benches/reference.spice
 .include benches/fixture.spice
 .include benches/trim.spice
 

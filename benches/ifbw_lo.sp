@@ -5,6 +5,7 @@ dufband-mixer IF bandwidth by LO steps
 .include spice/coils.spice
 .include spice/dufband_core.spice
 .include spice/dufband_mixer.spice
+.include benches/reference.spice
 .include benches/fixture.spice
 .include benches/trim.spice
 

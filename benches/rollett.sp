@@ -5,12 +5,8 @@ dufband-mixer Gm stage stability
 
 * supply and reference as in the whole-macro benches
 vsupply vdd 0 {vdd}
-vbench bench_rail 0 1.2
-iset ref_diode 0 100u
-xbench_p1 ref_diode ref_diode bench_rail bench_rail sg13_lv_pmos w=8u l=1u ng=2 m=1
-+ as=1.84e-12 ad=1.52e-12 ps=10.36e-6 pd=8.76e-6
-xbench_p2 iref ref_diode bench_rail bench_rail sg13_lv_pmos w=8u l=1u ng=2 m=1
-+ as=1.84e-12 ad=1.52e-12 ps=10.36e-6 pd=8.76e-6
+.include benches/reference.spice
+viref iref_bench iref 0
 ven en_drive 0 {vdd}
 ren en_drive bias_en 1k
 venb enb_drive 0 0

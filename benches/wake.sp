@@ -4,6 +4,7 @@ dufband-mixer wake-up
 .include spice/coils.spice
 .include spice/dufband_core.spice
 .include spice/dufband_mixer.spice
+.include benches/reference.spice
 .include benches/fixture.spice
 .include benches/trim.spice
 
