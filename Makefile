@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists ctrl sim test unit ctrl-check signoff pending clean ifbw-lo
+.PHONY: all netlists ctrl sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep
 
 all: netlists ctrl
 
@@ -63,3 +63,9 @@ ifbw-lo: all
 	signoff sim benches/ifbw_lo.toml ifbw --corner tt --samples 0
 	signoff sim benches/ifbw_lo.toml ifbw_lo --corner tt --samples 0 --at if_ghz=$(IF_STEPS)
 	$(PYTHON) benches/ifbw_lo_record.py
+
+# sweep the conversion gain across both ranges at tt, record and plot it
+RF_STEPS := 24.25,25,26,27,28,29.5,37,38,39,40,41,42,43.5
+gain-sweep: all
+	signoff sim signoff/dufband.toml gain --corner tt --samples 0 --at rf_ghz=$(RF_STEPS)
+	$(PYTHON) benches/gain_sweep_record.py

@@ -52,6 +52,10 @@ Every figure below comes from the schematic: the leaf cells are xschem netlists 
 
 The verdict of that run was `SIGNOFF OPEN`: every row that was measured is met, the planted fault was caught, and all that failed stands in `signoff/pending`. The mixer converts at 28 GHz from +2.9 dB (ff) to -2.7 dB (ss). The quad's tail carries 3.9 mA with the LO off and 4.2 mA with it on at tt, but only 3.1 and 3.5 mA at ss_cold, which stands in `signoff/pending` as an open review case. `make ifbw-lo` confirmed the IF bandwidth at tt with LO-stepped transients: 1.19 GHz against 1.25 GHz from the IF injection (`doc/records/ifbw_lo_stepped.txt`).
 
+![Conversion gain across both ranges at tt](doc/gain_tt.png)
+
+The plot comes from `make gain-sweep` (schematic, tt, the same design as the table), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 10 serves 24.25 GHz and code 1 serves 29.5 GHz, leaving spare codes at both ends of the low range. The high range runs on code 0 at every frequency, because code 0's broad upper lobe carries more current into the quad than the upper peak of any higher code.
+
 A row marked pending stands in `signoff/pending` with its reason. The specification asks for gain_26, gain_41, both mismatch rows, wake and gain_43p5 on the extracted core; they are judged here on the schematic, and the drawn core that will judge them extracted is listed as pending.
 
 ## Tools you need
@@ -62,7 +66,7 @@ A row marked pending stands in `signoff/pending` with its reason. The specificat
 | ngspice 45 | Every bench, with the kit's compiled models |
 | xschem | Netlists of the leaf cells |
 | yosys | Synthesis of the control logic into sg13g2 cells |
-| Python 3.11 with numpy, scikit-rf and pytest | The measurement package `meas/` and its tests (`requirements.txt`) |
+| Python 3.11 with numpy, scikit-rf, pytest and matplotlib | The measurement package `meas/`, its tests and the plots (`requirements.txt`) |
 
 The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -92,6 +96,7 @@ Digital pins take 1.2 V CMOS levels. Pick the RF code with the largest current i
 | `make sim` | Runs the typical conversion at 28 GHz and prints it |
 | `make test` | The test command: the measurement tests, the logic's transistor check, `signoff run` on every configuration in `signoff/`, and `signoff/pending` |
 | `make ifbw-lo` | Repeats the IF bandwidth with LO-stepped transients at tt and records it in `doc/records/ifbw_lo_stepped.txt` |
+| `make gain-sweep` | Sweeps the conversion gain across both ranges at tt, records it in `doc/records/gain_sweep_tt.txt` and plots `doc/gain_tt.png` |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -106,4 +111,4 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | `meas/` | The measurement package (tone DFT, gain, bandwidth, intercept, stability, settling) |
 | `tests/` | Tests of `meas/`, the logic's transistor check, test inputs in `cases/`, planted faults in `faults/` |
 | `signoff/` | The configuration, the copy of the locked limits, and `pending` |
-| `doc/` | The design review table, design-failure notes and records |
+| `doc/` | The design review table, design-failure notes in `failures/`, recorded sweeps in `records/`, and plots |
