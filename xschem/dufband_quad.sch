@@ -15,30 +15,30 @@ C {opin.sym} -400 -260 0 0 {name=p7 lab=if_n}
 C {ipin.sym} -400 -240 0 0 {name=p8 lab=vb_quad}
 C {ipin.sym} -400 -220 0 0 {name=p9 lab=vg_tail}
 C {iopin.sym} -400 -200 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 -30 0 1 {name=l12 lab=if_p}
 C {lab_pin.sym} -20 0 0 0 {name=l13 lab=base_p}
 C {lab_pin.sym} 20 30 0 1 {name=l14 lab=sec_p}
 C {lab_pin.sym} 20 0 0 1 {name=l15 lab=vss}
-T {Nx=1: 1 mA peak near top fT} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+T {Nx=2: 1 mA at rest with 30 mV less Vbe for the tail} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 280 -30 0 1 {name=l18 lab=if_n}
 C {lab_pin.sym} 240 0 0 0 {name=l19 lab=base_n}
 C {lab_pin.sym} 280 30 0 1 {name=l20 lab=sec_p}
 C {lab_pin.sym} 280 0 0 1 {name=l21 lab=vss}
-T {Nx=1: 1 mA peak near top fT} 300 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+T {Nx=2: 1 mA at rest with 30 mV less Vbe for the tail} 300 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 540 -30 0 1 {name=l24 lab=if_p}
 C {lab_pin.sym} 500 0 0 0 {name=l25 lab=base_n}
 C {lab_pin.sym} 540 30 0 1 {name=l26 lab=sec_n}
 C {lab_pin.sym} 540 0 0 1 {name=l27 lab=vss}
-T {Nx=1: 1 mA peak near top fT} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 780 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+T {Nx=2: 1 mA at rest with 30 mV less Vbe for the tail} 560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 780 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 800 -30 0 1 {name=l30 lab=if_n}
 C {lab_pin.sym} 760 0 0 0 {name=l31 lab=base_p}
 C {lab_pin.sym} 800 30 0 1 {name=l32 lab=sec_n}
 C {lab_pin.sym} 800 0 0 1 {name=l33 lab=vss}
-T {Nx=1: 1 mA peak near top fT} 820 40 0 0 0.2 0.2 {}
+T {Nx=2: 1 mA at rest with 30 mV less Vbe for the tail} 820 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M1 w=800u l=0.5u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.535e-10 ad=1.52e-10 ps=0.0008714 pd=0.0008608}
 C {lab_pin.sym} 1060 -30 0 1 {name=l36 lab=tail}
 C {lab_pin.sym} 1020 0 0 0 {name=l37 lab=vg_tail}
