@@ -25,7 +25,7 @@ unless the row says otherwise.
      - xfmr_rf steps down by six: the secondary has a sixth of the primary's
        inductance and about six times its capacitance. The trim picks the code
        with the largest current into the quad at the test frequency.
-     - Bench ``gain`` prints the chosen code and both peaks of its sweep; rows
+     - Bench ``gain`` prints the chosen code and the peaks of its sweep; rows
        convert, gain_26 and gain_41.
    * - R2
      - Without a tail, the LO rectifies at the quad's bases, the quad draws
@@ -95,19 +95,21 @@ unless the row says otherwise.
      - high
      - The quad's bases are fed from switched vdd through a PMOS switch in
        dufband_bias, and the tail's reference unit runs with about 0.2 V on its
-       drain, like the tail. At ss_cold the tail still carries about 3.1 mA
-       with the LO off against 3.5 mA with it on, for 4 mA intended, so the
-       case stays open.
+       drain, like the tail. The quad uses Nx=2 devices for 30 mV less Vbe.
+       At ss_cold the tail still carries 3.16 mA with the LO off against
+       3.62 mA with it on, for 4 mA intended, so the case stays open
+       (``doc/failures/tail_follows_lo.rst``).
      - Bench ``gain`` prints the tail current with the LO off and on at every
        corner; the case stands in ``signoff/pending``.
    * - C2
      - Code 0 with the plan's peak ratio leaves the upper peak short of
        43.5 GHz, worse at high MIM values and after extraction.
      - high
-     - Code 0 is set by the upper peak, with fixed capacitance lowered until
-       that peak lies near 44.75 GHz at tt on the schematic, and the array
-       units raised to keep code 15 below 24 GHz. Extracted wiring will lower
-       it, which the drawn core must check.
+     - Code 0 is set by the top of the range: fixed capacitance was lowered
+       until code 0's upper lobe stays within 3 dB of its peak up to 46 GHz at
+       tt on the schematic, and the array units were raised to keep code 15
+       below 24 GHz. Extracted wiring will lower it, which the drawn core must
+       check.
      - Bench ``gain`` at 41 and 43.5 GHz prints the peaks of the chosen code;
        rows gain_41 and gain_43p5.
    * - C3

@@ -36,7 +36,8 @@ kgm_n lpri_n lsec_n {gm_k}
 * RF coupled resonator, step-down by six, k 0.38, Q 15 at 33 GHz
 * The quad loads the secondary with about 45 ohm a side, so a symmetric pair
 * would show one peak. At a sixth of the primary's inductance and six times its
-* capacitance the secondary keeps its Q above 1/k and both peaks survive.
+* capacitance the secondary keeps its Q near 1/k, and the upper mode survives as
+* a second peak or a broad upper lobe.
 .subckt xfmr_rf pri_p pri_n pri_ct sec_p sec_n sec_ct
 lpri_p pri_p pri_p_r {rf_lpri}
 rpri_p pri_p_r pri_ct {rf_rpri}

@@ -14,5 +14,6 @@ Cause
 
 Fix
    The tail is 800 um wide and carries 4 mA at tt (40 units of the bias
-   block's reference). With the IF damping raised to 2.2 kohm, ss gives -4.3 dB
-   at 26 GHz and -4.9 dB at 41 GHz. The supply power at tt is about 16 mW.
+   block's reference). With the IF damping raised to 2.2 kohm, ss gave -4.3 dB
+   at 26 GHz and -4.9 dB at 41 GHz. Nx=2 quad devices then added 2 to 3 dB at
+   every corner.

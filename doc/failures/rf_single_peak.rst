@@ -15,5 +15,8 @@ Cause
 Fix
    xfmr_rf steps down by six, the secondary carries six times the primary's
    capacitance, and fixed caps on both windings set code 0 above the top of
-   the range. The sweep now shows two peaks about 1.4 apart, code 0 puts the
-   upper peak near 45 GHz and code 15 puts the lower peak near 23 GHz at tt.
+   the range. With Nx=1 quad devices the sweep showed two peaks about 1.4
+   apart, code 0 put the upper peak near 45 GHz and code 15 the lower peak
+   near 23 GHz at tt. With the later Nx=2 quad the upper peak is a broad lobe
+   at most corners (a separate maximum only at ss): at code 0 and tt the
+   response stays within 3 dB of its peak from 32 to 46 GHz.

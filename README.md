@@ -2,7 +2,7 @@
 
 dufband-mixer is a dual-band down-conversion mixer macro on IHP SG13G2. It takes RF from 24.25 to 43.5 GHz at a 100 ohm differential port, in a low range (24.25 to 29.5 GHz) and a high range (37 to 43.5 GHz), and delivers an 8 GHz IF into 50 ohm. It is meant for the IF-interface receive path of a 5G NR FR2 handset, where one mixer and one LO route replace a Gilbert cell per band group. The LO comes from outside, 8 GHz below RF, at 0 dBm. The macro powers down to under 1 uA and wakes within a symbol.
 
-The design rests on a capacitor-tuned current-to-current coupled resonator (k = 0.38) between the Gm stage and the switching quad. Its two peaks sit about 1.4 apart in frequency, and one 4-bit cap_cmim code on both windings retunes them, so one resonator serves both ranges.
+The design rests on a capacitor-tuned current-to-current coupled resonator (k = 0.38) between the Gm stage and the switching quad. Its two coupled modes sit about 1.4 apart in frequency. Loaded by the quad, they form a lower peak and a broad upper lobe, and one 4-bit cap_cmim code on both windings retunes them, so one resonator serves both ranges.
 
 ## Block diagram
 
@@ -28,33 +28,33 @@ The design rests on a capacitor-tuned current-to-current coupled resonator (k = 
 
 ## Results
 
-Every figure below comes from the schematic: the leaf cells are xschem netlists of kit devices with estimated wire loads, the coils are lumped models, and the control logic is its synthesised gate netlist on transistors. No layout exists yet, so no figure is extracted. The figures were made by one whole run of `signoff run signoff/dufband.toml` (the run that `make test` makes) on commit 040f32e, on 2026-12-20, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). Mismatch rows take 8 fixed-seed samples at tt.
+Every figure below comes from the schematic: the leaf cells are xschem netlists of kit devices with estimated wire loads, the coils are lumped models, and the control logic is its synthesised gate netlist on transistors. No layout exists yet, so no figure is extracted. The figures were made by one whole run of `signoff run signoff/dufband.toml` (the run that `make test` makes) on commit 44320af, on 2026-12-20, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). Mismatch rows take 8 fixed-seed samples at tt.
 
 | Row | Limit | Result (worst corner) | Where | Source |
 |---|---|---|---|---|
-| convert_tt: gain at 28 GHz, tt | at least -6 dB | +0.14 dB | tt | schematic |
-| convert: gain at 28 GHz | at least -6 dB | -2.72 dB | ss | schematic |
-| gain_26: gain at 26 GHz | at least -6 dB | -4.31 dB | ss | schematic (row asks for extracted) |
-| gain_41: gain at 41 GHz | at least -6 dB | -4.90 dB | ss | schematic (row asks for extracted) |
-| gain_26_mismatch: 8 samples | at least -6 dB | -1.46 dB | tt, sample 1 | schematic (row asks for extracted) |
-| gain_41_mismatch: 8 samples | at least -6 dB | -2.36 dB | tt, sample 1 | schematic (row asks for extracted) |
-| if_bw: IF 1 dB bandwidth, RF at 26 GHz | at least 0.8 GHz | 1.25 GHz | tt | schematic |
+| convert_tt: gain at 28 GHz, tt | at least -6 dB | +2.61 dB | tt | schematic |
+| convert: gain at 28 GHz | at least -6 dB | -0.15 dB | ss | schematic |
+| gain_26: gain at 26 GHz | at least -6 dB | -1.62 dB | ss | schematic (row asks for extracted) |
+| gain_41: gain at 41 GHz | at least -6 dB | -1.85 dB | ss | schematic (row asks for extracted) |
+| gain_26_mismatch: 8 samples | at least -6 dB | +1.20 dB | tt, sample 1 | schematic (row asks for extracted) |
+| gain_41_mismatch: 8 samples | at least -6 dB | +1.00 dB | tt, sample 8 | schematic (row asks for extracted) |
+| if_bw: IF 1 dB bandwidth, RF at 26 GHz | at least 0.8 GHz | 1.25 GHz | ff | schematic |
 | s11: worst across the selected range | at most -7 dB | -15.7 dB | ff, low range | schematic |
-| wake: enable to every bias current within 2 % | at most 150 ns | 63.2 ns | ss | schematic (row asks for extracted) |
+| wake: enable to every bias current within 2 % | at most 150 ns | 62.3 ns | ss | schematic (row asks for extracted) |
 | power_down: supply current, en low | at most 2 uA | 0.54 uA | ff, 85 C | schematic |
-| power: supply power, LO excluded | at most 28 mW | 16.6 mW | tt | schematic |
+| power: supply power, LO excluded | at most 28 mW | 16.8 mW | tt | schematic |
 | gm_stability: least Rollett K, 1 to 60 GHz | at least 1 | 1.21 | ff | schematic |
 | nf_28: SSB noise figure at 28 GHz | at most 16 dB | pending | | the model is not built yet |
 | model_agree: model against transistors | at most 1 dB | pending | | the model is not built yet |
 | ctrl_bench, ctrl_reset, ctrl_slack_slow, ctrl_slack_fast, ctrl_routed | as locked | pending | | the logic's bench, reset test and flow are not built yet |
-| oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | +1.22 dBm | tt | schematic |
-| gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -4.13 dB | ss, 85 C | schematic (row asks for extracted) |
+| oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | +0.90 dBm | tt | schematic |
+| gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -1.97 dB | ss, 85 C | schematic (row asks for extracted) |
 
-The verdict of that run was `SIGNOFF OPEN`: every row that was measured is met, the planted fault was caught, and all that failed stands in `signoff/pending`. The mixer converts at 28 GHz from +2.9 dB (ff) to -2.7 dB (ss). The quad's tail carries 3.9 mA with the LO off and 4.2 mA with it on at tt, but only 3.1 and 3.5 mA at ss_cold, which stands in `signoff/pending` as an open review case. `make ifbw-lo` confirmed the IF bandwidth at tt with LO-stepped transients: 1.19 GHz against 1.25 GHz from the IF injection (`doc/records/ifbw_lo_stepped.txt`).
+The verdict of that run was `SIGNOFF OPEN`: every row that was measured is met, the planted fault was caught, and all that failed stands in `signoff/pending`. The mixer converts at 28 GHz from +5.3 dB (ff) to -0.15 dB (ss). The quad's tail carries 4.0 mA with the LO off and 4.4 mA with it on at tt, but 3.2 and 3.6 mA at ss_cold, which stands in `signoff/pending` as an open review case. `make ifbw-lo` confirmed the IF bandwidth at tt with LO-stepped transients: 1.27 GHz against 1.29 GHz from the IF injection (`doc/records/ifbw_lo_stepped.txt`).
 
 ![Conversion gain across both ranges at tt](doc/gain_tt.png)
 
-The plot comes from `make gain-sweep` (schematic, tt, the same design as the table), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 10 serves 24.25 GHz and code 1 serves 29.5 GHz, leaving spare codes at both ends of the low range. The high range runs on code 0 at every frequency, because code 0's broad upper lobe carries more current into the quad than the upper peak of any higher code.
+The plot comes from `make gain-sweep` (schematic, tt, the same design as the table), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 10 serves 24.25 GHz and code 2 serves 29.5 GHz, leaving spare codes at both ends of the low range. The high range runs on code 0 at every frequency, because code 0's broad upper lobe carries more current into the quad than the upper peak of any higher code.
 
 A row marked pending stands in `signoff/pending` with its reason. The specification asks for gain_26, gain_41, both mismatch rows, wake and gain_43p5 on the extracted core; they are judged here on the schematic, and the drawn core that will judge them extracted is listed as pending.
 
