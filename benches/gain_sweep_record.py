@@ -1,6 +1,5 @@
 """Record and plot the conversion gain across both ranges at tt."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from report import printed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP = ROOT / "build/signoff/dufband.sim.gain/spec/gain"
@@ -16,23 +16,14 @@ PLOT = ROOT / "doc/gain_tt.png"
 LIMIT_DB = -6.0
 
 
-def value(text, name):
-    """Return the number printed as name = number, or stop."""
-    match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
-    if not match:
-        sys.exit(f"gain-sweep: no {name} printed")
-    return float(match.group(1))
-
-
 # Collect each frequency's codes and gain
 points = []
 for folder in sorted(SWEEP.glob("tt_rf_ghz_*")):
     if "sample" in folder.name:
         continue
     rf_ghz = float(folder.name.split("_")[-1])
-    run = (folder / "run.log").read_text()
-    post = (folder / "post.log").read_text() if (folder / "post.log").exists() else ""
-    points.append((rf_ghz, int(value(run, "rf_code")), int(value(run, "if_code")), value(post, "gain_db")))
+    run, post = folder / "run.log", folder / "post.log"
+    points.append((rf_ghz, int(printed(run, "rf_code")), int(printed(run, "if_code")), printed(post, "gain_db")))
     print(f"gain-sweep: {rf_ghz:6.2f} GHz, rf_code {points[-1][1]:2d}, gain {points[-1][3]:7.3f} dB", flush=True)
 if len(points) < 4:
     sys.exit(f"gain-sweep: only {len(points)} points in {SWEEP}")

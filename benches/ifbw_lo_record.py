@@ -1,15 +1,15 @@
 """Record the IF bandwidth from LO-stepped transients."""
 
 import csv
-import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from report import printed
 
-from meas import MeasurementError  # noqa: E402
-from meas.bandwidth import centred_bandwidth  # noqa: E402
+from meas import MeasurementError
+from meas.bandwidth import centred_bandwidth
+
+ROOT = Path(__file__).resolve().parent.parent
 
 SWEEP = ROOT / "build/signoff/dufband_ifbw_lo.sim.ifbw_lo/spec/ifbw_lo"
 AC_VALUES = ROOT / "build/signoff/dufband_ifbw_lo.sim.ifbw/spec/values.csv"
@@ -20,12 +20,8 @@ AGREEMENT_GHZ = 0.1
 points = []
 for folder in sorted(SWEEP.glob("tt_if_ghz_*")):
     if_ghz = float(folder.name.split("_")[-1])
-    log = (folder / "post.log").read_text() if (folder / "post.log").exists() else ""
-    match = re.search(r"^lo_gain_db = (\S+)$", log, re.MULTILINE)
-    if not match:
-        sys.exit(f"ifbw-lo: no gain in {folder}")
-    points.append((if_ghz, float(match.group(1))))
-    print(f"ifbw-lo: IF {if_ghz:.2f} GHz, gain {float(match.group(1)):.3f} dB", flush=True)
+    points.append((if_ghz, printed(folder / "post.log", "lo_gain_db")))
+    print(f"ifbw-lo: IF {if_ghz:.2f} GHz, gain {points[-1][1]:.3f} dB", flush=True)
 if len(points) < 5:
     sys.exit(f"ifbw-lo: only {len(points)} points in {SWEEP}")
 points.sort()

@@ -1,6 +1,7 @@
 """Shared helpers of the bench post scripts."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,6 +28,15 @@ def read(name):
 def figure(name, value, unit_format="%.4g"):
     """Print one figure in the form that the sign-off reads."""
     print(f"{name} = {unit_format % value}", flush=True)
+
+
+def printed(log, name):
+    """Return the number that a log printed as name = number, or stop with the log's path."""
+    text = log.read_text() if log.exists() else ""
+    match = re.search(rf"^{re.escape(name)} = (\S+)$", text, re.MULTILINE)
+    if not match:
+        sys.exit(f"no {name} printed in {log}")
+    return float(match.group(1))
 
 
 def trim_report(rf_ghz=None):
