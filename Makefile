@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists ctrl sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep
+.PHONY: all netlists ctrl layout sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep
 
 all: netlists ctrl
 
@@ -18,6 +18,22 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^.subckt $* ' $@ || { echo "netlist $* has no subcircuit"; exit 1; }
 
 netlists: $(NETLISTS)
+
+# draw each core block from its Magic script
+# The script reads kit PCells that layout/kit_pcell.py writes with KLayout.
+DRAWN := dufband_gm dufband_rfarray dufband_quad dufband_ifarray dufband_bias
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+export KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+build/layout/%.gds: layout/%.tcl layout/kit_pcell.py
+	@mkdir -p build/layout/$*
+	@echo "draw $*"
+	@cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > draw.log 2>&1 \
+		|| { tail -20 draw.log; exit 1; }
+	@test -s $@ || { echo "layout $* wrote no GDS"; tail -20 build/layout/$*/draw.log; exit 1; }
+
+layout: $(LAYOUTS)
 
 # synthesise the control logic into kit cells
 build/ctrl/dufband_ctrl.spice: rtl/dufband_ctrl.sv rtl/synth_ctrl.tcl rtl/write_ctrl_spice.py

@@ -67,27 +67,3 @@ C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=R3 model=rppd spiceprefix=X m=1 b=0 w=
 C {lab_pin.sym} 1040 230 0 0 {name=l60 lab=coll_p}
 C {lab_pin.sym} 1040 290 0 0 {name=l61 lab=coll_n}
 T {3 k: output loss that holds Rollett K above 1} 1080 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 260 0 0 {name=Cw_emit_p model=cparasitic spiceprefix=X C=6f}
-C {lab_pin.sym} 1300 230 0 0 {name=l64 lab=emit_p}
-C {lab_pin.sym} 1300 290 0 0 {name=l65 lab=vss}
-T {wire estimate} 1340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=Cw_emit_n model=cparasitic spiceprefix=X C=6f}
-C {lab_pin.sym} 0 490 0 0 {name=l68 lab=emit_n}
-C {lab_pin.sym} 0 550 0 0 {name=l69 lab=vss}
-T {wire estimate} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 520 0 0 {name=Cw_coll_p model=cparasitic spiceprefix=X C=8f}
-C {lab_pin.sym} 260 490 0 0 {name=l72 lab=coll_p}
-C {lab_pin.sym} 260 550 0 0 {name=l73 lab=vss}
-T {wire estimate} 300 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 520 0 0 {name=Cw_coll_n model=cparasitic spiceprefix=X C=8f}
-C {lab_pin.sym} 520 490 0 0 {name=l76 lab=coll_n}
-C {lab_pin.sym} 520 550 0 0 {name=l77 lab=vss}
-T {wire estimate} 560 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 520 0 0 {name=Cw_base_p model=cparasitic spiceprefix=X C=4f}
-C {lab_pin.sym} 780 490 0 0 {name=l80 lab=base_p}
-C {lab_pin.sym} 780 550 0 0 {name=l81 lab=vss}
-T {wire estimate} 820 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 520 0 0 {name=Cw_base_n model=cparasitic spiceprefix=X C=4f}
-C {lab_pin.sym} 1040 490 0 0 {name=l84 lab=base_n}
-C {lab_pin.sym} 1040 550 0 0 {name=l85 lab=vss}
-T {wire estimate} 1080 560 0 0 0.2 0.2 {}

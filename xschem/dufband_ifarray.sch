@@ -44,7 +44,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=Cpri1b model=cap_cmim spiceprefix=X m
 C {lab_pin.sym} 0 230 0 0 {name=l37 lab=pri_n}
 C {lab_pin.sym} 0 290 0 0 {name=l38 lab=b_pri1}
 T {27 fF a side, bit 1} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=Mpri1 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=Mpri1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
 C {lab_pin.sym} 280 230 0 1 {name=l41 lab=a_pri1}
 C {lab_pin.sym} 240 260 0 0 {name=l42 lab=sw1}
 C {lab_pin.sym} 280 290 0 1 {name=l43 lab=b_pri1}
@@ -66,7 +66,7 @@ C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=Cpri2b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 1300 230 0 0 {name=l59 lab=pri_n}
 C {lab_pin.sym} 1300 290 0 0 {name=l60 lab=b_pri2}
 T {54 fF a side, bit 2} 1340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Mpri2 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Mpri2 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06}
 C {lab_pin.sym} 20 490 0 1 {name=l63 lab=a_pri2}
 C {lab_pin.sym} -20 520 0 0 {name=l64 lab=sw2}
 C {lab_pin.sym} 20 550 0 1 {name=l65 lab=b_pri2}
@@ -88,7 +88,7 @@ C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=Cpri3b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 1040 490 0 0 {name=l81 lab=pri_n}
 C {lab_pin.sym} 1040 550 0 0 {name=l82 lab=b_pri3}
 T {107 fF a side, bit 3} 1080 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=Mpri3 w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.64e-12 ad=3.04e-12 ps=2.364e-05 pd=1.904e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=Mpri3 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05}
 C {lab_pin.sym} 1320 490 0 1 {name=l85 lab=a_pri3}
 C {lab_pin.sym} 1280 520 0 0 {name=l86 lab=sw3}
 C {lab_pin.sym} 1320 550 0 1 {name=l87 lab=b_pri3}
@@ -132,7 +132,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 1040 0 0 {name=Csec1b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 520 1010 0 0 {name=l125 lab=sec_n}
 C {lab_pin.sym} 520 1070 0 0 {name=l126 lab=b_sec1}
 T {27 fF a side, bit 1} 560 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=Msec1 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=Msec1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
 C {lab_pin.sym} 800 1010 0 1 {name=l129 lab=a_sec1}
 C {lab_pin.sym} 760 1040 0 0 {name=l130 lab=sw1}
 C {lab_pin.sym} 800 1070 0 1 {name=l131 lab=b_sec1}
@@ -154,7 +154,7 @@ C {sg13g2_pr/cap_cmim.sym} 260 1300 0 0 {name=Csec2b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 260 1270 0 0 {name=l147 lab=sec_n}
 C {lab_pin.sym} 260 1330 0 0 {name=l148 lab=b_sec2}
 T {54 fF a side, bit 2} 300 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=Msec2 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=Msec2 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06}
 C {lab_pin.sym} 540 1270 0 1 {name=l151 lab=a_sec2}
 C {lab_pin.sym} 500 1300 0 0 {name=l152 lab=sw2}
 C {lab_pin.sym} 540 1330 0 1 {name=l153 lab=b_sec2}
@@ -176,7 +176,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=Csec3b model=cap_cmim spiceprefix=X 
 C {lab_pin.sym} 0 1530 0 0 {name=l169 lab=sec_n}
 C {lab_pin.sym} 0 1590 0 0 {name=l170 lab=b_sec3}
 T {107 fF a side, bit 3} 40 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1560 0 0 {name=Msec3 w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.64e-12 ad=3.04e-12 ps=2.364e-05 pd=1.904e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1560 0 0 {name=Msec3 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05}
 C {lab_pin.sym} 280 1530 0 1 {name=l173 lab=a_sec3}
 C {lab_pin.sym} 240 1560 0 0 {name=l174 lab=sw3}
 C {lab_pin.sym} 280 1590 0 1 {name=l175 lab=b_sec3}
@@ -198,19 +198,3 @@ C {sg13g2_pr/rppd.sym} 1300 1560 0 0 {name=Rdamp model=rppd spiceprefix=X m=1 b=
 C {lab_pin.sym} 1300 1530 0 0 {name=l191 lab=sec_p}
 C {lab_pin.sym} 1300 1590 0 0 {name=l192 lab=sec_n}
 T {2.2 k: damps the IF pair to a flat 1 dB band} 1340 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1820 0 0 {name=Cw_pri_p model=cparasitic spiceprefix=X C=8f}
-C {lab_pin.sym} 0 1790 0 0 {name=l195 lab=pri_p}
-C {lab_pin.sym} 0 1850 0 0 {name=l196 lab=vss}
-T {wire estimate} 40 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1820 0 0 {name=Cw_pri_n model=cparasitic spiceprefix=X C=8f}
-C {lab_pin.sym} 260 1790 0 0 {name=l199 lab=pri_n}
-C {lab_pin.sym} 260 1850 0 0 {name=l200 lab=vss}
-T {wire estimate} 300 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1820 0 0 {name=Cw_sec_p model=cparasitic spiceprefix=X C=8f}
-C {lab_pin.sym} 520 1790 0 0 {name=l203 lab=sec_p}
-C {lab_pin.sym} 520 1850 0 0 {name=l204 lab=vss}
-T {wire estimate} 560 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 1820 0 0 {name=Cw_sec_n model=cparasitic spiceprefix=X C=8f}
-C {lab_pin.sym} 780 1790 0 0 {name=l207 lab=sec_n}
-C {lab_pin.sym} 780 1850 0 0 {name=l208 lab=vss}
-T {wire estimate} 820 1860 0 0 0.2 0.2 {}

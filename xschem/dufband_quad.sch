@@ -39,7 +39,7 @@ C {lab_pin.sym} 760 0 0 0 {name=l31 lab=base_p}
 C {lab_pin.sym} 800 30 0 1 {name=l32 lab=sec_n}
 C {lab_pin.sym} 800 0 0 1 {name=l33 lab=vss}
 T {Nx=2: 1 mA at rest with 30 mV less Vbe for the tail} 820 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M1 w=800u l=0.5u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.535e-10 ad=1.52e-10 ps=0.0008714 pd=0.0008608}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M1 w=800u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.64e-10 ad=1.52e-10 ps=0.0008882 pd=0.0008076}
 C {lab_pin.sym} 1060 -30 0 1 {name=l36 lab=tail}
 C {lab_pin.sym} 1020 0 0 0 {name=l37 lab=vg_tail}
 C {lab_pin.sym} 1060 30 0 1 {name=l38 lab=vss}
@@ -69,39 +69,15 @@ C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=R4 model=rppd spiceprefix=X m=1 b=0 w=
 C {lab_pin.sym} 1040 230 0 0 {name=l62 lab=lo_n}
 C {lab_pin.sym} 1040 290 0 0 {name=l63 lab=vss}
 T {50 ohm LO termination} 1080 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=C3 model=cap_cmim spiceprefix=X m=1 w=13.29u l=13.29u}
+C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=C3 model=cap_cmim spiceprefix=X m=1 w=18.79u l=18.79u}
 C {lab_pin.sym} 1300 230 0 0 {name=l66 lab=if_p}
-C {lab_pin.sym} 1300 290 0 0 {name=l67 lab=if_n}
-T {265 fF: centres the IF primary at mid code} 1340 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 290 0 0 {name=l67 lab=vss}
+T {530 fF to vss: 265 fF across for the IF, and the 2LO common mode's path} 1340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 260 0 0 {name=C4 model=cap_cmim spiceprefix=X m=1 w=18.79u l=18.79u}
+C {lab_pin.sym} 1560 230 0 0 {name=l68 lab=if_n}
+C {lab_pin.sym} 1560 290 0 0 {name=l69 lab=vss}
+T {530 fF to vss, the other half} 1600 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R5 model=rppd spiceprefix=X m=1 b=0 w=1u l=8.18u body=vss}
 C {lab_pin.sym} 0 490 0 0 {name=l70 lab=if_p}
 C {lab_pin.sym} 0 550 0 0 {name=l71 lab=if_n}
 T {2.2 k: damps the IF pair to a flat 1 dB band} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 520 0 0 {name=Cw_sec_p model=cparasitic spiceprefix=X C=8f}
-C {lab_pin.sym} 260 490 0 0 {name=l74 lab=sec_p}
-C {lab_pin.sym} 260 550 0 0 {name=l75 lab=vss}
-T {wire estimate} 300 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 520 0 0 {name=Cw_sec_n model=cparasitic spiceprefix=X C=8f}
-C {lab_pin.sym} 520 490 0 0 {name=l78 lab=sec_n}
-C {lab_pin.sym} 520 550 0 0 {name=l79 lab=vss}
-T {wire estimate} 560 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 520 0 0 {name=Cw_base_p model=cparasitic spiceprefix=X C=5f}
-C {lab_pin.sym} 780 490 0 0 {name=l82 lab=base_p}
-C {lab_pin.sym} 780 550 0 0 {name=l83 lab=vss}
-T {wire estimate} 820 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 520 0 0 {name=Cw_base_n model=cparasitic spiceprefix=X C=5f}
-C {lab_pin.sym} 1040 490 0 0 {name=l86 lab=base_n}
-C {lab_pin.sym} 1040 550 0 0 {name=l87 lab=vss}
-T {wire estimate} 1080 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 520 0 0 {name=Cw_if_p model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 1300 490 0 0 {name=l90 lab=if_p}
-C {lab_pin.sym} 1300 550 0 0 {name=l91 lab=vss}
-T {wire estimate} 1340 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=Cw_if_n model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 0 750 0 0 {name=l94 lab=if_n}
-C {lab_pin.sym} 0 810 0 0 {name=l95 lab=vss}
-T {wire estimate} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 780 0 0 {name=Cw_tail model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 260 750 0 0 {name=l98 lab=tail}
-C {lab_pin.sym} 260 810 0 0 {name=l99 lab=vss}
-T {wire estimate} 300 820 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=Cpri0b model=cap_cmim spiceprefix=X m
 C {lab_pin.sym} 260 -30 0 0 {name=l15 lab=pri_n}
 C {lab_pin.sym} 260 30 0 0 {name=l16 lab=b_pri0}
 T {9 fF a side, bit 0} 300 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Mpri0 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.44e-12 ad=1.44e-12 ps=9.44e-06 pd=9.44e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Mpri0 w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04e-12 ad=1.14e-12 ps=1.336e-05 pd=6.76e-06}
 C {lab_pin.sym} 540 -30 0 1 {name=l19 lab=a_pri0}
 C {lab_pin.sym} 500 0 0 0 {name=l20 lab=sw0}
 C {lab_pin.sym} 540 30 0 1 {name=l21 lab=b_pri0}
@@ -44,7 +44,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=Cpri1b model=cap_cmim spiceprefix=X m
 C {lab_pin.sym} 0 230 0 0 {name=l37 lab=pri_n}
 C {lab_pin.sym} 0 290 0 0 {name=l38 lab=b_pri1}
 T {18 fF a side, bit 1} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=Mpri1 w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.88e-12 ad=2.28e-12 ps=1.888e-05 pd=1.428e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=Mpri1 w=12u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.88e-12 ad=2.88e-12 ps=1.744e-05 pd=1.744e-05}
 C {lab_pin.sym} 280 230 0 1 {name=l41 lab=a_pri1}
 C {lab_pin.sym} 240 260 0 0 {name=l42 lab=sw1}
 C {lab_pin.sym} 280 290 0 1 {name=l43 lab=b_pri1}
@@ -66,7 +66,7 @@ C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=Cpri2b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 1300 230 0 0 {name=l59 lab=pri_n}
 C {lab_pin.sym} 1300 290 0 0 {name=l60 lab=b_pri2}
 T {36 fF a side, bit 2} 1340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Mpri2 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16e-12 ad=4.56e-12 ps=3.316e-05 pd=2.856e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Mpri2 w=24u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.76e-12 ad=4.56e-12 ps=3.488e-05 pd=2.628e-05}
 C {lab_pin.sym} 20 490 0 1 {name=l63 lab=a_pri2}
 C {lab_pin.sym} -20 520 0 0 {name=l64 lab=sw2}
 C {lab_pin.sym} 20 550 0 1 {name=l65 lab=b_pri2}
@@ -88,7 +88,7 @@ C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=Cpri3b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 1040 490 0 0 {name=l81 lab=pri_n}
 C {lab_pin.sym} 1040 550 0 0 {name=l82 lab=b_pri3}
 T {72 fF a side, bit 3} 1080 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=Mpri3 w=48u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.72e-12 ad=9.12e-12 ps=6.172e-05 pd=5.712e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=Mpri3 w=48u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.032e-11 ad=9.12e-12 ps=6.116e-05 pd=5.256e-05}
 C {lab_pin.sym} 1320 490 0 1 {name=l85 lab=a_pri3}
 C {lab_pin.sym} 1280 520 0 0 {name=l86 lab=sw3}
 C {lab_pin.sym} 1320 550 0 1 {name=l87 lab=b_pri3}
@@ -110,7 +110,7 @@ C {sg13g2_pr/cap_cmim.sym} 780 780 0 0 {name=Csec0b model=cap_cmim spiceprefix=X
 C {lab_pin.sym} 780 750 0 0 {name=l103 lab=sec_n}
 C {lab_pin.sym} 780 810 0 0 {name=l104 lab=b_sec0}
 T {54 fF a side, bit 0} 820 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=Msec0 w=36u l=0.13u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.44e-12 ad=6.84e-12 ps=4.744e-05 pd=4.284e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=Msec0 w=36u l=0.13u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.44e-12 ad=7.44e-12 ps=4.372e-05 pd=4.372e-05}
 C {lab_pin.sym} 1060 750 0 1 {name=l107 lab=a_sec0}
 C {lab_pin.sym} 1020 780 0 0 {name=l108 lab=sw0}
 C {lab_pin.sym} 1060 810 0 1 {name=l109 lab=b_sec0}
@@ -132,7 +132,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 1040 0 0 {name=Csec1b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 520 1010 0 0 {name=l125 lab=sec_n}
 C {lab_pin.sym} 520 1070 0 0 {name=l126 lab=b_sec1}
 T {108 fF a side, bit 1} 560 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=Msec1 w=72u l=0.13u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.428e-11 ad=1.368e-11 ps=9.028e-05 pd=8.568e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=Msec1 w=72u l=0.13u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.488e-11 ad=1.368e-11 ps=8.744e-05 pd=7.884e-05}
 C {lab_pin.sym} 800 1010 0 1 {name=l129 lab=a_sec1}
 C {lab_pin.sym} 760 1040 0 0 {name=l130 lab=sw1}
 C {lab_pin.sym} 800 1070 0 1 {name=l131 lab=b_sec1}
@@ -154,7 +154,7 @@ C {sg13g2_pr/cap_cmim.sym} 260 1300 0 0 {name=Csec2b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 260 1270 0 0 {name=l147 lab=sec_n}
 C {lab_pin.sym} 260 1330 0 0 {name=l148 lab=b_sec2}
 T {216 fF a side, bit 2} 300 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=Msec2 w=144u l=0.13u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.796e-11 ad=2.736e-11 ps=0.000176 pd=0.0001714}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=Msec2 w=144u l=0.13u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.856e-11 ad=2.736e-11 ps=0.0001663 pd=0.0001577}
 C {lab_pin.sym} 540 1270 0 1 {name=l151 lab=a_sec2}
 C {lab_pin.sym} 500 1300 0 0 {name=l152 lab=sw2}
 C {lab_pin.sym} 540 1330 0 1 {name=l153 lab=b_sec2}
@@ -176,7 +176,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=Csec3b model=cap_cmim spiceprefix=X 
 C {lab_pin.sym} 0 1530 0 0 {name=l169 lab=sec_n}
 C {lab_pin.sym} 0 1590 0 0 {name=l170 lab=b_sec3}
 T {432 fF a side, bit 3} 40 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1560 0 0 {name=Msec3 w=288u l=0.13u ng=144 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.532e-11 ad=5.472e-11 ps=0.0003473 pd=0.0003427}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1560 0 0 {name=Msec3 w=288u l=0.13u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.592e-11 ad=5.472e-11 ps=0.000324 pd=0.0003154}
 C {lab_pin.sym} 280 1530 0 1 {name=l173 lab=a_sec3}
 C {lab_pin.sym} 240 1560 0 0 {name=l174 lab=sw3}
 C {lab_pin.sym} 280 1590 0 1 {name=l175 lab=b_sec3}
@@ -202,19 +202,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=Csec model=cap_cmim spiceprefix=X m=
 C {lab_pin.sym} 0 1790 0 0 {name=l195 lab=sec_p}
 C {lab_pin.sym} 0 1850 0 0 {name=l196 lab=sec_n}
 T {135 fF differential: secondary at six times the primary} 40 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1820 0 0 {name=Cw_pri_p model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 260 1790 0 0 {name=l199 lab=pri_p}
-C {lab_pin.sym} 260 1850 0 0 {name=l200 lab=vss}
-T {wire estimate} 300 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1820 0 0 {name=Cw_pri_n model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 520 1790 0 0 {name=l203 lab=pri_n}
-C {lab_pin.sym} 520 1850 0 0 {name=l204 lab=vss}
-T {wire estimate} 560 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 1820 0 0 {name=Cw_sec_p model=cparasitic spiceprefix=X C=15f}
-C {lab_pin.sym} 780 1790 0 0 {name=l207 lab=sec_p}
-C {lab_pin.sym} 780 1850 0 0 {name=l208 lab=vss}
-T {wire estimate} 820 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1820 0 0 {name=Cw_sec_n model=cparasitic spiceprefix=X C=15f}
-C {lab_pin.sym} 1040 1790 0 0 {name=l211 lab=sec_n}
-C {lab_pin.sym} 1040 1850 0 0 {name=l212 lab=vss}
-T {wire estimate} 1080 1860 0 0 0.2 0.2 {}
