@@ -68,10 +68,10 @@ vinj_n inj_n 0 dc 0 ac {-inj}
 rinj_p inj_p xdut.if_pri_p {rinj}
 rinj_n inj_n xdut.if_pri_n {rinj}
 
-* start the bias reference near one Vbe
+* start the bias reference near its gate voltage
 * Without it the operating point at ff and 85 C failed to converge for one RF
 * code, although the codes differ only in switch gates.
-.nodeset v(xdut.xcore.xbias.reference)=0.8
+.nodeset v(xdut.xcore.xbias.reference)=0.5
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_out iref en range
 + rf_code0 rf_code1 rf_code2 rf_code3 if_code0 if_code1 if_code2 if_code3 dufband_mixer

@@ -37,6 +37,12 @@ T {vb_quad} 125 -86 0 1 0.2 0.2 {}
 B 5 147.5 -2.5 152.5 2.5 {name=vg_tail dir=out}
 L 4 130 0 150 0 {}
 T {vg_tail} 125 -6 0 1 0.2 0.2 {}
-B 5 147.5 77.5 152.5 82.5 {name=ibuf dir=inout}
+B 5 147.5 37.5 152.5 42.5 {name=vg_loop dir=out}
+L 4 130 40 150 40 {}
+T {vg_loop} 125 34 0 1 0.2 0.2 {}
+B 5 147.5 77.5 152.5 82.5 {name=tail_sense dir=inout}
 L 4 130 80 150 80 {}
-T {ibuf} 125 74 0 1 0.2 0.2 {}
+T {tail_sense} 125 74 0 1 0.2 0.2 {}
+B 5 147.5 117.5 152.5 122.5 {name=ibuf dir=inout}
+L 4 130 120 150 120 {}
+T {ibuf} 125 114 0 1 0.2 0.2 {}

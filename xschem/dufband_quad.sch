@@ -14,7 +14,9 @@ C {opin.sym} -400 -280 0 0 {name=p6 lab=if_p}
 C {opin.sym} -400 -260 0 0 {name=p7 lab=if_n}
 C {ipin.sym} -400 -240 0 0 {name=p8 lab=vb_quad}
 C {ipin.sym} -400 -220 0 0 {name=p9 lab=vg_tail}
-C {iopin.sym} -400 -200 0 0 {name=p10 lab=vss}
+C {ipin.sym} -400 -200 0 0 {name=p11 lab=vg_loop}
+C {iopin.sym} -400 -180 0 0 {name=p12 lab=tail_sense}
+C {iopin.sym} -400 -160 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 -30 0 1 {name=l12 lab=if_p}
 C {lab_pin.sym} -20 0 0 0 {name=l13 lab=base_p}
@@ -39,12 +41,12 @@ C {lab_pin.sym} 760 0 0 0 {name=l31 lab=base_p}
 C {lab_pin.sym} 800 30 0 1 {name=l32 lab=sec_n}
 C {lab_pin.sym} 800 0 0 1 {name=l33 lab=vss}
 T {Nx=2: 1 mA at rest with 30 mV less Vbe for the tail} 820 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M1 w=800u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.64e-10 ad=1.52e-10 ps=0.0008882 pd=0.0008076}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M1 w=800u l=0.5u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.58e-10 ad=1.52e-10 ps=0.0008558 pd=0.0008152}
 C {lab_pin.sym} 1060 -30 0 1 {name=l36 lab=tail}
 C {lab_pin.sym} 1020 0 0 0 {name=l37 lab=vg_tail}
 C {lab_pin.sym} 1060 30 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l39 lab=vss}
-T {800u/0.5u: 4 mA, 40 bias units, saturated above 0.2 V} 1080 40 0 0 0.2 0.2 {}
+T {800u/0.5u in 20 um fingers: 40 copies of Mreplica, about 4 mA} 1080 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 model=rppd spiceprefix=X m=1 b=0 w=0.5u l=6u body=vss}
 C {lab_pin.sym} 1300 -30 0 0 {name=l42 lab=vb_quad}
 C {lab_pin.sym} 1300 30 0 0 {name=l43 lab=base_p}
@@ -81,3 +83,25 @@ C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R5 model=rppd spiceprefix=X m=1 b=0 w=1u 
 C {lab_pin.sym} 0 490 0 0 {name=l70 lab=if_p}
 C {lab_pin.sym} 0 550 0 0 {name=l71 lab=if_n}
 T {2.2 k: damps the IF pair to a flat 1 dB band} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 1040 0 0 {name=Qreplica_p model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 1010 0 1 {name=l100 lab=tail_sense}
+C {lab_pin.sym} -20 1040 0 0 {name=l101 lab=base_p}
+C {lab_pin.sym} 20 1070 0 1 {name=l102 lab=replica_emitter}
+C {lab_pin.sym} 20 1040 0 1 {name=l103 lab=vss}
+T {replica of the quad's p emitters: its emitter follows the bases and the LO like sec_p} 40 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 1040 0 0 {name=Qreplica_n model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 1010 0 1 {name=l104 lab=tail_sense}
+C {lab_pin.sym} 240 1040 0 0 {name=l105 lab=base_n}
+C {lab_pin.sym} 280 1070 0 1 {name=l106 lab=replica_emitter}
+C {lab_pin.sym} 280 1040 0 1 {name=l107 lab=vss}
+T {the other half of the replica pair, 50 uA each} 300 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 1040 0 0 {name=Rreplica model=rppd spiceprefix=X m=1 b=0 w=2u l=4.8u body=vss}
+C {lab_pin.sym} 520 1010 0 0 {name=l108 lab=replica_emitter}
+C {lab_pin.sym} 520 1070 0 0 {name=l109 lab=replica_drain}
+T {about 640 ohm: drops the Vbe that the replica saves at a tenth of the quad's current density, so Mreplica's drain sits on the tail's} 560 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=Mreplica w=20u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05}
+C {lab_pin.sym} 800 1010 0 1 {name=l110 lab=replica_drain}
+C {lab_pin.sym} 760 1040 0 0 {name=l111 lab=vg_loop}
+C {lab_pin.sym} 800 1070 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 800 1040 0 1 {name=l113 lab=vss}
+T {one tail finger at the tail's own drain voltage: the bias loop sets its gate for 100 uA, so the tail copies it at every corner and LO level} 840 1080 0 0 0.2 0.2 {}

@@ -35,6 +35,12 @@ T {vb_quad} -95 44 0 0 0.2 0.2 {}
 B 5 -102.5 67 -97.5 72 {name=vg_tail dir=in}
 L 7 -120 70 -100 70 {}
 T {vg_tail} -95 64 0 0 0.2 0.2 {}
+B 5 97.5 67 102.5 72 {name=vg_loop dir=in}
+L 7 100 70 120 70 {}
+T {vg_loop} 95 64 0 1 0.2 0.2 {}
+B 5 97.5 87 102.5 92 {name=tail_sense dir=inout}
+L 7 100 90 120 90 {}
+T {tail_sense} 95 84 0 1 0.2 0.2 {}
 B 5 -102.5 87 -97.5 92 {name=vss dir=inout}
 L 7 -120 90 -100 90 {}
 T {vss} -95 84 0 0 0.2 0.2 {}
