@@ -6,7 +6,7 @@ import numpy as np
 
 from report import figure, read, trim_report
 
-from meas.gain import conversion_gain_db, supply_power_mw
+from meas.gain import conversion_gain_db, supply_power_mw, tone_dbm
 from meas.tone import tone_phasor
 
 IF_HZ = 8e9
@@ -32,3 +32,12 @@ figure("p_mw", supply_power_mw(t, run["isupply"], vdd, GRID_HZ, PERIODS))
 # Report the quad's tail current with the LO on
 window = t >= t[-1] - PERIODS / GRID_HZ
 figure("tail_lo_on_ma", float(np.mean(run["itail"][window])) * 1e3)
+
+# Report the LO and 2LO leaking to the IF port
+lo_hz = rf_ghz * 1e9 - IF_HZ
+for name, f in (("lo_if_dbm", lo_hz), ("lo2_if_dbm", 2 * lo_hz)):
+    figure(name, tone_dbm(tone_phasor(t, run["v(if_out)"], f, GRID_HZ, PERIODS)))
+
+# Report the quad's least collector-to-base voltage
+vcb = np.vstack([run[name][window] for name in ("vcb1", "vcb2", "vcb3", "vcb4")])
+figure("quad_vcb_min_v", float(vcb.min()))

@@ -24,6 +24,9 @@ for name, label in NAMES.items():
     print(f"{label}: final {settlings[name].final * 1e3:.4f} mA, "
           f"settled after {settlings[name].time * 1e9:.1f} ns", flush=True)
 
+# Report the reference that the bench applies
+figure("iref_ua", abs(settlings["i_iref"].final) * 1e6)
+
 # Report the slowest
 name, result = slowest(settlings)
 print(f"slowest: {NAMES[name]}", flush=True)

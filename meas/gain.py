@@ -45,3 +45,10 @@ def supply_power_mw(t, i_supply, vdd, grid_hz, periods):
             "the current must be taken into the macro"
         )
     return vdd * mean_current * 1e3
+
+
+def tone_dbm(vout_peak, r_load=50.0):
+    """Return the power in dBm that a tone of peak voltage vout_peak delivers into r_load."""
+    vout = positive_amplitude(vout_peak, "tone amplitude")
+    r_load = positive_number(r_load, "load resistance")
+    return float(10.0 * np.log10(vout**2 / (2.0 * r_load) / 1e-3))

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas import MeasurementError
-from meas.gain import conversion_gain_db, supply_power_mw
+from meas.gain import conversion_gain_db, supply_power_mw, tone_dbm
 
 
 def test_gain_reference_points():
@@ -29,6 +29,25 @@ def test_gain_bad_amplitude_raises(vout, vs):
     print(f"gain of vout {vout}, vs {vs}")
     with pytest.raises(MeasurementError):
         conversion_gain_db(vout, vs)
+
+
+def test_tone_dbm_reference_points():
+    # Put 1 mW into 50 ohm with a 0.3162 V peak
+    level = tone_dbm(np.sqrt(0.1))
+    print(f"tone of 0.3162 V peak into 50 ohm: {level:.6f} dBm")
+    assert level == pytest.approx(0.0, abs=1e-9)
+    # Check the factor of 2 in peak power and the square law
+    assert tone_dbm(0.1) == pytest.approx(-10.0, abs=1e-9)
+    assert tone_dbm(0.2) - tone_dbm(0.1) == pytest.approx(20 * np.log10(2))
+    assert tone_dbm(0.1j) == pytest.approx(-10.0, abs=1e-9)
+    assert tone_dbm(0.1, r_load=100.0) == pytest.approx(-13.0103, abs=1e-4)
+
+
+@pytest.mark.parametrize("vout", [0.0, -0.1, float("nan"), "garbled"])
+def test_tone_dbm_bad_amplitude_raises(vout):
+    print(f"tone of {vout!r}")
+    with pytest.raises(MeasurementError):
+        tone_dbm(vout)
 
 
 def uneven_time(stop, mean_step, seed=2):
