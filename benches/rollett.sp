@@ -15,12 +15,13 @@ vband band_drive 0 {band*vdd}
 rband band_drive band_low 1k
 
 * bias the Gm stage from its own bias cell
-xbias vdd 0 iref bias_en bias_en_n vb_gm vb_quad vg_tail ibuf dufband_bias
+xbias vdd 0 iref bias_en bias_en_n vb_gm vb_quad vg_tail vg_loop tail_sense ibuf dufband_bias
 xgm rf_p rf_n gm_emit_p gm_emit_n gm_base_p gm_base_n coll_p coll_n band_low 0 dufband_gm
 xgmcoil gm_emit_p gm_emit_n 0 gm_base_p gm_base_n vb_gm xfmr_gm
 
 * load the bias outputs that the Gm stage does not use
 rquad vb_quad 0 80k
+rsense tail_sense 0 8k
 vibuf ibuf_load 0 0.6
 ribuf ibuf_load ibuf 1k
 

@@ -64,13 +64,13 @@ C {lab_pin.sym} -20 600 0 0 {name=l30 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 20 630 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {25 uA: the follower bias, small so that tail_sense sits low} 90 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=Mmirror_reference l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.1e-12 ad=7.6e-12 ps=5.364e-05 pd=4.304e-05}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=Mmirror_reference l=1u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-11 ad=7.6e-12 ps=8.136e-05 pd=4.076e-05}
 C {lab_pin.sym} 920 -830 0 1 {name=l33 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 880 -800 0 0 {name=l34 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 920 -770 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -800 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {100 uA in 8 fingers of 5/1 um} 990 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=Mmirror_gm l=1u w=415u ng=83 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.96e-11 ad=7.96e-11 ps=0.0004518 pd=0.0004518}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=Mmirror_gm l=1u w=415u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.181e-11 ad=8.181e-11 ps=0.000443 pd=0.000443}
 C {lab_pin.sym} 920 -630 0 1 {name=l37 sig_type=std_logic lab=gm_replica}
 C {lab_pin.sym} 880 -600 0 0 {name=l38 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 920 -570 0 1 {name=l39 sig_type=std_logic lab=vdd}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1780 -400 0 0 {name=l66 sig_type=std_logic lab=bias_en_n}
 C {lab_pin.sym} 1820 -370 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -400 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {pulls vb_gm and the replica to vss when off; minimum size} 1890 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=Mquad_on l=0.35u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.75e-11 ad=7.6e-11 ps=0.000441 pd=0.0004304}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=Mquad_on l=0.35u w=400u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.2e-11 ad=7.6e-11 ps=0.0004482 pd=0.0004076}
 C {lab_pin.sym} 1820 -230 0 1 {name=l69 sig_type=std_logic lab=vb_quad}
 C {lab_pin.sym} 1780 -200 0 0 {name=l70 sig_type=std_logic lab=bias_en_n}
 C {lab_pin.sym} 1820 -170 0 1 {name=l71 sig_type=std_logic lab=vdd}

@@ -99,7 +99,7 @@ C {lab_pin.sym} 1800 -170 0 1 {name=l146 sig_type=std_logic lab=follower_gate}
 T {2.2 kohm: 2.4 ns with Cinput, high-pass corner
 near 70 MHz} 1890 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 -800 0 0 {name=Cinput model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2700 -830 0 1 {name=l147 sig_type=std_logic lab=follower_gate}
+C {lab_pin.sym} 2700 -830 0 1 {name=l147 sig_type=std_logic lab=follower_input}
 C {lab_pin.sym} 2700 -770 0 1 {name=l148 sig_type=std_logic lab=in_p}
 T {1.0 pF: 6x the follower gate load, passes 86 %
 of the in_p signal} 2790 -820 0 0 0.2 0.2 {}
@@ -148,3 +148,8 @@ C {sg13g2_pr/rppd.sym} 2400 700 0 0 {name=Rtap w=0.5u l=4u model=rppd body=vss s
 C {lab_pin.sym} 2400 670 0 0 {name=l901 sig_type=std_logic lab=vcs_replica}
 C {lab_pin.sym} 2400 730 0 0 {name=l902 sig_type=std_logic lab=vcs}
 T {2.2 k: feeds the coil centre tap, keeps the replica off the IF signal} 2440 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 -800 0 0 {name=Rstop model=rppd body=vss spiceprefix=X w=4e-6 l=0.5e-6 b=0 m=1}
+C {lab_pin.sym} 3600 -830 0 1 {name=l170 sig_type=std_logic lab=follower_input}
+C {lab_pin.sym} 3600 -770 0 1 {name=l171 sig_type=std_logic lab=follower_gate}
+T {about 40 ohm gate stopper: without it the follower, driven through the core's
+10 pH IF routes, oscillated near 90 GHz with the drawn arrays} 3690 -820 0 0 0.2 0.2 {}
