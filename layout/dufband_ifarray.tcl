@@ -22,7 +22,7 @@ set bias_l 20
 set damp_w 1.0
 set damp_l 8.18
 # fixed capacitor: lower this to make room for wiring capacitance
-set fixed_sec 9.83
+set fixed_sec 8.36
 
 # floor plan
 set spine_h 2.0        ;# height of each switch's Metal2-Metal5 bus

@@ -9,14 +9,22 @@
 # LO enters on the west edge through C1/C2, if_p/if_n leave on the east
 # edge through C3/C4, and sec_p, tail, sec_n arrive on TopMetal1 at the
 # south edge, symmetric about x = 0. The tail nmos lies along the north
-# edge, turned so its fingers run along x. A substrate tap ring (vss)
+# edge with its fingers along y; the replica finger Mreplica sits at its
+# east end, in line and at the same orientation, with a shorted dummy
+# finger beyond it. The replica pair Qreplica_p and Qreplica_n sits above
+# Q1 and Q3, mirrored about x = 0, and taps base_p and base_n at equal
+# distances either side of the base crossing. A substrate tap ring (vss)
 # runs round the block. Run from build/layout/dufband_quad/.
 
 # device sizes from the schematic
 set npn_nx     2       ;# Q1 to Q4
 set tail_w     800     ;# M1 total width, um
 set tail_l     0.5
-set tail_ng    20
+set tail_ng    40
+set loop_w     20      ;# Mreplica width, um, one finger
+set replica_nx 1       ;# Qreplica_p Qreplica_n
+set sense_w    2       ;# Rreplica
+set sense_l    4.8
 set feed_w     0.5     ;# R1 R2
 set feed_l     6
 set term_w     4.5     ;# R3 R4
@@ -24,7 +32,7 @@ set term_l     0.6
 set damp_w     1       ;# R5
 set damp_l     8.18
 set lo_cap     8       ;# C1 C2, um square
-set if_cap     18.79   ;# C3 C4, um square
+set if_cap     17.31   ;# C3 C4, um square
 
 # npn13G2 Nx=2 geometry from its PCell, relative to the cell origin
 set npn_ring   {-3.15 -3.13 5.0 3.58}     ;# substrate ring Activ, 0.5 wide
@@ -38,6 +46,14 @@ set npn_mid    [expr {([lindex $npn_emit 0] + [lindex $npn_emit 2]) / 2.0}]
 set tail_fw    [expr {double($tail_w) / $tail_ng}]
 set tail_pitch [expr {$tail_l + 0.38}]
 set tail_span  [expr {0.68 + ($tail_ng - 1) * 0.38 + $tail_ng * $tail_l}]
+set unit_span  [expr {0.68 + $tail_l}]   ;# one finger: Mreplica and the dummy
+set unit_gap   0.3                       ;# diffusion gap between the three devices
+
+# npn13G2 Nx=1 geometry, centred on its emitter
+set rep_ring   {-3.15 -3.13 3.15 3.58}
+set rep_emit   {-0.925 -0.785 0.925 0.77}
+set rep_base   {-0.975 -1.26 0.975 -1.02}
+set rep_coll   {-0.925 1.01 0.925 1.25}
 
 # floorplan, um; the quad's centre is the origin
 set col_pitch  9.55
@@ -51,14 +67,19 @@ set damp_x     10.2                       ;# R5 body west edge
 set if_x       14.4                       ;# C3 C4 MIM west edge
 set if_n_y     -8.6                       ;# C4 MIM south edge
 set if_p_y     12.0                       ;# C3 MIM south edge
-set tail_east  11.9                       ;# tail finger ends
+set tail_east  11.7                       ;# east edge of the dummy's diffusion
 set bottom     -10.2
-# The tail's drain spine clears the C1 plate; its gate bar and R3 R4 clear the west ring.
-set tail_top   [expr {$lo_y + $lo_cap + 0.6 + 1.5 + $tail_span}]
-set tail_x     [expr {$tail_east - 0.18 - $tail_fw}]
-set left       [expr {min($tail_x - 1.3 - 0.6, $feed_x - 3.8) - $ring_w}]
+set rep_y      [expr {$row_pitch / 2.0 + 3.58 + 0.8 + 3.13}]   ;# replica row; the rings keep their pSD 0.4 apart
+set sense_x    9.0                        ;# Rreplica body west edge
+set sense_y    9.6                        ;# Rreplica body south edge
+# The tail's gate bar and the vg_loop wire clear the replica ring.
+set tail_y     [expr {$rep_y + 3.58 + 2.7}]
+set tail_x     [expr {$tail_east - $tail_span - 2 * ($unit_gap + $unit_span)}]
+set loop_x     [expr {$tail_x + $tail_span + $unit_gap}]
+set dummy_x    [expr {$loop_x + $unit_span + $unit_gap}]
+set left       [expr {min($tail_x - 1.9, $feed_x - 3.8) - $ring_w}]
 set right      [expr {$if_x + $if_cap + 0.6 + 2.0}]
-set top        [expr {max($tail_top + 1.6 + $ring_w, $if_p_y + $if_cap + 0.6 + 0.5 + $ring_w)}]
+set top        [expr {max($tail_y + $tail_fw + 1.2 + $ring_w, $if_p_y + $if_cap + 0.6 + 0.5 + $ring_w)}]
 
 # write each kit device into its own GDS
 set kit "$::env(KLAYOUT_PYTHON) ../../../layout/kit_pcell.py"
@@ -68,6 +89,9 @@ proc device {args} {
 }
 device npn13G2 quad_npn.gds dufband_quad_npn Nx=$npn_nx
 device nmos quad_tail.gds dufband_quad_tail w=${tail_w}u l=${tail_l}u ng=$tail_ng
+device nmos quad_loop.gds dufband_quad_loop w=${loop_w}u l=${tail_l}u ng=1
+device npn13G2 quad_replica.gds dufband_quad_replica Nx=$replica_nx
+device rppd quad_sense.gds dufband_quad_sense w=${sense_w}u l=${sense_l}u b=0
 device rppd quad_feed.gds dufband_quad_feed w=${feed_w}u l=${feed_l}u b=0
 device rppd quad_term.gds dufband_quad_term w=${term_w}u l=${term_l}u b=0
 device rppd quad_damp.gds dufband_quad_damp w=${damp_w}u l=${damp_l}u b=0
@@ -77,7 +101,7 @@ device cmim quad_if.gds dufband_quad_if w=${if_cap}u l=${if_cap}u
 # read the devices as they are
 gds readonly true
 gds rescale false
-foreach file {quad_npn quad_tail quad_feed quad_term quad_damp quad_lo quad_if} {
+foreach file {quad_npn quad_tail quad_loop quad_replica quad_sense quad_feed quad_term quad_damp quad_lo quad_if} {
     gds read $file.gds
 }
 load dufband_quad -silent
@@ -140,11 +164,10 @@ proc npn_box {rel x y flip} {
     return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
 
-# box in the tail's own frame, where fingers run along y
-# The tail is turned by 90 degrees: its x runs south from tail_top, its y east from tail_x.
-proc tail_box {layer x1 y1 x2 y2} {
-    global tail_x tail_top
-    paint_box $layer [expr {$tail_x + $y1}] [expr {$tail_top - $x2}] [expr {$tail_x + $y2}] [expr {$tail_top - $x1}]
+# box in a finger row's frame: x from the device's west edge, y from the diffusion's south edge
+proc row_box {layer x0 x1 y1 x2 y2} {
+    global tail_y
+    paint_box $layer [expr {$x0 + $x1}] [expr {$tail_y + $y1}] [expr {$x0 + $x2}] [expr {$tail_y + $y2}]
 }
 
 # quad: device origins
@@ -162,7 +185,12 @@ set npns [list \
 foreach {name x y flip} $npns {
     place dufband_quad_npn $name $x $y [expr {$flip ? "v" : "0"}]
 }
-place dufband_quad_tail M1 $tail_x $tail_top 90
+place dufband_quad_tail M1 $tail_x $tail_y
+place dufband_quad_loop Mreplica $loop_x $tail_y
+place dufband_quad_loop Mdummy $dummy_x $tail_y
+place dufband_quad_replica Qreplica_p [expr {-$col_pitch / 2.0}] $rep_y
+place dufband_quad_replica Qreplica_n [expr {$col_pitch / 2.0}] $rep_y
+place dufband_quad_sense Rreplica $sense_x $sense_y
 place dufband_quad_lo C1 $lo_x $lo_y
 place dufband_quad_lo C2 $lo_x [expr {-$lo_y - $lo_cap}]
 place dufband_quad_if C3 $if_x $if_p_y
@@ -347,54 +375,128 @@ foreach cy [list $if_p_y $if_n_y] {
     }
 }
 
-# tail: gate fingers joined by a poly bar at the west end
+# tail: gate fingers joined by a poly bar at the south end
 for {set k 0} {$k < $tail_ng} {incr k} {
     set gx [expr {0.34 + $k * $tail_pitch}]
-    tail_box poly $gx -1.3 [expr {$gx + $tail_l}] -0.1
+    row_box poly $tail_x $gx -1.3 [expr {$gx + $tail_l}] -0.1
     set cx [expr {$gx + $tail_l / 2.0}]
-    tail_box pc [expr {$cx - 0.15}] -1.15 [expr {$cx + 0.15}] -0.85
+    row_box pc $tail_x [expr {$cx - 0.15}] -1.15 [expr {$cx + 0.15}] -0.85
 }
-tail_box poly 0.34 -1.3 [expr {$tail_span - 0.34}] -0.7
-tail_box metal1 0.34 -1.2 [expr {$tail_span - 0.34}] -0.8
+row_box poly $tail_x 0.34 -1.3 [expr {$tail_span - 0.34}] -0.7
+row_box metal1 $tail_x 0.34 -1.2 [expr {$tail_span - 0.34}] -0.8
 
-# tail: Metal2 bars across the strips, sources to a west spine, drains to an east spine
+# tail: Metal2 bars across the strips, tying sources and drains
 set bars_s [list 0.7 [expr {$tail_fw / 3.0}] [expr {2.0 * $tail_fw / 3.0}] [expr {$tail_fw - 0.7}]]
 set bars_d [list [expr {$tail_fw / 6.0}] [expr {$tail_fw / 2.0}] [expr {5.0 * $tail_fw / 6.0}]]
-foreach {bars first x1 x2} [list $bars_s 0 -1.2 [expr {$tail_span}] \
-                                 $bars_d 1 0.885 [expr {$tail_span + 1.2}]] {
+foreach {bars first} [list $bars_s 0 $bars_d 1] {
     foreach by $bars {
-        tail_box metal2 $x1 [expr {$by - 0.35}] $x2 [expr {$by + 0.35}]
+        row_box metal2 $tail_x 0.0 [expr {$by - 0.35}] $tail_span [expr {$by + 0.35}]
         for {set k $first} {$k <= $tail_ng} {incr k 2} {
             set sx [expr {0.15 + $k * $tail_pitch}]
-            tail_box metal1 [expr {$sx - 0.145}] [expr {$by - 0.35}] [expr {$sx + 0.145}] [expr {$by + 0.35}]
-            tail_box via1 [expr {$sx - 0.145}] [expr {$by - 0.35}] [expr {$sx + 0.145}] [expr {$by + 0.35}]
+            row_box metal1 $tail_x [expr {$sx - 0.145}] [expr {$by - 0.35}] [expr {$sx + 0.145}] [expr {$by + 0.35}]
+            row_box via1 $tail_x [expr {$sx - 0.145}] [expr {$by - 0.35}] [expr {$sx + 0.145}] [expr {$by + 0.35}]
         }
     }
 }
-tail_box metal2 -1.2 0.35 -0.4 [expr {$tail_fw - 0.35}]
-set drain_x1 [expr {$tail_span + 0.4}]
-set drain_x2 [expr {$tail_span + 1.2}]
-tail_box metal2 $drain_x1 [expr {[lindex $bars_d 0] - 0.35}] $drain_x2 [expr {[lindex $bars_d end] + 0.35}]
 
-# tail: source spine up to the ring through Metal1
-set spine_y1 [expr {$tail_top + 0.4}]
-paint_box metal1 $tail_x $spine_y1 [expr {$tail_x + $tail_fw}] $top
-for {set x [expr {$tail_x + 1.0}]} {$x < $tail_x + $tail_fw - 1.0} {set x [expr {$x + 2.0}]} {
-    paint_box via1 $x [expr {$spine_y1 + 0.05}] [expr {$x + 0.7}] [expr {$spine_y1 + 0.75}]
+# tail, Mreplica and dummy: sources north on Metal1 to the ring
+set bus_y [expr {$tail_fw + 0.4}]
+set strips {}
+for {set k 0} {$k <= $tail_ng} {incr k 2} {
+    lappend strips [expr {$tail_x + 0.15 + $k * $tail_pitch}]
 }
+lappend strips [expr {$loop_x + 0.15}] [expr {$dummy_x + 0.15}] [expr {$dummy_x + $unit_span - 0.15}]
+foreach sx $strips {
+    row_box metal1 0.0 [expr {$sx - 0.145}] [expr {$tail_fw - 0.5}] [expr {$sx + 0.145}] $bus_y
+}
+paint_box metal1 $tail_x [expr {$tail_y + $bus_y}] [expr {$dummy_x + $unit_span}] $top
 
-# tail: drain spine to TopMetal1 at x = 0, then south to the tail port
-set drain_y [expr {$tail_top - ($drain_x1 + $drain_x2) / 2.0}]
+# tail: drain bars to a Metal3 spine at x = 0, down to TopMetal1 at the lowest bar
+set drain_y [expr {$tail_y + [lindex $bars_d 0]}]
+foreach by $bars_d {
+    paint_box via2 -0.5 [expr {$tail_y + $by - 0.3}] 0.5 [expr {$tail_y + $by + 0.3}]
+}
+paint_box metal3 -0.555 [expr {$drain_y - 0.555}] 0.555 [expr {$tail_y + [lindex $bars_d end] + 0.35}]
 stack 2 5 -0.555 [expr {$drain_y - 0.555}] 0.555 [expr {$drain_y + 0.555}]
 paint_box metal5 -0.555 [expr {$drain_y - 0.73}] 0.555 [expr {$drain_y + 0.73}]
 top_via -0.31 [expr {$drain_y - 0.73}] 0.31 [expr {$drain_y + 0.73}]
 paint_box metal6 -1.0 $bottom 1.0 [expr {$drain_y + 1.05}]
 
 # tail: gate bar to vg_tail on Metal2 at the west edge
-set gate_x [expr {$tail_x - 1.0}]
-set gate_y [expr {$tail_top - $tail_span / 2.0}]
-paint_box via1 [expr {$gate_x - 0.145}] [expr {$gate_y - 0.35}] [expr {$gate_x + 0.145}] [expr {$gate_y + 0.35}]
-paint_box metal2 $left [expr {$gate_y - 0.4}] [expr {$gate_x + 0.2}] [expr {$gate_y + 0.4}]
+set gate_y [expr {$tail_y - 1.0}]
+row_box via1 $tail_x 0.45 -1.15 1.05 -0.85
+paint_box metal2 $left [expr {$gate_y - 0.25}] [expr {$tail_x + 1.1}] [expr {$gate_y + 0.25}]
+
+# Mreplica: gate contact south of the finger, up to vg_loop on Metal3
+set loop_y [expr {$tail_y - 1.9}]
+row_box poly $loop_x 0.34 -1.3 0.84 -0.1
+row_box pc $loop_x 0.44 -1.15 0.74 -0.85
+row_box metal1 $loop_x -0.1 -1.25 0.84 -0.75
+row_box via1 $loop_x -0.05 -1.2 0.45 -0.8
+row_box metal2 $loop_x -0.1 -2.2 0.5 -0.75
+row_box via2 $loop_x -0.05 -2.15 0.45 -1.65
+paint_box metal3 $left [expr {$loop_y - 0.3}] [expr {$loop_x + 0.5}] [expr {$loop_y + 0.3}]
+
+# Mreplica: drain south on Metal2 to the Rreplica head
+set sense_top [expr {$sense_y + $sense_l + 0.13}]
+set dx [expr {$loop_x + $unit_span - 0.15}]
+row_box metal1 0.0 [expr {$dx - 0.145}] 0.3 [expr {$dx + 0.145}] 1.3
+row_box via1 0.0 [expr {$dx - 0.145}] 0.3 [expr {$dx + 0.145}] 1.3
+row_box metal2 0.0 [expr {$dx - 0.145}] -0.2 [expr {$dx + 0.145}] 1.3
+paint_box metal2 [expr {$dx - 0.27}] [expr {$sense_top - 0.05}] [expr {$dx + 0.33}] [expr {$tail_y - 0.2}]
+paint_box metal1 [expr {$sense_x + 0.02}] $sense_top [expr {$sense_x + $sense_w - 0.02}] [expr {$sense_top + 0.6}]
+paint_box via1 [expr {$dx - 0.22}] [expr {$sense_top + 0.05}] [expr {$dx + 0.28}] [expr {$sense_top + 0.55}]
+
+# dummy: gate, source and drain all to vss
+row_box poly $dummy_x 0.34 -1.3 0.84 -0.1
+row_box pc $dummy_x 0.44 -1.15 0.74 -0.85
+row_box metal1 $dummy_x 0.07 -1.25 [expr {$unit_span - 0.07}] -0.75
+row_box metal1 $dummy_x 0.07 -0.75 0.23 0.3
+row_box metal1 $dummy_x [expr {$unit_span - 0.23}] -0.75 [expr {$unit_span - 0.07}] 0.3
+
+# replica pair: substrate rings tapped on the outer and south sides, joined to the quad's frame
+set rep_xs [list [expr {-$col_pitch / 2.0}] [expr {$col_pitch / 2.0}]]
+foreach x $rep_xs {
+    lassign [npn_box $rep_ring $x $rep_y 0] rx1 ry1 rx2 ry2
+    tap $rx1 $ry1 $rx2 [expr {$ry1 + 0.5}]
+    if {$x < 0} {
+        tap $rx1 $ry1 [expr {$rx1 + 0.5}] $ry2
+    } else {
+        tap [expr {$rx2 - 0.5}] $ry1 $rx2 $ry2
+    }
+    paint_box metal1 $rx1 [expr {$fy2 - 0.5}] $rx2 [expr {$ry1 + 0.5}]
+}
+
+# replica pair: bases from the base crossing, on Metal5 at equal distance either side of x = 0
+set tap_x 1.25
+set rep_base_y [expr {$rep_y + ([lindex $rep_base 1] + [lindex $rep_base 3]) / 2.0}]
+foreach sx {-1 1} {
+    set x1 [expr {$sx * $tap_x - 0.3}]
+    set x2 [expr {$sx * $tap_x + 0.3}]
+    # base_p leaves the Metal2 arm, base_n the Metal1 arm
+    stack [expr {$sx < 0 ? 2 : 1}] 5 $x1 0.9 $x2 1.5
+    paint_box metal5 $x1 0.9 $x2 [expr {$rep_base_y + 0.3}]
+    stack 1 5 $x1 [expr {$rep_base_y - 0.3}] $x2 [expr {$rep_base_y + 0.3}]
+    set bar [expr {$sx * $col_pitch / 2.0 - $sx * [lindex $rep_base 2]}]
+    paint_box metal1 [expr {min($x1, $bar)}] [expr {$rep_y + [lindex $rep_base 1]}] [expr {max($x2, $bar)}] [expr {$rep_y + [lindex $rep_base 3]}]
+}
+
+# replica pair: emitters joined on Metal2, then east to the Rreplica south head
+set rep_e [expr {$col_pitch / 2.0}]
+paint_box metal2 [expr {-$rep_e}] [expr {$rep_y - 0.555}] [expr {$sense_x + 0.6}] [expr {$rep_y + 0.555}]
+set sense_bot [expr {$sense_y - 0.43}]
+paint_box metal2 [expr {$sense_x + 0.02}] [expr {$sense_bot - 0.3}] [expr {$sense_x + 0.6}] [expr {$rep_y + 0.555}]
+paint_box metal1 [expr {$sense_x + 0.02}] [expr {$sense_bot - 0.3}] [expr {$sense_x + $sense_w - 0.02}] [expr {$sense_bot + 0.3}]
+paint_box via1 [expr {$sense_x + 0.07}] [expr {$sense_bot - 0.25}] [expr {$sense_x + 0.55}] [expr {$sense_bot + 0.25}]
+
+# replica pair: collectors on a Metal2 strap, west to tail_sense
+set sense_y1 [expr {$rep_y + [lindex $rep_coll 1] + 0.04}]
+set sense_y2 [expr {$rep_y + 1.75}]
+foreach x $rep_xs {
+    paint_box metal1 [expr {$x - 0.925}] [expr {$rep_y + [lindex $rep_coll 1]}] [expr {$x + 0.925}] $sense_y2
+    paint_box via1 [expr {$x - 0.8}] [expr {$sense_y1 + 0.05}] [expr {$x + 0.8}] [expr {$sense_y2 - 0.05}]
+}
+paint_box metal2 $left $sense_y1 [expr {$rep_e + 0.925}] $sense_y2
 
 # label the ports
 proc port {name layer x1 y1 x2 y2} {
@@ -412,7 +514,9 @@ port if_p metal6 [expr {$right - 0.5}] [expr {$if_c - 1.5}] $right [expr {$if_c 
 set if_c [expr {$if_n_y + $if_cap / 2.0}]
 port if_n metal6 [expr {$right - 0.5}] [expr {$if_c - 1.5}] $right [expr {$if_c + 1.5}]
 port vb_quad metal2 $left -0.3 [expr {$left + 0.5}] 0.3
-port vg_tail metal2 $left [expr {$gate_y - 0.4}] [expr {$left + 0.5}] [expr {$gate_y + 0.4}]
+port vg_tail metal2 $left [expr {$gate_y - 0.25}] [expr {$left + 0.5}] [expr {$gate_y + 0.25}]
+port vg_loop metal3 $left [expr {$loop_y - 0.3}] [expr {$left + 0.5}] [expr {$loop_y + 0.3}]
+port tail_sense metal2 $left $sense_y1 [expr {$left + 0.5}] $sense_y2
 port vss metal1 [expr {$left + 2.0}] $bottom [expr {$left + 4.0}] [expr {$bottom + $ring_w}]
 
 # write the block

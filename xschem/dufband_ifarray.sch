@@ -190,10 +190,10 @@ C {sg13g2_pr/rppd.sym} 780 1560 0 0 {name=Rsec3b model=rppd spiceprefix=X m=1 b=
 C {lab_pin.sym} 780 1530 0 0 {name=l183 lab=b_sec3}
 C {lab_pin.sym} 780 1590 0 0 {name=l184 lab=vss}
 T {10 k: holds the off switch at vss} 820 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1560 0 0 {name=Cfix model=cap_cmim spiceprefix=X m=1 w=9.83u l=9.83u}
+C {sg13g2_pr/cap_cmim.sym} 1040 1560 0 0 {name=Cfix model=cap_cmim spiceprefix=X m=1 w=8.36u l=8.36u}
 C {lab_pin.sym} 1040 1530 0 0 {name=l187 lab=sec_p}
 C {lab_pin.sym} 1040 1590 0 0 {name=l188 lab=sec_n}
-T {145 fF: centres the IF secondary at mid code} 1080 1600 0 0 0.2 0.2 {}
+T {105 fF: centres the IF secondary at mid code with the drawn wiring} 1080 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 1560 0 0 {name=Rdamp model=rppd spiceprefix=X m=1 b=0 w=1u l=8.18u body=vss}
 C {lab_pin.sym} 1300 1530 0 0 {name=l191 lab=sec_p}
 C {lab_pin.sym} 1300 1590 0 0 {name=l192 lab=sec_n}

@@ -71,14 +71,14 @@ C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=R4 model=rppd spiceprefix=X m=1 b=0 w=
 C {lab_pin.sym} 1040 230 0 0 {name=l62 lab=lo_n}
 C {lab_pin.sym} 1040 290 0 0 {name=l63 lab=vss}
 T {50 ohm LO termination} 1080 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=C3 model=cap_cmim spiceprefix=X m=1 w=18.79u l=18.79u}
+C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=C3 model=cap_cmim spiceprefix=X m=1 w=17.31u l=17.31u}
 C {lab_pin.sym} 1300 230 0 0 {name=l66 lab=if_p}
 C {lab_pin.sym} 1300 290 0 0 {name=l67 lab=vss}
-T {530 fF to vss: 265 fF across for the IF, and the 2LO common mode's path} 1340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 260 0 0 {name=C4 model=cap_cmim spiceprefix=X m=1 w=18.79u l=18.79u}
+T {450 fF to vss: 225 fF across for the IF with the drawn wiring, and the 2LO common mode path} 1340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 260 0 0 {name=C4 model=cap_cmim spiceprefix=X m=1 w=17.31u l=17.31u}
 C {lab_pin.sym} 1560 230 0 0 {name=l68 lab=if_n}
 C {lab_pin.sym} 1560 290 0 0 {name=l69 lab=vss}
-T {530 fF to vss, the other half} 1600 300 0 0 0.2 0.2 {}
+T {450 fF to vss, the other half} 1600 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R5 model=rppd spiceprefix=X m=1 b=0 w=1u l=8.18u body=vss}
 C {lab_pin.sym} 0 490 0 0 {name=l70 lab=if_p}
 C {lab_pin.sym} 0 550 0 0 {name=l71 lab=if_n}

@@ -20,6 +20,21 @@ Attempts
       a lower saturation voltage at the same current: 3.21 and 3.83 mA at
       ss_cold and 4.27 and 4.79 mA at tt. Worse, and reverted.
 
+   #. A replica loop (third attempt, kept). One tail finger, ``Mreplica`` in
+      dufband_quad, runs at the quad's own emitter voltage: a replica pair of
+      npn13G2 on the quad's bases sets its drain, and a 640 ohm rppd drops the
+      Vbe that the replica saves at a tenth of the quad's current density. The
+      bias block forces 100 uA through it with a PMOS source into the replica
+      collectors and drives its gate, and the 40-finger tail's gate, from a
+      source follower. The tail's reference now comes from iref through MOS
+      alone. On the schematic, with the LO off and on, the tail carries
+      4.30 and 4.24 mA at tt, 4.06 and 3.92 mA at ss, 3.88 and 3.78 mA at
+      ss_cold and 4.65 and 4.58 mA at ff. The LO now moves it by 1 to 5 %
+      instead of 9 to 15 %, but with the LO on at ss_cold it is 12 % under its
+      typical value, against the 10 % that the case asks for.
+
 Status
-   Open, and listed in ``signoff/pending``. A longer tail, for more output
-   resistance at the same saturation voltage, is the next thing to try.
+   Open after three attempts, and listed in ``signoff/pending`` with the
+   figures of the last. The remaining spread is the tail's own drain
+   voltage: at ss_cold it runs at 0.17 V with the LO off and 0.25 V with it
+   on, where its current still depends on the drain.
