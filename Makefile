@@ -4,9 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists ctrl layout sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep
+.PHONY: all netlists ctrl layout sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch crossings
 
-all: netlists ctrl
+all: netlists ctrl layout
 
 # netlist each leaf cell from its schematic
 # A home without .xschem makes some parallel xschem runs exit with no netlist.
@@ -85,3 +85,17 @@ RF_STEPS := 24.25,25,26,27,28,29.5,37,38,39,40,41,42,43.5
 gain-sweep: all
 	signoff sim signoff/dufband.toml gain --corner tt --samples 0 --at rf_ghz=$(RF_STEPS)
 	$(PYTHON) benches/gain_sweep_record.py
+
+# run 24 mismatch samples at tt and 26 GHz and record each sample's tail and gain
+mismatch: all
+	signoff sim signoff/dufband.toml gain --corner tt --samples 24 --at rf_ghz=26 --out build/mismatch
+	$(PYTHON) benches/mismatch_record.py
+
+# run each block's shortest bench at the crossings and record it
+CROSSINGS := ff_hot_low,slow_active_fast_passive,fast_active_slow_passive
+crossings: all
+	signoff sim benches/crossings.toml pd wake s11 rollett --samples 0 --out build/crossings/short \
+		--corner $(CROSSINGS)
+	signoff sim benches/crossings.toml gain --samples 0 --out build/crossings/gain \
+		--corner $(CROSSINGS) --at rf_ghz=24.25,26,41,43.5
+	$(PYTHON) benches/crossings_record.py

@@ -14,14 +14,15 @@ set cell dufband_rfarray
 
 # sizes from xschem/dufband_rfarray.sch
 # Each bank lists per bit: capacitor side, switch width, finger count.
-set pri_bits {{2.45 6 2} {3.46 12 3} {4.90 24 6} {6.93 48 12}}
-set sec_bits {{6.00 36 9} {8.49 72 18} {12.00 144 36} {16.97 288 72}}
+set pri_bits {{2.45 11.52 2} {3.46 19.2 2} {4.90 42.24 4} {6.93 84.48 8}}
+set sec_bits {{6.00 64.8 5} {8.49 129.6 9} {12.00 259.2 18} {16.97 518.4 36}}
 set switch_l 0.13
 set bias_w 0.5
 set bias_l 20
 # fixed capacitors: lower these to make room for wiring capacitance
-set fixed_pri 4.90
-set fixed_sec 9.49
+# (0 leaves one out)
+set fixed_pri 0.00
+set fixed_sec 3.20
 
 # floor plan
 set spine_h 2.0        ;# height of each switch's Metal2-Metal5 bus
@@ -32,6 +33,8 @@ set bank_gap 2.0
 set row_pitch 1.5
 set tap_h 4.0
 set code_y {-0.9 -0.3 0.3 0.9}
+set pad_l 0.35         ;# via pad length at a strip's own end
+set run_w 0.2          ;# Metal2 run width from a strip to its bus
 
 # snap to the 5 nm grid
 proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
@@ -109,26 +112,26 @@ proc switch {name xc wf ng ys0 ys1 cy} {
     set xa [expr {$xc - $lx / 2.0}]
     set h [expr {$wf / 2.0}]
     place $name 0 $xa [expr {-$h}]
-    # strap each source/drain strip towards its bus
-    # Odd strips (drain) rise to the upper bus, even ones (source) fall.
-    # Metal2 and its vias cover only the half of a strip towards its bus,
-    # and the other half keeps the PCell's narrow Metal1, so that no drain
-    # and source Metal2 run side by side: this quarters the coupling across
-    # the open switch.
+    # take each source/drain strip out at its own end
+    # Odd strips (drain) leave at the upper finger end, even ones (source) at
+    # the lower end. Over the fingers only the PCell's narrow Metal1 remains,
+    # with one short via pad at the strip's own end, so that no drain and
+    # source metal run side by side beyond the device itself.
     for {set j 0} {$j <= $ng} {incr j} {
         set c [expr {$xa + 0.15 + 0.51 * $j}]
         set s [expr {$j % 2 ? 1 : -1}]
-        set y1 0.0
-        set y2 [expr {$s * ($h + 0.25)}]
-        rect metal1 [expr {$c - 0.11}] [expr {min($y1, $s * $h)}] [expr {$c + 0.11}] [expr {max($y1, $s * $h)}]
-        rect metal2 [expr {$c - 0.1}] [expr {min($y1, $y2)}] [expr {$c + 0.1}] [expr {max($y1, $y2)}]
-        set v1 [expr {$s > 0 ? max($y1 + 0.06, -$h + 0.06) : min($y1 - 0.06, $h - 0.06)}]
-        set v2 [expr {$s * ($h - 0.06)}]
-        rect via1 [expr {$c - 0.1}] [expr {min($v1, $v2)}] [expr {$c + 0.1}] [expr {max($v1, $v2)}]
-        # widen the run out to the bus
+        set y0 [expr {$s * ($h - $::pad_l)}]
+        set y1 [expr {$s * $h}]
+        rect metal1 [expr {$c - 0.11}] [expr {min($y0, $y1)}] [expr {$c + 0.11}] [expr {max($y0, $y1)}]
+        set v0 [expr {$s * ($h - $::pad_l + 0.05)}]
+        set v1 [expr {$s * ($h - 0.05)}]
+        rect via1 [expr {$c - 0.1}] [expr {min($v0, $v1)}] [expr {$c + 0.1}] [expr {max($v0, $v1)}]
+        # run Metal2 out to the bus, run_w wide past the finger end
         set e [expr {$s * ($ys0 + 0.5)}]
-        set x1 [expr {max($c - 0.3, $xa)}]
-        set x2 [expr {min($c + 0.3, $xa + $lx)}]
+        rect metal2 [expr {$c - 0.1}] [expr {min($y0, $e)}] [expr {$c + 0.1}] [expr {max($y0, $e)}]
+        set x1 [expr {max($c - $::run_w / 2.0, $xa)}]
+        set x2 [expr {min($c + $::run_w / 2.0, $xa + $lx)}]
+        set y2 [expr {$s * ($h + 0.1)}]
         rect metal2 $x1 [expr {min($y2, $e)}] $x2 [expr {max($y2, $e)}]
     }
     # draw the drain and source buses
@@ -191,11 +194,48 @@ proc bank {prefix bits x0 rail_w fixed_kind fixed_size} {
     set cmax [expr {max($cmax, $fixed_size)}]
     set yr0 [expr {$ys1 + max($cmax + 0.6, $rail_w + 0.48) + 1.0}]
     # place the fixed capacitor unit after the bits
-    set fu [expr {$fixed_size + 1.2}]
+    # A size of 0 leaves the fixed capacitors out.
+    set fu [expr {$fixed_size > 0 ? $fixed_size + 1.2 : 0.0}]
     set xf [expr {$xend + $fu / 2.0}]
     set bank_end [expr {$xend + $fu}]
     set band_end [expr {$xend - $::unit_gap}]
-
+    # choose each bias row's direction and node line
+    # A resistor runs right where it fits, else left, else the bank grows;
+    # its ground jog must stay clear of every node line and every other jog,
+    # so a node line may move off the bit's centre by up to 0.9 um.
+    set reach [expr {$::bias_l + 0.56}]
+    set dirs {}
+    set nodes {}
+    set jogs {}
+    foreach unit $units {
+        set xc [lindex $unit 0]
+        set pick {}
+        foreach try {{1 0} {-1 0} {1 0.9} {1 -0.9} {-1 0.9} {-1 -0.9}} {
+            lassign $try dir shift
+            if {abs($shift) > [lindex $unit 1] / 2.0} { continue }
+            set xn [expr {$xc + $shift}]
+            set xg [expr {$xn + $dir * $reach}]
+            if {$dir > 0 && $xg + 0.5 > $bank_end} { continue }
+            if {$dir < 0 && $xg - 0.5 < $x0} { continue }
+            set clear 1
+            set lines $nodes
+            foreach other [lrange $units [llength $nodes] end] { lappend lines [lindex $other 0] }
+            foreach line $lines {
+                if {abs($line - $xg) < 0.8} { set clear 0 }
+            }
+            foreach jog $jogs {
+                if {abs($jog - $xn) < 0.8 || abs($jog - $xg) < 0.8} { set clear 0 }
+            }
+            if {$clear} { set pick $try; break }
+        }
+        if {$pick eq {}} {
+            set pick {1 0}
+            set bank_end [expr {$xc + $reach + 0.5}]
+        }
+        lappend dirs [lindex $pick 0]
+        lappend nodes [expr {$xc + [lindex $pick 1]}]
+        lappend jogs [expr {[lindex $nodes end] + [lindex $pick 0] * $reach}]
+    }
     # draw each bit
     set k 0
     set ends {}
@@ -212,12 +252,13 @@ proc bank {prefix bits x0 rail_w fixed_kind fixed_size} {
         set cy [lindex $::code_y $k]
         rect metal4 0 [expr {$cy - 0.15}] [expr {$xa - 0.3}] [expr {$cy + 0.15}]
         # bias both switch ends through the resistor rows
-        set dir [expr {$xc + $::bias_l + 1.0 <= $bank_end ? 1 : -1}]
+        set dir [lindex $dirs $k]
+        set xn [lindex $nodes $k]
         foreach s {1 -1} {
             set yrow [expr {$s * ($yr0 + 0.5 + $::row_pitch * $k)}]
-            set xg [bias $xc $yrow $dir]
-            rect metal2 [expr {$xc - 0.15}] [expr {$s > 0 ? $ys1 - 0.5 : $yrow}] [expr {$xc + 0.15}] [expr {$s > 0 ? $yrow : -$ys1 + 0.5}]
-            contact_via $xc $yrow 2
+            set xg [bias $xn $yrow $dir]
+            rect metal2 [expr {$xn - 0.15}] [expr {$s > 0 ? $ys1 - 0.5 : $yrow}] [expr {$xn + 0.15}] [expr {$s > 0 ? $yrow : -$ys1 + 0.5}]
+            contact_via $xn $yrow 2
             contact_via $xg $yrow 3
             set yv [expr {$s * ($yr0 + 0.5 + $::row_pitch * [llength $bits])}]
             rect metal3 [expr {$xg - 0.15}] [expr {min($yrow, $yv)}] [expr {$xg + 0.15}] [expr {max($yrow, $yv)}]
@@ -226,16 +267,18 @@ proc bank {prefix bits x0 rail_w fixed_kind fixed_size} {
         incr k
     }
     # check that no ground jog lands on a node line
-    foreach unit $units {
+    foreach xn $nodes {
         foreach xg $ends {
-            if {abs([lindex $unit 0] - $xg) < 0.8} { error "bias jog at $xg meets a node line" }
+            if {abs($xn - $xg) < 0.8} { error "bias jog at $xg meets a node line" }
         }
     }
 
     # draw the fixed capacitors
-    set fc [kit fixed_$prefix cmim w=${fixed_size}u l=${fixed_size}u]
-    set fl [expr {$xf - $fixed_size / 2.0}]
-    if {$fixed_kind eq "ground"} {
+    if {$fixed_size <= 0} {
+        # leave them out
+    } elseif {$fixed_kind eq "ground"} {
+        set fc [kit fixed_$prefix cmim w=${fixed_size}u l=${fixed_size}u]
+        set fl [expr {$xf - $fixed_size / 2.0}]
         # one to ground from each rail, plates on the ground band
         place $fc 0 $fl $ys1
         place $fc 0 $fl [expr {-$ys1 - $fixed_size}]
@@ -243,6 +286,8 @@ proc bank {prefix bits x0 rail_w fixed_kind fixed_size} {
         set band_end $xf
     } else {
         # one across the rails, its bottom plate taken to the lower rail
+        set fc [kit fixed_$prefix cmim w=${fixed_size}u l=${fixed_size}u]
+        set fl [expr {$xf - $fixed_size / 2.0}]
         place $fc 0 $fl $ys1
         set yb [expr {-$ys1 - 0.48 - $rail_w}]
         rect metal5 [expr {$xf - 1.5}] [expr {$yb + 0.5}] [expr {$xf + 1.5}] $ys1

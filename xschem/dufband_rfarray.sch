@@ -22,12 +22,12 @@ C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=Cpri0b model=cap_cmim spiceprefix=X m
 C {lab_pin.sym} 260 -30 0 0 {name=l15 lab=pri_n}
 C {lab_pin.sym} 260 30 0 0 {name=l16 lab=b_pri0}
 T {9 fF a side, bit 0} 300 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Mpri0 w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04e-12 ad=1.14e-12 ps=1.336e-05 pd=6.76e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Mpri0 w=11.52u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.917e-12 ad=2.189e-12 ps=2.44e-05 pd=1.228e-05}
 C {lab_pin.sym} 540 -30 0 1 {name=l19 lab=a_pri0}
 C {lab_pin.sym} 500 0 0 0 {name=l20 lab=sw0}
 C {lab_pin.sym} 540 30 0 1 {name=l21 lab=b_pri0}
 C {lab_pin.sym} 540 0 0 1 {name=l22 lab=vss}
-T {6u: Q near 10 at 41 GHz} 560 40 0 0 0.2 0.2 {}
+T {11.52u: Q near 10 at 41 GHz, ss} 560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=Rpri0a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
 C {lab_pin.sym} 780 -30 0 0 {name=l25 lab=a_pri0}
 C {lab_pin.sym} 780 30 0 0 {name=l26 lab=vss}
@@ -44,12 +44,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=Cpri1b model=cap_cmim spiceprefix=X m
 C {lab_pin.sym} 0 230 0 0 {name=l37 lab=pri_n}
 C {lab_pin.sym} 0 290 0 0 {name=l38 lab=b_pri1}
 T {18 fF a side, bit 1} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=Mpri1 w=12u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.88e-12 ad=2.88e-12 ps=1.744e-05 pd=1.744e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=Mpri1 w=19.2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.528e-12 ad=3.648e-12 ps=3.976e-05 pd=1.996e-05}
 C {lab_pin.sym} 280 230 0 1 {name=l41 lab=a_pri1}
 C {lab_pin.sym} 240 260 0 0 {name=l42 lab=sw1}
 C {lab_pin.sym} 280 290 0 1 {name=l43 lab=b_pri1}
 C {lab_pin.sym} 280 260 0 1 {name=l44 lab=vss}
-T {12u: Q near 10 at 41 GHz} 300 300 0 0 0.2 0.2 {}
+T {19.2u: Q near 10 at 41 GHz, ss} 300 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 260 0 0 {name=Rpri1a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
 C {lab_pin.sym} 520 230 0 0 {name=l47 lab=a_pri1}
 C {lab_pin.sym} 520 290 0 0 {name=l48 lab=vss}
@@ -66,12 +66,12 @@ C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=Cpri2b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 1300 230 0 0 {name=l59 lab=pri_n}
 C {lab_pin.sym} 1300 290 0 0 {name=l60 lab=b_pri2}
 T {36 fF a side, bit 2} 1340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Mpri2 w=24u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.76e-12 ad=4.56e-12 ps=3.488e-05 pd=2.628e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Mpri2 w=42.24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.119e-11 ad=8.026e-12 ps=6.548e-05 pd=4.376e-05}
 C {lab_pin.sym} 20 490 0 1 {name=l63 lab=a_pri2}
 C {lab_pin.sym} -20 520 0 0 {name=l64 lab=sw2}
 C {lab_pin.sym} 20 550 0 1 {name=l65 lab=b_pri2}
 C {lab_pin.sym} 20 520 0 1 {name=l66 lab=vss}
-T {24u: Q near 10 at 41 GHz} 40 560 0 0 0.2 0.2 {}
+T {42.24u: Q near 10 at 41 GHz, ss} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 520 0 0 {name=Rpri2a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
 C {lab_pin.sym} 260 490 0 0 {name=l69 lab=a_pri2}
 C {lab_pin.sym} 260 550 0 0 {name=l70 lab=vss}
@@ -88,12 +88,12 @@ C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=Cpri3b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 1040 490 0 0 {name=l81 lab=pri_n}
 C {lab_pin.sym} 1040 550 0 0 {name=l82 lab=b_pri3}
 T {72 fF a side, bit 3} 1080 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=Mpri3 w=48u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.032e-11 ad=9.12e-12 ps=6.116e-05 pd=5.256e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=Mpri3 w=84.48u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.922e-11 ad=1.605e-11 ps=0.0001092 pd=8.752e-05}
 C {lab_pin.sym} 1320 490 0 1 {name=l85 lab=a_pri3}
 C {lab_pin.sym} 1280 520 0 0 {name=l86 lab=sw3}
 C {lab_pin.sym} 1320 550 0 1 {name=l87 lab=b_pri3}
 C {lab_pin.sym} 1320 520 0 1 {name=l88 lab=vss}
-T {48u: Q near 10 at 41 GHz} 1340 560 0 0 0.2 0.2 {}
+T {84.48u: Q near 10 at 41 GHz, ss} 1340 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=Rpri3a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
 C {lab_pin.sym} 0 750 0 0 {name=l91 lab=a_pri3}
 C {lab_pin.sym} 0 810 0 0 {name=l92 lab=vss}
@@ -110,12 +110,12 @@ C {sg13g2_pr/cap_cmim.sym} 780 780 0 0 {name=Csec0b model=cap_cmim spiceprefix=X
 C {lab_pin.sym} 780 750 0 0 {name=l103 lab=sec_n}
 C {lab_pin.sym} 780 810 0 0 {name=l104 lab=b_sec0}
 T {54 fF a side, bit 0} 820 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=Msec0 w=36u l=0.13u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.44e-12 ad=7.44e-12 ps=4.372e-05 pd=4.372e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=Msec0 w=64.8u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.426e-11 ad=1.426e-11 ps=7.996e-05 pd=7.996e-05}
 C {lab_pin.sym} 1060 750 0 1 {name=l107 lab=a_sec0}
 C {lab_pin.sym} 1020 780 0 0 {name=l108 lab=sw0}
 C {lab_pin.sym} 1060 810 0 1 {name=l109 lab=b_sec0}
 C {lab_pin.sym} 1060 780 0 1 {name=l110 lab=vss}
-T {36u: Q near 10 at 41 GHz} 1080 820 0 0 0.2 0.2 {}
+T {64.8u: Q near 10 at 41 GHz, ss} 1080 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 780 0 0 {name=Rsec0a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
 C {lab_pin.sym} 1300 750 0 0 {name=l113 lab=a_sec0}
 C {lab_pin.sym} 1300 810 0 0 {name=l114 lab=vss}
@@ -132,12 +132,12 @@ C {sg13g2_pr/cap_cmim.sym} 520 1040 0 0 {name=Csec1b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 520 1010 0 0 {name=l125 lab=sec_n}
 C {lab_pin.sym} 520 1070 0 0 {name=l126 lab=b_sec1}
 T {108 fF a side, bit 1} 560 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=Msec1 w=72u l=0.13u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.488e-11 ad=1.368e-11 ps=8.744e-05 pd=7.884e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=Msec1 w=129.6u l=0.13u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.678e-11 ad=2.678e-11 ps=0.0001477 pd=0.0001477}
 C {lab_pin.sym} 800 1010 0 1 {name=l129 lab=a_sec1}
 C {lab_pin.sym} 760 1040 0 0 {name=l130 lab=sw1}
 C {lab_pin.sym} 800 1070 0 1 {name=l131 lab=b_sec1}
 C {lab_pin.sym} 800 1040 0 1 {name=l132 lab=vss}
-T {72u: Q near 10 at 41 GHz} 820 1080 0 0 0.2 0.2 {}
+T {129.6u: Q near 10 at 41 GHz, ss} 820 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 1040 0 0 {name=Rsec1a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
 C {lab_pin.sym} 1040 1010 0 0 {name=l135 lab=a_sec1}
 C {lab_pin.sym} 1040 1070 0 0 {name=l136 lab=vss}
@@ -154,12 +154,12 @@ C {sg13g2_pr/cap_cmim.sym} 260 1300 0 0 {name=Csec2b model=cap_cmim spiceprefix=
 C {lab_pin.sym} 260 1270 0 0 {name=l147 lab=sec_n}
 C {lab_pin.sym} 260 1330 0 0 {name=l148 lab=b_sec2}
 T {216 fF a side, bit 2} 300 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=Msec2 w=144u l=0.13u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.856e-11 ad=2.736e-11 ps=0.0001663 pd=0.0001577}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=Msec2 w=259.2u l=0.13u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.357e-11 ad=4.925e-11 ps=0.0002954 pd=0.000266}
 C {lab_pin.sym} 540 1270 0 1 {name=l151 lab=a_sec2}
 C {lab_pin.sym} 500 1300 0 0 {name=l152 lab=sw2}
 C {lab_pin.sym} 540 1330 0 1 {name=l153 lab=b_sec2}
 C {lab_pin.sym} 540 1300 0 1 {name=l154 lab=vss}
-T {144u: Q near 10 at 41 GHz} 560 1340 0 0 0.2 0.2 {}
+T {259.2u: Q near 10 at 41 GHz, ss} 560 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 1300 0 0 {name=Rsec2a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
 C {lab_pin.sym} 780 1270 0 0 {name=l157 lab=a_sec2}
 C {lab_pin.sym} 780 1330 0 0 {name=l158 lab=vss}
@@ -176,12 +176,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=Csec3b model=cap_cmim spiceprefix=X 
 C {lab_pin.sym} 0 1530 0 0 {name=l169 lab=sec_n}
 C {lab_pin.sym} 0 1590 0 0 {name=l170 lab=b_sec3}
 T {432 fF a side, bit 3} 40 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1560 0 0 {name=Msec3 w=288u l=0.13u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.592e-11 ad=5.472e-11 ps=0.000324 pd=0.0003154}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1560 0 0 {name=Msec3 w=518.4u l=0.13u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.028e-10 ad=9.85e-11 ps=0.0005615 pd=0.0005321}
 C {lab_pin.sym} 280 1530 0 1 {name=l173 lab=a_sec3}
 C {lab_pin.sym} 240 1560 0 0 {name=l174 lab=sw3}
 C {lab_pin.sym} 280 1590 0 1 {name=l175 lab=b_sec3}
 C {lab_pin.sym} 280 1560 0 1 {name=l176 lab=vss}
-T {288u: Q near 10 at 41 GHz} 300 1600 0 0 0.2 0.2 {}
+T {518.4u: Q near 10 at 41 GHz, ss} 300 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 1560 0 0 {name=Rsec3a model=rppd spiceprefix=X m=1 b=0 w=0.5u l=20u body=vss}
 C {lab_pin.sym} 520 1530 0 0 {name=l179 lab=a_sec3}
 C {lab_pin.sym} 520 1590 0 0 {name=l180 lab=vss}
@@ -190,15 +190,7 @@ C {sg13g2_pr/rppd.sym} 780 1560 0 0 {name=Rsec3b model=rppd spiceprefix=X m=1 b=
 C {lab_pin.sym} 780 1530 0 0 {name=l183 lab=b_sec3}
 C {lab_pin.sym} 780 1590 0 0 {name=l184 lab=vss}
 T {10 k: holds the off switch at vss} 820 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1560 0 0 {name=Cpri_p model=cap_cmim spiceprefix=X m=1 w=4.90u l=4.90u}
-C {lab_pin.sym} 1040 1530 0 0 {name=l187 lab=pri_p}
-C {lab_pin.sym} 1040 1590 0 0 {name=l188 lab=vss}
-T {36 fF: sets code 0 above the top of the range} 1080 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 1560 0 0 {name=Cpri_n model=cap_cmim spiceprefix=X m=1 w=4.90u l=4.90u}
-C {lab_pin.sym} 1300 1530 0 0 {name=l191 lab=pri_n}
-C {lab_pin.sym} 1300 1590 0 0 {name=l192 lab=vss}
-T {36 fF: sets code 0 above the top of the range} 1340 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=Csec model=cap_cmim spiceprefix=X m=1 w=9.49u l=9.49u}
+C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=Csec model=cap_cmim spiceprefix=X m=1 w=3.20u l=3.20u}
 C {lab_pin.sym} 0 1790 0 0 {name=l195 lab=sec_p}
 C {lab_pin.sym} 0 1850 0 0 {name=l196 lab=sec_n}
-T {135 fF differential: secondary at six times the primary} 40 1860 0 0 0.2 0.2 {}
+T {15 fF differential: sets the secondary's code 0} 40 1860 0 0 0.2 0.2 {}
