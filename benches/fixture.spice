@@ -19,7 +19,11 @@
 vsupply vdd 0 {vdd}
 
 * sense the reference current from benches/reference.spice
+* The pin carries its route's capacitance. Without it the bench mirror's
+* cascode output is a bare high-impedance node, and the integration rang
+* from step to step on the iref meter by 1.4 %.
 viref iref_bench iref 0
+cpin_iref iref 0 100f
 
 * drive the digital pins through 1 kohm with 50 ps edges
 ven en_drive 0 pulse({en0*vdd} {en1*vdd} {en_delay} 50p 50p 1 2)

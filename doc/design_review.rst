@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan. Each row below is a fault that they showed with a
 failing case, the fix now in the design, and the test or run that covers it.
 R1 to R8 come from the first review, C1 to C4 from a second review of the plan
-and the specification. A run named here is one bench of ``signoff/dufband.toml``
+and the specification, D1 to D5 from a review of the first landing, and L1 to
+L5 from a review of the plan for drawing the core. A run named here is one bench of ``signoff/dufband.toml``
 unless the row says otherwise.
 
 .. list-table::
@@ -93,35 +94,35 @@ unless the row says otherwise.
      - At ss_cold the quad's bases would need to sit above the supply, and the
        tail would fall into triode, so the quad's current would follow the LO.
      - high
-     - The quad's bases are fed from switched vdd through a PMOS switch in
-       dufband_bias, and the tail's reference unit runs with about 0.2 V on its
-       drain, like the tail. The quad uses Nx=2 devices for 30 mV less Vbe.
-       At ss_cold the tail still carries 3.16 mA with the LO off against
-       3.62 mA with it on, for 4 mA intended, so the case stays open
+     - The quad's bases are fed from switched vdd, the quad uses Nx=2 devices,
+       and the tail's gate comes from a replica loop: one tail finger runs at
+       the quad's own emitter voltage, set by a replica pair on the quad's
+       bases, and the bias forces 100 uA through it. The LO now moves the
+       tail by 1 to 5 %, but at ss_cold with the LO on the tail is still
+       12 % under its typical value after three attempts
        (``doc/failures/tail_follows_lo.rst``).
      - Bench ``gain`` prints the tail current with the LO off and on at every
-       corner; the case stands in ``signoff/pending``.
+       corner; the case stands in ``signoff/pending`` as ``quad_tail_lo``.
    * - C2
      - Code 0 with the plan's peak ratio leaves the upper peak short of
        43.5 GHz, worse at high MIM values and after extraction.
      - high
-     - Code 0 is set by the top of the range: fixed capacitance was lowered
-       until code 0's upper lobe stays within 3 dB of its peak up to 46 GHz at
-       tt on the schematic, and the array units were raised to keep code 15
-       below 24 GHz. Extracted wiring will lower it, which the drawn core must
-       check.
-     - Bench ``gain`` at 41 and 43.5 GHz prints the peaks of the chosen code;
-       rows gain_41 and gain_43p5.
+     - Code 0 is set by the top of the range. After drawing, the RF array's
+       fixed capacitors on the primary were removed and the secondary's cut
+       to 15 fF, so that code 0 with its drawn wiring sits at 40.6 and
+       240 fF, against 40.7 and 259 fF on the schematic before drawing.
+     - Rows gain_41 and gain_43p5 on the extracted core; the bank rows of
+       ``signoff/dufband_core.toml``.
    * - C3
      - Rows that need the extracted core are judged in a schematic
        configuration, so a wiring loss or a DRC or LVS error would not stop a
        release.
      - high
-     - The drawn core gets its own configuration of kind analog that runs the
-       gain, mismatch, wake and gain_43p5 rows on the extracted netlist with
-       the coils put back.
-     - Not built yet: the drawn core and its configuration stand in
-       ``signoff/pending``.
+     - ``signoff/dufband_core.toml`` (kind analog) checks DRC, LVS and
+       extraction of the five drawn blocks and holds a row on each, and
+       ``signoff/dufband.toml`` simulates their extracted netlists with the
+       coils put back for every whole-macro row.
+     - Both configurations in ``make test``.
    * - C4
      - A band of 1.1 GHz centred on 7.6 GHz passes a full-width bandwidth
        figure while 8.4 GHz is 5 dB down.
@@ -130,3 +131,87 @@ unless the row says otherwise.
        edges, and zero when 8 GHz lies outside the band.
      - ``tests/test_meas_bandwidth.py`` (an off-centre band on each side);
        bench ``ifbw``.
+   * - D1
+     - The bench's reference mirror delivered 88 to 90 uA instead of 100 uA,
+       because its diode and output sat at different drain voltages.
+     - medium
+     - ``benches/reference.spice`` is a wide-swing cascode mirror: 100.0 to
+       100.3 uA for pin voltages from 0 to 0.70 V at tt, ss and ff, -40 to
+       85 C (``doc/failures/bench_reference_short.rst``).
+     - ``iref_ua`` printed by benches ``gain`` and ``wake``.
+   * - D2
+     - Every bias current set by a ratio of two npn13G2 instances spreads by
+       about 14 % under mismatch, and the quad tail, the Gm bias and the
+       buffer's reference each ran through one.
+     - high
+     - The tail's reference comes from iref through MOS alone, and the Gm
+       replica is four separately drawn units. The sigma budget is in
+       ``doc/failures/bias_mismatch_spread.rst``.
+     - The tail current printed with each mismatch sample; ``make mismatch``
+       (``doc/records/mismatch_tt_26.txt``).
+   * - D3
+     - The coil models left common mode undefined, so the quad's 2LO common
+       mode could swing its collectors into saturation.
+     - high
+     - Each winding's halves are coupled and the coupling between windings
+       cancels for common mode, with the differential L, k and Q kept. The
+       quad's IF capacitance is drawn as two capacitors to vss, a path for
+       the 2LO common mode (``doc/failures/coil_common_mode.rst``).
+     - ``lo_if_dbm``, ``lo2_if_dbm`` and ``quad_vcb_min_v`` printed by bench
+       ``gain``; row quad_vcb_min of ``signoff/dufband_core.toml``.
+   * - D4
+     - The high range runs on code 0's upper skirt, which the drawn wiring
+       pulls down.
+     - medium
+     - The RF array's fixed capacitance was lowered by what the wiring adds,
+       and its switches were redrawn with wider fingers to keep the ratio and
+       Q (``doc/failures/rf_single_peak.rst``).
+     - Rows gain_41 and gain_43p5 on the extracted core.
+   * - D5
+     - Every log prints "The temperature limiting function received NaN".
+     - low
+     - The npn13G2's self-heating at exactly zero bias on the first Newton
+       iteration prints it; no figure depends on it
+       (``doc/failures/temperature_nan.rst``).
+     - The note's single-device decks.
+   * - L1
+     - Redrawing the tail's MOS unit leaves the HBT ratio that sets the
+       spread.
+     - high
+     - The sigma budget came first; the fix removes the HBT ratio from the
+       tail and averages the Gm replica. D2 and C1 are recorded as separate
+       attempts.
+     - ``doc/records/mismatch_tt_26.txt``.
+   * - L2
+     - Magic extracts no inductance, cap_cmim carries none, and the blocks are
+       joined by hand-written SPICE, so the extracted high range would be
+       optimistic.
+     - high
+     - ``spice/dufband_core.spice`` gives every RF route its series
+       inductance and capacitance from the floorplan, and each RF bank its
+       plate and feed inductance from the kit's cap_rfcmim model. The coil
+       models state their reference plane.
+     - Rows gain_41 and gain_43p5 on the extracted core.
+   * - L3
+     - Block rows that cannot hold at four corners: peaks of codes 0 and 15,
+       the open tail case, a quad bench with open coil ports.
+     - medium
+     - The block rows are the bank's capacitance ratio and Q, the Gm stage's
+       Rollett K, the quad's least collector-to-base voltage in both coils and
+       the bias settling.
+     - The rows of ``signoff/dufband_core.toml``.
+   * - L4
+     - The extracted netlist has one device a finger, which could make CI's
+       gain runs too slow.
+     - medium
+     - DC devices and the RF switches are drawn with fewer, wider fingers,
+       and one extracted gain run at ss_cold was timed before the rows
+       switched.
+     - The CI time in the README.
+   * - L5
+     - A crossing corner in the main configuration puts every locked row
+       there, and crossings on the schematic no longer describe the design.
+     - medium
+     - The crossings run from ``benches/crossings.toml``, which includes the
+       main configuration, on the extracted design.
+     - ``make crossings`` (``doc/records/crossings.txt``).

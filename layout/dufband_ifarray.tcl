@@ -20,7 +20,7 @@ set switch_l 0.13
 set bias_w 0.5
 set bias_l 20
 set damp_w 1.0
-set damp_l 8.18
+set damp_l 6.5
 # fixed capacitor: lower this to make room for wiring capacitance
 set fixed_sec 8.36
 

@@ -30,7 +30,7 @@ set feed_l     6
 set term_w     4.5     ;# R3 R4
 set term_l     0.6
 set damp_w     1       ;# R5
-set damp_l     8.18
+set damp_l     6.5
 set lo_cap     8       ;# C1 C2, um square
 set if_cap     17.31   ;# C3 C4, um square
 

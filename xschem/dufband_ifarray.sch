@@ -194,7 +194,7 @@ C {sg13g2_pr/cap_cmim.sym} 1040 1560 0 0 {name=Cfix model=cap_cmim spiceprefix=X
 C {lab_pin.sym} 1040 1530 0 0 {name=l187 lab=sec_p}
 C {lab_pin.sym} 1040 1590 0 0 {name=l188 lab=sec_n}
 T {105 fF: centres the IF secondary at mid code with the drawn wiring} 1080 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 1560 0 0 {name=Rdamp model=rppd spiceprefix=X m=1 b=0 w=1u l=8.18u body=vss}
+C {sg13g2_pr/rppd.sym} 1300 1560 0 0 {name=Rdamp model=rppd spiceprefix=X m=1 b=0 w=1u l=6.5u body=vss}
 C {lab_pin.sym} 1300 1530 0 0 {name=l191 lab=sec_p}
 C {lab_pin.sym} 1300 1590 0 0 {name=l192 lab=sec_n}
-T {2.2 k: damps the IF pair to a flat 1 dB band} 1340 1600 0 0 0.2 0.2 {}
+T {1.75 k: damps the IF pair, with the drawn array's switch loss, to a 1 dB band over 0.8 GHz} 1340 1600 0 0 0.2 0.2 {}

@@ -79,10 +79,10 @@ C {sg13g2_pr/cap_cmim.sym} 1560 260 0 0 {name=C4 model=cap_cmim spiceprefix=X m=
 C {lab_pin.sym} 1560 230 0 0 {name=l68 lab=if_n}
 C {lab_pin.sym} 1560 290 0 0 {name=l69 lab=vss}
 T {450 fF to vss, the other half} 1600 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R5 model=rppd spiceprefix=X m=1 b=0 w=1u l=8.18u body=vss}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R5 model=rppd spiceprefix=X m=1 b=0 w=1u l=6.5u body=vss}
 C {lab_pin.sym} 0 490 0 0 {name=l70 lab=if_p}
 C {lab_pin.sym} 0 550 0 0 {name=l71 lab=if_n}
-T {2.2 k: damps the IF pair to a flat 1 dB band} 40 560 0 0 0.2 0.2 {}
+T {1.75 k: damps the IF pair, with the drawn array's switch loss, to a 1 dB band over 0.8 GHz} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1040 0 0 {name=Qreplica_p model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 1010 0 1 {name=l100 lab=tail_sense}
 C {lab_pin.sym} -20 1040 0 0 {name=l101 lab=base_p}
