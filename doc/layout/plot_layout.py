@@ -19,31 +19,38 @@ LAYERS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g
 BLOCKS = ("dufband_gm", "dufband_rfarray", "dufband_quad", "dufband_ifarray", "dufband_bias")
 
 # Place each block's lower left corner in um, around the coil terminals
-# The RF coil sits between the Gm stage and the quad with the RF array at its
-# terminals; the IF coil sits above the quad with the IF array beside it.
+# The Gm stage feeds the RF coil's primary from below the RF array, whose
+# primary bank sits at the primary's terminals and secondary bank at the
+# secondary's; the quad takes the secondary beside the array and drives the
+# IF coil above it, with the IF array at the IF coil's terminals.
 PLACES = {
     "dufband_gm": (0, 0),
-    "dufband_rfarray": (0, 60),
-    "dufband_quad": (70, 140),
-    "dufband_ifarray": (150, 140),
-    "dufband_bias": (240, 0),
+    "dufband_rfarray": (0, 46),
+    "dufband_quad": (112, 60),
+    "dufband_ifarray": (186, 60),
+    "dufband_bias": (-106, 0),
 }
 COILS = {
-    "xfmr_gm": (0, -90, 60, -10),
-    "xfmr_rf": (50, 10, 140, 55),
-    "xfmr_if": (70, 200, 240, 320),
+    "xfmr_gm": (0, -75, 50, -10),
+    "xfmr_rf": (60, -75, 170, 40),
+    "xfmr_if": (112, 120, 265, 230),
+    "dufband_ifbuf (not drawn)": (186, 0, 265, 50),
 }
 
 
 def render(layout_path, png_path, width):
     """Render one GDS file to a PNG of the given width in pixels."""
+    layout = db.Layout()
+    layout.read(str(layout_path))
+    box = layout.top_cell().dbbox()
+    height = max(150, int(width * box.height() / box.width()))
     view = lay.LayoutView()
+    view.set_config("text-visible", "false")
+    view.set_config("background-color", "#ffffff")
     view.load_layout(str(layout_path), True)
     view.load_layer_props(str(LAYERS))
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / box.width()))
     view.save_image(str(png_path), width, height)
     print(f"plot_layout: wrote {png_path.relative_to(ROOT)} ({width} x {height})", flush=True)
 
