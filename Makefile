@@ -92,10 +92,12 @@ mismatch: all
 	$(PYTHON) benches/mismatch_record.py
 
 # run each block's shortest bench at the crossings and record it
+# A missed row must not stop the target: the record keeps misses, and it
+# refuses a run that printed no figure.
 CROSSINGS := ff_hot_low,slow_active_fast_passive,fast_active_slow_passive
 crossings: all
-	signoff sim benches/crossings.toml pd wake s11 rollett --samples 0 --out build/crossings/short \
+	-signoff sim benches/crossings.toml pd wake s11 rollett --samples 0 --out build/crossings/short \
 		--corner $(CROSSINGS)
-	signoff sim benches/crossings.toml gain --samples 0 --out build/crossings/gain \
+	-signoff sim benches/crossings.toml gain --samples 0 --out build/crossings/gain \
 		--corner $(CROSSINGS) --at rf_ghz=24.25,26,41,43.5
 	$(PYTHON) benches/crossings_record.py

@@ -17,7 +17,7 @@ set sw_ng      4
 set hold_w     0.5     ;# R1 R2
 set hold_l     20
 set load_w     1       ;# R3
-set load_l     11.2
+set load_l     8
 
 # npn13G2 Nx=2 geometry from its PCell, relative to the cell origin
 # A different Nx moves these: read the PCell printout and update them.

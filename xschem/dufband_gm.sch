@@ -63,7 +63,7 @@ C {sg13g2_pr/rppd.sym} 780 260 0 0 {name=R2 model=rppd spiceprefix=X m=1 b=0 w=0
 C {lab_pin.sym} 780 230 0 0 {name=l56 lab=low_n}
 C {lab_pin.sym} 780 290 0 0 {name=l57 lab=vss}
 T {10 k: holds the off switch at vss} 820 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=R3 model=rppd spiceprefix=X m=1 b=0 w=1u l=11.2u body=vss}
+C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=R3 model=rppd spiceprefix=X m=1 b=0 w=1u l=8u body=vss}
 C {lab_pin.sym} 1040 230 0 0 {name=l60 lab=coll_p}
 C {lab_pin.sym} 1040 290 0 0 {name=l61 lab=coll_n}
-T {3 k: output loss that holds Rollett K above 1} 1080 300 0 0 0.2 0.2 {}
+T {2.2 k: output loss that holds Rollett K above 1, the fast-HBT slow-passive crossing included} 1080 300 0 0 0.2 0.2 {}

@@ -15,3 +15,11 @@ Fix
    A 3 kohm rppd across the collectors. K is at least 1.2 at ff and 1.6 at
    tt; the conversion gain moved by less than 0.3 dB. Base resistors of 30 and
    80 ohm did not lift K above 0.3.
+
+Crossing
+   The fast-HBT slow-passive crossing on the extracted Gm stage gave K 0.953
+   at 60 GHz (``make crossings``), because the slow rppd raises the
+   collector resistor and with it the stage's output Q. The resistor went
+   from 3 to 2.2 kohm (l 11.2 to 8 um). K is now 1.52 at that crossing and
+   1.41 at ff, its least at the locked corners, and the gain at 26 GHz at
+   ss is -3.14 dB on the extracted core.
