@@ -24,7 +24,10 @@ def figure(folder, name):
         path = folder / log
         if not path.exists():
             continue
-        for line in path.read_text().splitlines():
+        text = path.read_text()
+        if "Traceback" in text:
+            return None
+        for line in text.splitlines():
             head, _, value = line.partition(" = ")
             if head.strip() == name:
                 return float(value.split()[0])

@@ -34,9 +34,11 @@ window = t >= t[-1] - PERIODS / GRID_HZ
 figure("tail_lo_on_ma", float(np.mean(run["itail"][window])) * 1e3)
 
 # Report the LO and 2LO leaking to the IF port
+# The LO may sit on a quarter-GHz step (24.25 GHz RF), so its DFT takes the
+# same window as one period of a grid of GRID_HZ / PERIODS.
 lo_hz = rf_ghz * 1e9 - IF_HZ
 for name, f in (("lo_if_dbm", lo_hz), ("lo2_if_dbm", 2 * lo_hz)):
-    figure(name, tone_dbm(tone_phasor(t, run["v(if_out)"], f, GRID_HZ, PERIODS)))
+    figure(name, tone_dbm(tone_phasor(t, run["v(if_out)"], f, GRID_HZ / PERIODS, 1)))
 
 # Report the quad's least collector-to-base voltage
 vcb = np.vstack([run[name][window] for name in ("vcb1", "vcb2", "vcb3", "vcb4")])

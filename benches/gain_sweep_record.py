@@ -31,7 +31,7 @@ points.sort()
 
 # Write the record
 lines = [
-    "Conversion gain across both ranges after the trim, tt, schematic",
+    "Conversion gain across both ranges after the trim, tt, extracted core",
     "Written by benches/gain_sweep_record.py from `make gain-sweep`; do not edit by hand.",
     "",
     "RF (GHz)  rf_code  if_code  gain (dB)",
@@ -50,7 +50,7 @@ for low, high in ((24.0, 30.0), (36.5, 44.0)):
 axes.axhline(LIMIT_DB, color="tab:red", linestyle="--", label="specification, -6 dB")
 axes.set_xlabel("RF frequency (GHz)")
 axes.set_ylabel("conversion gain (dB)")
-axes.set_title("dufband-mixer at tt, schematic, after the trim", fontsize=9)
+axes.set_title("dufband-mixer at tt, extracted core, after the trim", fontsize=9)
 axes.grid(True, alpha=0.3)
 axes.legend(fontsize=8)
 figure.tight_layout()

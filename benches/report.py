@@ -33,6 +33,8 @@ def figure(name, value, unit_format="%.4g"):
 def printed(log, name):
     """Return the number that a log printed as name = number, or stop with the log's path."""
     text = log.read_text() if log.exists() else ""
+    if "Traceback" in text:
+        sys.exit(f"{log} ends in a Python error, so its figures are not taken")
     match = re.search(rf"^{re.escape(name)} = (\S+)$", text, re.MULTILINE)
     if not match:
         sys.exit(f"no {name} printed in {log}")

@@ -66,6 +66,9 @@ A row marked pending stands in `signoff/pending` with its reason. The specificat
 | ngspice 45 | Every bench, with the kit's compiled models |
 | xschem | Netlists of the leaf cells |
 | yosys | Synthesis of the control logic into sg13g2 cells |
+| Magic | The core's layouts, one Tcl script a block, and their extraction (through `signoff`) |
+| KLayout (its Python module) | The kit's PCells for the layouts, the kit's DRC deck (through `signoff`) and the layout pictures |
+| netgen | LVS of each drawn block (through `signoff`) |
 | Python 3.11 with numpy, scikit-rf, pytest and matplotlib | The measurement package `meas/`, its tests and the plots (`requirements.txt`) |
 
 The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
@@ -80,7 +83,7 @@ The macro is `dufband_mixer` in `spice/dufband_mixer.spice`. It includes `dufban
 | rf_p, rf_n | input | RF, 100 ohm differential, AC-coupled on chip |
 | lo_p, lo_n | input | LO sine, RF - 8 GHz, 0 dBm available differential power, terminated in 50 ohm a side and AC-coupled on chip |
 | if_out | output | 8 GHz IF into 50 ohm, AC-coupled on chip |
-| iref | input | 100 uA from a current source, sunk at about one Vbe |
+| iref | input | 100 uA from a current source, sunk through an NMOS diode at 0.40 to 0.53 V; give the source at least 0.7 V of compliance |
 | en | input | high: on; low: every bias off, every switch off, iref path open |
 | range | input | low: 24.25 to 29.5 GHz; high: 37 to 43.5 GHz |
 | rf_code[3:0] | input | RF array code; a larger code lowers both peaks |
@@ -92,11 +95,14 @@ Digital pins take 1.2 V CMOS levels. Pick the RF code with the largest current i
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells into `build/xschem/` and synthesises the logic into `build/ctrl/` |
+| `make` | Netlists the leaf cells into `build/xschem/`, synthesises the logic into `build/ctrl/` and draws the core's blocks into `build/layout/` |
+| `make layout` | Draws the five core blocks from their Magic scripts into `build/layout/` |
 | `make sim` | Runs the typical conversion at 28 GHz and prints it |
 | `make test` | The test command: the measurement tests, the logic's transistor check, `signoff run` on every configuration in `signoff/`, and `signoff/pending` |
 | `make ifbw-lo` | Repeats the IF bandwidth with LO-stepped transients at tt and records it in `doc/records/ifbw_lo_stepped.txt` |
 | `make gain-sweep` | Sweeps the conversion gain across both ranges at tt, records it in `doc/records/gain_sweep_tt.txt` and plots `doc/gain_tt.png` |
+| `make mismatch` | Runs 24 mismatch samples of the gain bench at tt and 26 GHz and records each sample's tail current and gain in `doc/records/mismatch_tt_26.txt` |
+| `make crossings` | Runs pd, wake, s11, rollett and gain (24.25, 26, 41 and 43.5 GHz) at the crossings of the specification's ranges from `benches/crossings.toml`, and records them in `doc/records/crossings.txt` |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -107,8 +113,9 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | `xschem/` | Leaf cells and symbols: dufband_gm, dufband_rfarray, dufband_quad, dufband_ifarray, dufband_ifbuf, dufband_bias |
 | `spice/` | `coils.spice`, `dufband_core.spice`, `dufband_mixer.spice` |
 | `rtl/` | The control logic and its synthesis script |
-| `benches/` | One ngspice deck a bench, the shared fixture and trim, and the post scripts; `blocks/` holds block benches that run outside CI |
+| `benches/` | One ngspice deck a bench, the shared fixture and trim, and the post scripts; `core/` holds the drawn blocks' own benches, `blocks/` a block bench that runs outside CI |
+| `layout/` | One Magic Tcl script a drawn block, and `kit_pcell.py`, which writes one kit PCell to GDS for them |
 | `meas/` | The measurement package (tone DFT, gain, bandwidth, intercept, stability, settling) |
 | `tests/` | Tests of `meas/`, the logic's transistor check, test inputs in `cases/`, planted faults in `faults/` |
-| `signoff/` | The configuration, the copy of the locked limits, and `pending` |
-| `doc/` | The design review table, design-failure notes in `failures/`, recorded sweeps in `records/`, and plots |
+| `signoff/` | The two configurations (`dufband.toml` for the whole macro, `dufband_core.toml` for the drawn blocks), the copies of the locked limits, and `pending` |
+| `doc/` | The design review table, design-failure notes in `failures/`, recorded runs in `records/`, the layout pictures and their script in `layout/`, and plots |
