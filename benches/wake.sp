@@ -8,9 +8,13 @@ dufband-mixer wake-up
 .include benches/fixture.spice
 .include benches/trim.spice
 
+* integrate with gear in the netlist
+* An option set in .control did not hold through reset here: the iref meter
+* rang from step to step by up to 9 % at ff, as trapezoidal integration does.
+.options method=gear reltol=1e-4
+
 * step en with LO and RF off, then record every bias current
 .control
-option method=gear reltol=1e-4
 alterparam en0=0
 alterparam en1=1
 alterparam en_delay=20n
