@@ -98,8 +98,8 @@ unless the row says otherwise.
        and the tail's gate comes from a replica loop: one tail finger runs at
        the quad's own emitter voltage, set by a replica pair on the quad's
        bases, and the bias forces 100 uA through it. The LO now moves the
-       tail by 1 to 5 %, but at ss_cold with the LO on the tail is still
-       12 % under its typical value after three attempts
+       tail by 0 to 2 %, but at ss_cold with the LO on the tail is still
+       11.6 % under its typical value after three attempts
        (``doc/failures/tail_follows_lo.rst``).
      - Bench ``gain`` prints the tail current with the LO off and on at every
        corner; the case stands in ``signoff/pending`` as ``quad_tail_lo``.

@@ -27,11 +27,16 @@ Attempts
       bias block forces 100 uA through it with a PMOS source into the replica
       collectors and drives its gate, and the 40-finger tail's gate, from a
       source follower. The tail's reference now comes from iref through MOS
-      alone. On the schematic, with the LO off and on, the tail carries
-      4.30 and 4.24 mA at tt, 4.06 and 3.92 mA at ss, 3.88 and 3.78 mA at
-      ss_cold and 4.65 and 4.58 mA at ff. The LO now moves it by 1 to 5 %
-      instead of 9 to 15 %, but with the LO on at ss_cold it is 12 % under its
-      typical value, against the 10 % that the case asks for.
+      alone. On the schematic prototype, with the LO off and on, the tail
+      carried 4.30 and 4.24 mA at tt, 4.06 and 3.92 mA at ss, 3.88 and
+      3.78 mA at ss_cold and 4.65 and 4.58 mA at ff. On the extracted core
+      (the gain bench of the whole CI run, at 28 and 41 GHz) it carries 4.30
+      and 4.26 mA at tt, 4.04 and 4.04 mA at ss, 3.88 and 3.80 mA at ss_cold
+      and 4.62 and 4.61 mA at ff. The LO now moves it by 0 to 2 % instead of
+      9 to 15 %, but with the LO on at ss_cold it is 11.6 % under its typical
+      value, against the 10 % that the case asks for. Under mismatch
+      (``make mismatch``, 24 samples at tt) its sigma is 2.0 %, inside the
+      5 % that the case asks for.
 
 Status
    Open after three attempts, and listed in ``signoff/pending`` with the

@@ -1,8 +1,8 @@
 # dufband-mixer
 
-dufband-mixer is a dual-band down-conversion mixer macro on IHP SG13G2. It takes RF from 24.25 to 43.5 GHz at a 100 ohm differential port, in a low range (24.25 to 29.5 GHz) and a high range (37 to 43.5 GHz), and delivers an 8 GHz IF into 50 ohm. It is meant for the IF-interface receive path of a 5G NR FR2 handset, where one mixer and one LO route replace a Gilbert cell per band group. The LO comes from outside, 8 GHz below RF, at 0 dBm. The macro powers down to under 1 uA and wakes within a symbol.
+dufband-mixer is a dual-band down-conversion mixer macro on IHP SG13G2. It takes RF from 24.25 to 43.5 GHz at a 100 ohm differential port, in a low range (24.25 to 29.5 GHz) and a high range (37 to 43.5 GHz), and delivers an 8 GHz IF into 50 ohm. It is meant for the IF-interface receive path of a 5G NR FR2 handset, where one mixer and one LO route replace a Gilbert cell per band group. The LO comes from outside, 8 GHz below RF, at 0 dBm. The macro powers down to under 2 uA and wakes within a symbol.
 
-The design rests on a capacitor-tuned current-to-current coupled resonator (k = 0.38) between the Gm stage and the switching quad. Its two coupled modes sit about 1.4 apart in frequency. Loaded by the quad, they form a lower peak and a broad upper lobe, and one 4-bit cap_cmim code on both windings retunes them, so one resonator serves both ranges.
+The design rests on a capacitor-tuned current-to-current coupled resonator (k = 0.38) between the Gm stage and the switching quad. Its two coupled modes sit about 1.3 apart in frequency, and one 4-bit cap_cmim code on both windings retunes them, so one resonator serves both ranges. The high range runs on code 0's upper peak.
 
 ## Block diagram
 
@@ -28,35 +28,61 @@ The design rests on a capacitor-tuned current-to-current coupled resonator (k = 
 
 ## Results
 
-Every figure below comes from the schematic: the leaf cells are xschem netlists of kit devices with estimated wire loads, the coils are lumped models, and the control logic is its synthesised gate netlist on transistors. No layout exists yet, so no figure is extracted. The figures were made by one whole run of `signoff run signoff/dufband.toml` (the run that `make test` makes) on commit 44320af, on 2026-12-20, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). Mismatch rows take 8 fixed-seed samples at tt.
+The five core blocks (Gm stage, RF array, quad with its tail, IF array, bias) are drawn by one Magic script each, pass the kit's KLayout DRC and netgen LVS, and are simulated from their extracted netlists (capacitance only), with the three coil models and the core's route estimates of `spice/dufband_core.spice` put back. The IF buffer is not part of the drawn core and stays a schematic with estimated wire loads, and the control logic is its synthesised gate netlist on transistors. Because those two cells are schematics, `signoff` labels the whole-macro rows "on the schematic"; every drawn block in those runs is its extracted netlist.
+
+The figures come from one whole run of `.ci/run` in a clean clone (the run that `make test` makes), on commit c0a93a6, on 2026-12-20, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). Mismatch rows take 8 fixed-seed samples at tt.
 
 | Row | Limit | Result (worst corner) | Where | Source |
 |---|---|---|---|---|
-| convert_tt: gain at 28 GHz, tt | at least -6 dB | +2.61 dB | tt | schematic |
-| convert: gain at 28 GHz | at least -6 dB | -0.15 dB | ss | schematic |
-| gain_26: gain at 26 GHz | at least -6 dB | -1.62 dB | ss | schematic (row asks for extracted) |
-| gain_41: gain at 41 GHz | at least -6 dB | -1.85 dB | ss | schematic (row asks for extracted) |
-| gain_26_mismatch: 8 samples | at least -6 dB | +1.20 dB | tt, sample 1 | schematic (row asks for extracted) |
-| gain_41_mismatch: 8 samples | at least -6 dB | +1.00 dB | tt, sample 8 | schematic (row asks for extracted) |
-| if_bw: IF 1 dB bandwidth, RF at 26 GHz | at least 0.8 GHz | 1.25 GHz | ff | schematic |
-| s11: worst across the selected range | at most -7 dB | -15.7 dB | ff, low range | schematic |
-| wake: enable to every bias current within 2 % | at most 150 ns | 62.3 ns | ss | schematic (row asks for extracted) |
-| power_down: supply current, en low | at most 2 uA | 0.54 uA | ff, 85 C | schematic |
-| power: supply power, LO excluded | at most 28 mW | 16.8 mW | tt | schematic |
-| gm_stability: least Rollett K, 1 to 60 GHz | at least 1 | 1.21 | ff | schematic |
+| convert_tt: gain at 28 GHz, tt | at least -6 dB | +0.70 dB | tt | extracted core |
+| convert: gain at 28 GHz | at least -6 dB | -1.89 dB | ss | extracted core |
+| gain_26: gain at 26 GHz | at least -6 dB | -3.14 dB | ss | extracted core |
+| gain_41: gain at 41 GHz | at least -6 dB | -2.12 dB | ss | extracted core |
+| gain_26_mismatch: 8 samples | at least -6 dB | -0.81 dB | tt, sample 6 | extracted core |
+| gain_41_mismatch: 8 samples | at least -6 dB | +0.01 dB | tt, sample 6 | extracted core |
+| if_bw: IF 1 dB bandwidth, RF at 26 GHz | at least 0.8 GHz | 0.89 GHz | ss_cold | extracted core |
+| s11: worst across the selected range | at most -7 dB | -12.6 dB | ff, low range | extracted core |
+| wake: enable to every bias current within 2 % | at most 150 ns | 33.5 ns | ss | extracted core |
+| power_down: supply current, en low | at most 2 uA | 1.78 uA | ff, 85 C | extracted core |
+| power: supply power, LO excluded | at most 28 mW | 19.4 mW | tt | extracted core |
+| gm_stability: least Rollett K, 1 to 60 GHz | at least 1 | 1.41 | ff | extracted Gm stage |
 | nf_28: SSB noise figure at 28 GHz | at most 16 dB | pending | | the model is not built yet |
 | model_agree: model against transistors | at most 1 dB | pending | | the model is not built yet |
 | ctrl_bench, ctrl_reset, ctrl_slack_slow, ctrl_slack_fast, ctrl_routed | as locked | pending | | the logic's bench, reset test and flow are not built yet |
-| oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | +0.90 dBm | tt | schematic |
-| gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -1.97 dB | ss, 85 C | schematic (row asks for extracted) |
+| oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | -2.4 dBm, missed | tt | extracted core |
+| gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -4.08 dB | ss, 85 C | extracted core |
 
-The verdict of that run was `SIGNOFF OPEN`: every row that was measured is met, the planted fault was caught, and all that failed stands in `signoff/pending`. The mixer converts at 28 GHz from +5.3 dB (ff) to -0.15 dB (ss). The quad's tail carries 4.0 mA with the LO off and 4.4 mA with it on at tt, but 3.2 and 3.6 mA at ss_cold, which stands in `signoff/pending` as an open review case. `make ifbw-lo` confirmed the IF bandwidth at tt with LO-stepped transients: 1.27 GHz against 1.29 GHz from the IF injection (`doc/records/ifbw_lo_stepped.txt`).
+The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run, on each block's extracted netlist at the same four corners. Every block has zero DRC errors and an LVS match. The RF bank's rows are the architecture's figures; the IF bank's rows hold the drawn IF array at the tuning range and loss with which the whole macro meets if_bw, because the architecture asks the IF array only to centre the IF on 8 GHz.
+
+| Block row | Limit | Result (worst corner) | Where |
+|---|---|---|---|
+| gm_core_stability: least Rollett K of the Gm stage into its resonator | at least 1 | 4.93 | ss_cold |
+| rf_bank_ratio_pri: RF primary bank, code 15 over code 0 at 30 GHz | at least 1.7 | 1.715 | ff |
+| rf_bank_ratio_sec: RF secondary bank, code 15 over code 0 at 30 GHz | at least 1.7 | 1.726 | ff |
+| rf_bank_q: least Q of both RF banks at code 15, 41 GHz | at least 10 | 10.16 | ss |
+| if_bank_ratio_pri: IF primary bank, code 15 over code 0 at 8 GHz | at least 4 | 4.50 | ff |
+| if_bank_ratio_sec: IF secondary bank, code 15 over code 0 at 8 GHz | at least 1.4 | 1.62 | ff |
+| if_bank_q: least Q of the IF banks with the secondary's damping, 8 GHz | at least 6 | 6.15 | ss |
+| quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.159 V | ss_cold |
+| bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 34.0 ns | ss |
+
+The verdict of the run was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row that was measured is met but the stretch row oip3, both planted faults (the IF buffer's enable polarity and the Gm stage's band_low crossbar) were caught, and all that failed stands in `signoff/pending`. The quad's tail carries 4.30 mA at tt with the LO off and 4.26 mA with it on, and 3.88 and 3.80 mA at ss_cold, 11.6 % under its typical value, which stands in `signoff/pending` as an open review case. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.7 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold). The whole CI run took 1181 s (19.7 minutes) on 8 cores.
 
 ![Conversion gain across both ranges at tt](doc/gain_tt.png)
 
-The plot comes from `make gain-sweep` (schematic, tt, the same design as the table), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 10 serves 24.25 GHz and code 2 serves 29.5 GHz, leaving spare codes at both ends of the low range. The high range runs on code 0 at every frequency, because code 0's broad upper lobe carries more current into the quad than the upper peak of any higher code.
+The plot comes from `make gain-sweep` (extracted core, tt, the same design as the table), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 14 serves 24.25 GHz and code 3 serves 29.5 GHz, and the high range runs on code 0, whose upper peak sits at 42 GHz.
 
-A row marked pending stands in `signoff/pending` with its reason. The specification asks for gain_26, gain_41, both mismatch rows, wake and gain_43p5 on the extracted core; they are judged here on the schematic, and the drawn core that will judge them extracted is listed as pending.
+Three records come from make targets outside CI, each on the extracted core of this design:
+
+| Record | What it shows | Source |
+|---|---|---|
+| `doc/records/mismatch_tt_26.txt` | 24 samples at tt and 26 GHz: the tail's sigma is 2.0 % with the LO off and 1.9 % with it on, and the least gain -1.47 dB | `make mismatch` |
+| `doc/records/crossings.txt` | pd, wake, s11, rollett and gain at 24.25, 26, 41 and 43.5 GHz at the three crossings beyond the locked corners (ff at 85 C and 1.08 V, slow transistors with fast passives, and the reverse): all 27 figures met | `make crossings` |
+| `doc/records/gain_sweep_tt.txt` | the plot above | `make gain-sweep` |
+
+![Floorplan of the drawn core around the coil terminals](doc/layout/floorplan.png)
+
+The floorplan places the five blocks around the coil terminals; the route estimates in `spice/dufband_core.spice` follow it. Each block's picture is in `doc/layout/`, drawn by `doc/layout/plot_layout.py` from `make layout`.
 
 ## Tools you need
 
