@@ -43,7 +43,7 @@ verdict = "agree" if agrees else "do not agree"
 
 # Write the record
 lines = [
-    "IF 1 dB bandwidth around 8 GHz, RF at 26 GHz, tt, schematic",
+    "IF 1 dB bandwidth around 8 GHz, RF at 26 GHz, tt, extracted core",
     "Written by benches/ifbw_lo_record.py from `make ifbw-lo`; do not edit by hand.",
     "",
     "IF (GHz)  gain (dB)",

@@ -66,19 +66,20 @@ The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run
 | quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.159 V | ss_cold |
 | bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 34.0 ns | ss |
 
-The verdict of the run was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row that was measured is met but the stretch row oip3, both planted faults (the IF buffer's enable polarity and the Gm stage's band_low crossbar) were caught, and all that failed stands in `signoff/pending`. The quad's tail carries 4.30 mA at tt with the LO off and 4.26 mA with it on, and 3.88 and 3.80 mA at ss_cold, 11.6 % under its typical value, which stands in `signoff/pending` as an open review case. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.7 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold). The whole CI run took 1181 s (19.7 minutes) on 8 cores.
+The verdict of the run was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row that was measured is met but the stretch row oip3, both planted faults (the IF buffer's enable polarity and the Gm stage's band_low crossbar) were caught, and all that failed stands in `signoff/pending`. The quad's tail carries 4.30 mA at tt with the LO off and 4.26 mA with it on, and 3.88 and 3.80 mA at ss_cold, 11.6 % under its typical value, which stands in `signoff/pending` as an open review case. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.7 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold). The whole CI run took 1181 s (19.7 minutes) on 8 cores. A later run of `.ci/run` in a clean clone on commit 1df9f72, which changed only documents and records, gave the same figures in 1227 s.
 
 ![Conversion gain across both ranges at tt](doc/gain_tt.png)
 
 The plot comes from `make gain-sweep` (extracted core, tt, the same design as the table), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 14 serves 24.25 GHz and code 3 serves 29.5 GHz, and the high range runs on code 0, whose upper peak sits at 42 GHz.
 
-Three records come from make targets outside CI, each on the extracted core of this design:
+Four records come from make targets outside CI, each on the extracted core of this design:
 
 | Record | What it shows | Source |
 |---|---|---|
 | `doc/records/mismatch_tt_26.txt` | 24 samples at tt and 26 GHz: the tail's sigma is 2.0 % with the LO off and 1.9 % with it on, and the least gain -1.47 dB | `make mismatch` |
 | `doc/records/crossings.txt` | pd, wake, s11, rollett and gain at 24.25, 26, 41 and 43.5 GHz at the three crossings beyond the locked corners (ff at 85 C and 1.08 V, slow transistors with fast passives, and the reverse): all 27 figures met | `make crossings` |
 | `doc/records/gain_sweep_tt.txt` | the plot above | `make gain-sweep` |
+| `doc/records/ifbw_lo_stepped.txt` | the IF bandwidth at tt from LO-stepped transients, 0.994 GHz, against 0.975 GHz from the IF injection of bench ifbw | `make ifbw-lo` |
 
 ![Floorplan of the drawn core around the coil terminals](doc/layout/floorplan.png)
 
