@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+from report import printed_or_none
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/crossings"
 RECORD = ROOT / "doc/records/crossings.txt"
@@ -19,18 +21,11 @@ CHECKS = (
 
 
 def figure(folder, name):
-    """Return the figure that the run's deck or post script printed, or None."""
+    """Return the figure that the run's post script or deck printed, or None."""
     for log in ("post.log", "run.log"):
-        path = folder / log
-        if not path.exists():
-            continue
-        text = path.read_text()
-        if "Traceback" in text:
-            return None
-        for line in text.splitlines():
-            head, _, value = line.partition(" = ")
-            if head.strip() == name:
-                return float(value.split()[0])
+        value = printed_or_none(folder / log, name)
+        if value is not None:
+            return value
     return None
 
 

@@ -30,15 +30,25 @@ def figure(name, value, unit_format="%.4g"):
     print(f"{name} = {unit_format % value}", flush=True)
 
 
-def printed(log, name):
-    """Return the number that a log printed as name = number, or stop with the log's path."""
+def printed_or_none(log, name):
+    """Return the number that a log printed as name = number, or None where it printed none.
+
+    A log that holds a Python traceback gives no figures at all, because its
+    script stopped partway.
+    """
     text = log.read_text() if log.exists() else ""
     if "Traceback" in text:
-        sys.exit(f"{log} ends in a Python error, so its figures are not taken")
+        return None
     match = re.search(rf"^{re.escape(name)} = (\S+)$", text, re.MULTILINE)
-    if not match:
-        sys.exit(f"no {name} printed in {log}")
-    return float(match.group(1))
+    return float(match.group(1)) if match else None
+
+
+def printed(log, name):
+    """Return the number that a log printed as name = number, or stop with the log's path."""
+    value = printed_or_none(log, name)
+    if value is None:
+        sys.exit(f"no {name} printed in {log}, or the log ends in a Python error")
+    return value
 
 
 def trim_report(rf_ghz=None):
