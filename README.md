@@ -66,7 +66,7 @@ The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run
 | quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.159 V | ss_cold |
 | bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 34.0 ns | ss |
 
-The verdict of the run was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row that was measured is met but the stretch row oip3, both planted faults (the IF buffer's enable polarity and the Gm stage's band_low crossbar) were caught, and all that failed stands in `signoff/pending`. The quad's tail carries 4.30 mA at tt with the LO off and 4.26 mA with it on, and 3.88 and 3.80 mA at ss_cold, 11.6 % under its typical value, which stands in `signoff/pending` as an open review case. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.7 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold). The whole CI run took 1181 s (19.7 minutes) on 8 cores. A later run of `.ci/run` in a clean clone on commit 1df9f72, which changed only documents and records, gave the same figures in 1227 s.
+The verdict of the run was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row that was measured is met but the stretch row oip3, both planted faults (the IF buffer's enable polarity and the Gm stage's band_low crossbar) were caught, and all that failed stands in `signoff/pending`. The quad's tail carries 4.30 mA at tt with the LO off and 4.26 mA with it on, and 3.88 and 3.80 mA at ss_cold, 11.6 % under its typical value, which stands in `signoff/pending` as an open review case. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.7 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold). The whole CI run took 1181 s (19.7 minutes) on 8 cores. Later runs of `.ci/run` in clean clones gave the same figures: on commit 1df9f72 in 1227 s, and on commit 414160f, the last change to code, in 1341 s.
 
 ![Conversion gain across both ranges at tt](doc/gain_tt.png)
 
