@@ -1,0 +1,382 @@
+"""Model bench: block runs, the Verilator model, and the transistors at 28 GHz.
+
+A signoff command bench. At the corner that signoff sets, it runs each
+block in place through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes the
+model's parameters, builds the Verilator model with them, runs the whole
+mixer's gain transient at 28 GHz after its trim, and prints the model's
+SSB noise figure and the magnitude of its gain error against the
+transistors at the codes that the trim chose. It shares nothing with the
+other benches and keeps nothing after the run but its folder.
+
+    python3 benches/model/model_bench.py            # inside signoff
+    python3 benches/model/model_bench.py --params-only --out DIR
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from meas.checks import MeasurementError  # noqa: E402
+from meas.model import (  # noqa: E402
+    CHECK_CODE,
+    CODES,
+    admittance,
+    bit_steps,
+    commutation,
+    conductance_capacitance,
+    endpoints,
+    phase_mean,
+)
+from meas.ngspice import read_wrdata  # noqa: E402
+
+GHZ = 1e9
+RF_GHZ = 28.0
+IF_GHZ = 8.0
+LO_VPK = 0.447
+PHASES = 16
+SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+# range edges where each port is measured, low range then high
+RF_POINTS_GHZ = ((24.25, 29.5), (37.0, 43.5))
+IF_POINTS_GHZ = (7.0, 9.0)
+
+# coil values that the model takes from spice/coils.spice
+COIL_NAMES = ("rf_lpri", "rf_ratio", "rf_k", "rf_q", "rf_fq", "if_l", "if_k", "if_q", "if_fq",
+              "if_cwind")
+
+
+def say(text):
+    """Report progress."""
+    print(f"model: {text}", flush=True)
+
+
+def run_ngspice(folder, name, deck_text):
+    """Write a deck into its own folder and run ngspice on one thread, or stop."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(folder / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=env, check=False).returncode
+    text = (folder / f"{name}.log").read_text()
+    # Stop on any ngspice error
+    errors = [line for line in text.splitlines()
+              if re.search(r"\berror\b", line, re.IGNORECASE) and "temperature limiting" not in line]
+    if status != 0 or errors:
+        sys.exit(f"model: ngspice {name} failed in {folder} (exit {status}): "
+                 + (errors[0] if errors else "see its log"))
+    return text
+
+
+def fill(template, fields):
+    """Fill the @NAME@ fields of a deck template, refusing any left unfilled."""
+    text = (ROOT / template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        sys.exit(f"model: {template} has unfilled fields {sorted(set(left))}")
+    return text
+
+
+def printed_value(text, name):
+    """Return the number that a log printed as 'name = number', or stop."""
+    match = re.search(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if not match:
+        sys.exit(f"model: no '{name} = ...' line in a block run's log")
+    return float(match.group(1))
+
+
+def coil_values():
+    """Read the coil values of spice/coils.spice."""
+    text = (ROOT / "spice/coils.spice").read_text()
+    values = {}
+    for name, value in re.findall(r"\b(\w+)=([0-9.eE+-]+[a-zA-Z]*)", text):
+        values[name] = value
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    result = {}
+    for name in COIL_NAMES:
+        if name not in values:
+            sys.exit(f"model: spice/coils.spice sets no {name}")
+        text_value = values[name]
+        suffix = text_value[-1].lower()
+        result[name] = float(text_value[:-1]) * scale[suffix] if suffix in scale else float(text_value)
+    return result
+
+
+def port_runs(folder, common, hi):
+    """Run the port admittances and the frozen LO phases of one range."""
+    f_a, f_b = RF_POINTS_GHZ[hi]
+    centre = (f_a + f_b) / 2
+    fields = dict(common, RF_GHZ=centre, RANGE_HI=hi, RF_POINTS=3, RF_START=f_a * GHZ,
+                  RF_STOP=f_b * GHZ, LO_VPK=LO_VPK, LO_HZ=(centre - IF_GHZ) * GHZ)
+    say(f"range {hi}: port admittances")
+    log = run_ngspice(folder, "ports", fill("benches/model/ports.sp", fields))
+    rest = {name: printed_value(log, f"rest {name}") for name in ("base_p", "base_n", "vg_tail")}
+    base = read_wrdata(folder / "lo_base.txt")["v_base"]
+    base_v = float(abs(base[0])) / 2
+
+    say(f"range {hi}: quad at {PHASES} frozen LO phases, {base_v * 1e3:.1f} mV a side")
+    fields = dict(common, RF_GHZ=centre, RANGE_HI=hi, RF_START=f_a * GHZ, RF_STOP=f_b * GHZ,
+                  VB_P=rest["base_p"], VB_N=rest["base_n"], VG_TAIL=rest["vg_tail"],
+                  A_BASE=base_v, PHASES=PHASES)
+    run_ngspice(folder, "quad_phases", fill("benches/model/quad_phases.sp", fields))
+    return base_v
+
+
+def range_parameters(folder, hi, base_v):
+    """Turn one range's runs into the model's numbers."""
+    f_a, f_b = (f * GHZ for f in RF_POINTS_GHZ[hi])
+    result = {"quad_base_v": base_v}
+
+    # Gm stage: short-circuit current per volt of the 2 V differential source
+    gm = read_wrdata(folder / "gm_transfer.txt")
+    result["gm_y_ms"] = [abs(v) / 2 * 1e3 for v in endpoints(gm["frequency"], gm["i_gm"], f_a, f_b)]
+
+    # RF ports: base and bit steps at both edges
+    for port, name in (("rf_pri", "z_pri"), ("rf_sec", "z_sec")):
+        runs = {code: read_wrdata(folder / f"rf_ports_{code}.txt") for code in CODES + (CHECK_CODE,)}
+        frequency = runs[0]["frequency"]
+        by_code = {code: admittance(run[name]) for code, run in runs.items()}
+        base, steps, error = bit_steps(by_code)
+        say(f"range {hi}: {port} code 15 against its bits: {error * 100:.2f} %")
+        g_points, c_points = [], []
+        for target in (f_a, f_b):
+            index = int(np.argmin(np.abs(frequency - target)))
+            values = [base[index]] + [step[index] for step in steps]
+            g, c = conductance_capacitance(np.array(values), frequency[index])
+            g_points.append(list(g))
+            c_points.append(list(c))
+        result[f"{port}_g_ms"] = g_points
+        result[f"{port}_c_ff"] = c_points
+
+    # quad: conversion, and its admittance under the LO against at rest
+    transfer = {0: [], 1: []}
+    y_sec = {0: [], 1: []}
+    for step in range(PHASES):
+        run = read_wrdata(folder / f"phase_{step}.txt")
+        for point, value in enumerate(endpoints(run["frequency"], run["i_if"] / run["v_sec"], f_a, f_b)):
+            transfer[point].append(value)
+        for point, value in enumerate(endpoints(run["frequency"], 1 / run["v_sec"], f_a, f_b)):
+            y_sec[point].append(value)
+    result["quad_gconv_ms"] = [commutation(transfer[p]) * 1e3 for p in (0, 1)]
+    lo_g, lo_c = [], []
+    for point, f in enumerate((f_a, f_b)):
+        # The phase a quarter period in holds the bases at rest.
+        delta = phase_mean(y_sec[point]) - y_sec[point][PHASES // 4]
+        g, c = conductance_capacitance(delta, f)
+        lo_g.append(float(g))
+        lo_c.append(float(c))
+    result["quad_lo_g_ms"] = lo_g
+    result["quad_lo_c_ff"] = lo_c
+    return result
+
+
+def if_parameters(folder):
+    """Turn the IF port runs of one range into the model's numbers."""
+    f_a, f_b = (f * GHZ for f in IF_POINTS_GHZ)
+    result = {}
+    runs = {code: read_wrdata(folder / f"if_ports_{code}.txt") for code in CODES + (CHECK_CODE,)}
+    frequency = runs[0]["frequency"]
+    for port, name in (("if_pri", "z_if_pri"), ("if_sec", "z_if_sec")):
+        base, steps, error = bit_steps({code: admittance(run[name]) for code, run in runs.items()})
+        say(f"{port} code 15 against its bits: {error * 100:.2f} %")
+        g_points, c_points = [], []
+        for target in (f_a, f_b):
+            index = int(np.argmin(np.abs(frequency - target)))
+            g, c = conductance_capacitance(np.array([base[index]] + [s[index] for s in steps]),
+                                           frequency[index])
+            g_points.append(list(g))
+            c_points.append(list(c))
+        result[f"{port}_g_ms"] = g_points
+        result[f"{port}_c_ff"] = c_points
+
+    # buffer: output per volt across its gates, at code 8
+    run = runs[8]
+    gain = np.abs(run["v_out"] / run["z_if_sec"])
+    result["buffer_gain"] = [float(v) for v in endpoints(frequency, gain, f_a, f_b)]
+    return result
+
+
+def wake_run(folder, common):
+    """Run the bias block's wake-up and return its wake time in ns."""
+    say("bias wake-up")
+    deck = (ROOT / "benches/core/bias_wake.sp").read_text()
+    deck = deck.replace(".include spice/", f".include {ROOT}/spice/")
+    deck = deck.replace(".include benches/", f".include {ROOT}/benches/")
+    title, body = deck.split("\n", 1)
+    text = f"{title}\n.include {common['HEADER']}\n.include {common['NETLIST']}\n{body}"
+    log = run_ngspice(folder, "bias_wake", text)
+    return printed_value(log, "wake_ns")
+
+
+def svh_array(values):
+    """Write a nested list as a SystemVerilog assignment pattern."""
+    if isinstance(values, (list, tuple)):
+        return "'{" + ", ".join(svh_array(v) for v in values) + "}"
+    return f"{float(values):.9g}"
+
+
+def write_parameters(path, corner, temp_c, parameters):
+    """Write the model's parameter file for one corner."""
+    lines = [
+        f"// dufband model parameters, corner {corner}",
+        "//",
+        "// Generated by benches/model/model_bench.py from block runs on the drawn",
+        "// core; do not edit. Indices: [range_hi][edge point][base, bit 0 to 3].",
+        "",
+        f"localparam real corner_temp_c = {temp_c:.9g};",
+        f"localparam real rf_point_ghz [2][2] = {svh_array(RF_POINTS_GHZ)};",
+        f"localparam real if_point_ghz [2] = {svh_array(IF_POINTS_GHZ)};",
+    ]
+    shapes = {
+        "gm_y_ms": "[2][2]", "rf_pri_g_ms": "[2][2][5]", "rf_pri_c_ff": "[2][2][5]",
+        "rf_sec_g_ms": "[2][2][5]", "rf_sec_c_ff": "[2][2][5]", "quad_gconv_ms": "[2][2]",
+        "quad_lo_g_ms": "[2][2]", "quad_lo_c_ff": "[2][2]", "quad_base_v": "[2]",
+        "if_pri_g_ms": "[2][5]", "if_pri_c_ff": "[2][5]", "if_sec_g_ms": "[2][5]",
+        "if_sec_c_ff": "[2][5]", "buffer_gain": "[2]", "gm_noise_factor": "[2]",
+    }
+    for name, shape in shapes.items():
+        lines.append(f"localparam real {name} {shape} = {svh_array(parameters[name])};")
+    for name in ("quad_noise_a2hz", "ifres_noise_a2hz", "buffer_noise_a2hz", "wake_ns",
+                 "rf_lpri_nh", "rf_ratio", "rf_k", "rf_q", "rf_fq_ghz", "if_l_nh", "if_k",
+                 "if_q", "if_fq_ghz", "if_cwind_ff"):
+        lines.append(f"localparam real {name} = {float(parameters[name]):.9g};")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def block_parameters(folder, common, temp_c):
+    """Run every block and gather the model's parameters."""
+    parameters = {}
+    ranges = []
+    for hi in (0, 1):
+        range_folder = folder / f"range_{hi}"
+        base_v = port_runs(range_folder, common, hi)
+        ranges.append(range_parameters(range_folder, hi, base_v))
+        if hi == 0:
+            parameters.update(if_parameters(range_folder))
+    for name in ranges[0]:
+        parameters[name] = [ranges[0][name], ranges[1][name]]
+
+    # coils from their models
+    coils = coil_values()
+    parameters.update(rf_lpri_nh=coils["rf_lpri"] * 1e9, rf_ratio=coils["rf_ratio"],
+                      rf_k=coils["rf_k"], rf_q=coils["rf_q"], rf_fq_ghz=coils["rf_fq"] / GHZ,
+                      if_l_nh=coils["if_l"] * 1e9, if_k=coils["if_k"], if_q=coils["if_q"],
+                      if_fq_ghz=coils["if_fq"] / GHZ, if_cwind_ff=coils["if_cwind"] * 1e15)
+
+    parameters["wake_ns"] = wake_run(folder / "wake", common)
+
+    # noise placeholders until the noise runs land
+    parameters.update(gm_noise_factor=[1.0, 1.0], quad_noise_a2hz=0.0, ifres_noise_a2hz=0.0,
+                      buffer_noise_a2hz=0.0)
+    return parameters
+
+
+def build_model(folder, parameter_file):
+    """Build the model and its bench with Verilator, or stop."""
+    say("build the Verilator model")
+    command = [
+        "verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+        "--top-module", "model_tb", f"+incdir+{parameter_file.parent}",
+        f"+define+DUFBAND_PARAMETERS=\"{parameter_file.name}\"",
+        str(ROOT / "model/model_tb.sv"), str(ROOT / "model/dufband_mixer.sv"),
+        str(ROOT / "rtl/dufband_ctrl.sv"), "--Mdir", str(folder / "obj"), "-o", "model_tb",
+    ]
+    with open(folder / "verilator.log", "w") as log:
+        status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, check=False)
+    if status.returncode != 0:
+        sys.exit(f"model: Verilator failed, see {folder / 'verilator.log'}")
+    return folder / "obj" / "model_tb"
+
+
+def run_model(binary, arguments):
+    """Run the model's bench and return what it printed."""
+    result = subprocess.run([str(binary)] + arguments, capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        sys.exit(f"model: the model's bench failed: {result.stderr.strip()}")
+    return result.stdout
+
+
+def transistor_gain(folder, common):
+    """Run the whole mixer's gain transient at 28 GHz and return its codes and gain."""
+    say(f"whole-mixer transient at {RF_GHZ:g} GHz on transistors")
+    deck = (ROOT / "benches/gain.sp").read_text()
+    deck = deck.replace(".include spice/", f".include {ROOT}/spice/")
+    deck = deck.replace(".include benches/", f".include {ROOT}/benches/")
+    title, body = deck.split("\n", 1)
+    text = (f"{title}\n.include {common['HEADER']}\n.include {common['NETLIST']}\n"
+            f".param rf_ghz={RF_GHZ}\n{body}")
+    log = run_ngspice(folder, "gain", text)
+    rf_code = int(printed_value(log, "rf_code"))
+    if_code = int(printed_value(log, "if_code"))
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_RF_GHZ=str(RF_GHZ))
+    post = subprocess.run([sys.executable, str(ROOT / "benches/gain_post.py")], env=env,
+                          capture_output=True, text=True, check=False)
+    (folder / "gain_post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        sys.exit(f"model: the gain post script failed: {post.stderr.strip()}")
+    return rf_code, if_code, printed_value(post.stdout, "gain_db")
+
+
+def main():
+    """Run the model bench at signoff's corner."""
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--params-only", action="store_true",
+                        help="write the parameter file and stop before the transistor run")
+    parser.add_argument("--out", type=Path, help="parameter file to write as well")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
+        if not os.environ.get(name):
+            sys.exit(f"model: {name} is not set; run the bench through signoff")
+    corner = os.environ["SIGNOFF_CORNER"]
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    common = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
+              "ROOT": ROOT}
+    say(f"corner {corner}, {temp_c:g} C")
+
+    try:
+        parameters = block_parameters(folder / "blocks", common, temp_c)
+    except MeasurementError as error:
+        sys.exit(f"model: a block run gave an unusable result: {error}")
+    parameter_file = folder / "dufband_parameters.svh"
+    write_parameters(parameter_file, corner, temp_c, parameters)
+    if args.out:
+        write_parameters(args.out, corner, temp_c, parameters)
+    say(f"parameters in {parameter_file}")
+
+    binary = build_model(folder, parameter_file)
+    if args.params_only:
+        print(run_model(binary, [f"+rf_ghz={RF_GHZ}", "+trim=1"]), end="")
+        return
+
+    rf_code, if_code, gain_db = transistor_gain(folder / "transistors", common)
+    output = run_model(binary, [f"+rf_ghz={RF_GHZ}", f"+rf_code={rf_code}",
+                                f"+if_code={if_code}"])
+    print(output, end="", flush=True)
+    model_gain = printed_value(output, "model_gain_db")
+    nf = printed_value(output, "nf_ssb_db")
+    if not (math.isfinite(model_gain) and math.isfinite(nf)):
+        sys.exit("model: the model printed a gain or noise figure that is not finite")
+    print(f"transistor_gain_db = {gain_db:.4g}")
+    print(f"rf_code = {rf_code}")
+    print(f"if_code = {if_code}")
+    print(f"gain_error_db = {abs(model_gain - gain_db):.4g}")
+
+
+if __name__ == "__main__":
+    main()

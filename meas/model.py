@@ -1,0 +1,108 @@
+"""Model parameters from the block runs.
+
+The real-number model (model/dufband_mixer.sv) takes each block as a few
+numbers that AC runs of the block in place give: the admittance of each coil
+port, split into its base value and one step for each bit of the code; the
+Gm stage's short-circuit output current per volt of source; the quad's
+conversion from LO phases frozen over one period; the buffer's gain. The
+functions below turn the runs' phasors into those numbers, and refuse
+anything that a wrong run would give.
+"""
+
+import numpy as np
+
+from meas.checks import MeasurementError
+
+CODES = (0, 1, 2, 4, 8)
+CHECK_CODE = 15
+
+
+def admittance(impedance):
+    """Return the admittance of a port from its impedance under a 1 A test current.
+
+    Raises MeasurementError on a zero, NaN or infinite impedance.
+    """
+    z = np.asarray(impedance, dtype=complex)
+    if z.size == 0 or not np.all(np.isfinite(z)) or np.any(z == 0):
+        raise MeasurementError("port impedance is empty, zero or not finite")
+    return 1.0 / z
+
+
+def bit_steps(by_code):
+    """Return a port's base admittance and one step for each bit, with the code-15 error.
+
+    by_code maps each code of CODES and CHECK_CODE to an array of
+    admittances over frequency. The base is code 0, and each step is
+    code 2^bit minus code 0. The error is the largest relative difference
+    between code 15 as measured and as the base plus all four steps give it.
+    """
+    missing = [code for code in CODES + (CHECK_CODE,) if code not in by_code]
+    if missing:
+        raise MeasurementError(f"no port run for codes {missing}")
+    base = np.asarray(by_code[0], dtype=complex)
+    steps = [np.asarray(by_code[1 << bit], dtype=complex) - base for bit in range(4)]
+    if any(step.shape != base.shape for step in steps):
+        raise MeasurementError("port runs of different lengths")
+
+    # Compare the full code with the sum of its bits
+    predicted = base + sum(steps)
+    measured = np.asarray(by_code[CHECK_CODE], dtype=complex)
+    error = float(np.max(np.abs(predicted - measured) / np.abs(measured)))
+    return base, steps, error
+
+
+def conductance_capacitance(y, frequency_hz):
+    """Return the conductance in mS and the capacitance in fF of an admittance."""
+    y = np.asarray(y, dtype=complex)
+    f = np.asarray(frequency_hz, dtype=float)
+    if np.any(f <= 0):
+        raise MeasurementError("frequency must be positive")
+    return y.real * 1e3, y.imag / (2 * np.pi * f) * 1e15
+
+
+def lo_phases(count):
+    """Return the LO phases in radians of count points equally spaced over one period."""
+    if count < 4:
+        raise MeasurementError(f"{count} LO phases are too few to resolve the fundamental")
+    return 2 * np.pi * np.arange(count) / count
+
+
+def commutation(transfer_by_phase):
+    """Return the quad's conversion, IF current per volt of RF, from frozen LO phases.
+
+    transfer_by_phase holds, for phases equally spaced in time over one LO
+    period, the quad's output current per volt across its emitters, each
+    from an AC run at the RF frequency with the LO frozen at that phase and
+    the base at its rest value plus the LO's amplitude times the cosine of
+    the phase. The IF output is the component one LO harmonic below the RF,
+    so the conversion is the magnitude of the mean of transfer times
+    exp(j phase). Equal weights suit phases equally spaced in time. A hard
+    switch of transfer g gives 2 g / pi.
+    """
+    s = np.asarray(transfer_by_phase, dtype=complex)
+    if s.ndim != 1 or not np.all(np.isfinite(s)):
+        raise MeasurementError("quad transfers must be one finite value a phase")
+    phase = lo_phases(s.size)
+    return float(abs(np.mean(s * np.exp(1j * phase))))
+
+
+def phase_mean(values_by_phase):
+    """Return the time average over one LO period of values at equally spaced phases."""
+    v = np.asarray(values_by_phase)
+    lo_phases(v.size)
+    if not np.all(np.isfinite(v)):
+        raise MeasurementError("phase values must be finite")
+    return np.mean(v)
+
+
+def endpoints(frequency_hz, values, start_hz, stop_hz):
+    """Return the values at the two frequencies that bound a band, which the run must hold."""
+    f = np.asarray(frequency_hz, dtype=float)
+    v = np.asarray(values)
+    picked = []
+    for target in (start_hz, stop_hz):
+        index = int(np.argmin(np.abs(f - target)))
+        if abs(f[index] - target) > 1e-6 * target:
+            raise MeasurementError(f"run holds no point at {target / 1e9:g} GHz")
+        picked.append(v[index])
+    return picked
