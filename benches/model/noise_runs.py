@@ -50,7 +50,7 @@ PHASES = 16
 NGSPICE_MINUTES = 10
 SPICEINIT = Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
-# A kit resistor whose ratio falls outside this band is called silent or noisy
+# Bound the thermal noise ratio of a kit resistor
 THERMAL_LOW, THERMAL_HIGH = 0.9, 1.1
 IDEAL_TOLERANCE = 1e-3
 

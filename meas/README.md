@@ -44,6 +44,13 @@ An `sp` analysis names its results `S_i_j`, `Y_i_j` and `Z_i_j`, where
 | `stability` | `read_sparameters(path, ports=4)` | (frequency, s) with s of shape (points, 4, 4) |
 | `stability` | `differential_sparameters(frequency, s)` | Sdd, shape (points, 2, 2), 100 ohm reference |
 | `stability` | `differential_stability(frequency, s, f_min=1e9, f_max=60e9)` | `Stability(k_min, k_frequency, mu_min, mu_frequency)` |
+| `noise` | `read_noise_raw(path)` | dict of name to float array from an ASCII raw file of the noise spectral densities |
+| `noise` | `device_densities(vectors, point=0)` | (dict of device path to density, total), checked against `onoise_spectrum` |
+| `noise` | `group_densities(devices, groups, rest="others")` | dict of group to summed density |
+| `noise` | `phase_average(values, weights=None)` | float, weighted mean over LO phases |
+| `noise` | `refer_to_current(output_density, transimpedance)` | float, A^2/Hz |
+| `noise` | `noise_factor(source_density, added_densities)` | float, linear |
+| `noise` | `thermal_ratio(density, resistance, temp_celsius)` | float, density over 4 k T R |
 
 Frequencies are in Hz, times in seconds, voltages are peak values.
 
@@ -61,5 +68,10 @@ Frequencies are in Hz, times in seconds, voltages are peak values.
   `f_centre` lies more than `drop_db` below the peak; the edges are then None.
 - **Intercept.** The lower product (2 f1 - f2) pairs with f1, the upper one
   with f2; `oip3_dbm` is the worse side.
+- **Noise.** Write the spectral density plot of a `.noise` run after
+  `set sqrnoise` and `set filetype=ascii`, with a points-per-summary count,
+  so that it holds one vector a device in V^2/Hz. A device's path is its
+  instance path in lower case (`xdut.xcore.xgm.xq1.qnpn13g2`), and a group
+  prefix takes that instance and everything below it.
 - **Stability.** Port order is input p, input n, output p, output n, all
   50 ohm. The sweep must cover the band.
