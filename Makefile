@@ -4,9 +4,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists ctrl layout sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch crossings
+.PHONY: all netlists ctrl layout model sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch \
+	crossings model-sweep
 
-all: netlists ctrl layout
+all: netlists ctrl layout model
 
 # netlist each leaf cell from its schematic
 # A home without .xschem makes some parallel xschem runs exit with no netlist.
@@ -41,6 +42,17 @@ build/ctrl/dufband_ctrl.spice: rtl/dufband_ctrl.sv rtl/synth_ctrl.tcl rtl/write_
 	@TMPDIR=/tmp TERM=xterm yosys -q -c rtl/synth_ctrl.tcl
 
 ctrl: build/ctrl/dufband_ctrl.spice
+
+# build the real-number model with its typical parameters
+MODEL_SOURCES := model/model_tb.sv model/dufband_mixer.sv rtl/dufband_ctrl.sv
+build/model/model_tb: $(MODEL_SOURCES) model/dufband_parameters_tt.svh
+	@echo "verilate the model"
+	@mkdir -p build/model
+	@verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module model_tb \
+		+incdir+model $(MODEL_SOURCES) --Mdir build/model -o model_tb > build/model.log 2>&1 \
+		|| { tail -20 build/model.log; exit 1; }
+
+model: build/model/model_tb
 
 # run the typical conversion at 28 GHz
 sim: all
@@ -101,3 +113,8 @@ crossings: all
 	-signoff sim benches/crossings.toml gain --samples 0 --out build/crossings/gain \
 		--corner $(CROSSINGS) --at rf_ghz=24.25,26,41,43.5
 	$(PYTHON) benches/crossings_record.py
+
+# write the model's tt parameters from block runs, then sweep the model and record it
+model-sweep: all
+	signoff sim benches/model/model_params.toml model_params --corner tt --samples 0 --out build/model_params
+	$(PYTHON) benches/model/sweep_record.py

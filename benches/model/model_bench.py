@@ -26,6 +26,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
 
 from meas.checks import MeasurementError  # noqa: E402
 from meas.model import (  # noqa: E402
@@ -39,6 +40,7 @@ from meas.model import (  # noqa: E402
     phase_mean,
 )
 from meas.ngspice import read_wrdata  # noqa: E402
+from noise_runs import noise_parameters  # noqa: E402
 
 GHZ = 1e9
 RF_GHZ = 28.0
@@ -257,7 +259,7 @@ def write_parameters(path, corner, temp_c, parameters):
     path.write_text("\n".join(lines) + "\n")
 
 
-def block_parameters(folder, common, temp_c):
+def block_parameters(folder, common, vdd):
     """Run every block and gather the model's parameters."""
     parameters = {}
     ranges = []
@@ -279,9 +281,24 @@ def block_parameters(folder, common, temp_c):
 
     parameters["wake_ns"] = wake_run(folder / "wake", common)
 
-    # noise placeholders until the noise runs land
-    parameters.update(gm_noise_factor=[1.0, 1.0], quad_noise_a2hz=0.0, ifres_noise_a2hz=0.0,
-                      buffer_noise_a2hz=0.0)
+    # noise from .noise runs: the front end in each range, the IF chain at 28 GHz
+    # The quad and IF chain do not depend on the RF range, so the high range's
+    # run takes the fewest phases that resolve one LO period.
+    say("noise runs at 28 GHz")
+    low = noise_parameters(folder / "noise_low", common["HEADER"], common["NETLIST"], vdd,
+                           RF_GHZ)
+    say("noise run at 41 GHz, front end only")
+    high = noise_parameters(folder / "noise_high", common["HEADER"], common["NETLIST"], vdd,
+                            41.0, phases=4)
+    parameters.update(gm_noise_factor=[low["gm_noise_factor"], high["gm_noise_factor"]],
+                      quad_noise_a2hz=low["quad_noise_a2hz"],
+                      ifres_noise_a2hz=low["ifres_noise_a2hz"],
+                      buffer_noise_a2hz=low["buffer_noise_a2hz"])
+    for name in ("rppd_noise_ratio", "rhigh_noise_ratio"):
+        print(f"{name} = {low[name]:.4g}", flush=True)
+    say(f"Gm noise factor {low['gm_noise_factor']:.3f} and {high['gm_noise_factor']:.3f}; "
+        f"quad {low['quad_noise_a2hz']:.3g}, IF resonator {low['ifres_noise_a2hz']:.3g}, "
+        f"buffer {low['buffer_noise_a2hz']:.3g} A^2/Hz")
     return parameters
 
 
@@ -340,18 +357,20 @@ def main():
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
+                 "SIGNOFF_VDD"):
         if not os.environ.get(name):
             sys.exit(f"model: {name} is not set; run the bench through signoff")
     corner = os.environ["SIGNOFF_CORNER"]
     temp_c = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     common = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
               "ROOT": ROOT}
     say(f"corner {corner}, {temp_c:g} C")
 
     try:
-        parameters = block_parameters(folder / "blocks", common, temp_c)
-    except MeasurementError as error:
+        parameters = block_parameters(folder / "blocks", common, vdd)
+    except (MeasurementError, RuntimeError) as error:
         sys.exit(f"model: a block run gave an unusable result: {error}")
     parameter_file = folder / "dufband_parameters.svh"
     write_parameters(parameter_file, corner, temp_c, parameters)

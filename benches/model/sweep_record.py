@@ -1,0 +1,63 @@
+"""Model sweep record: gain and NF of every code across both ranges at tt.
+
+Builds the Verilator model with model/dufband_parameters_tt.svh, which
+make model-sweep has just written from the block runs at tt, sweeps every
+range, RF code and RF step with the IF code of the model's own trim, writes
+build/model_sweep/sweep.csv for the datasheet's plots and records the best
+code at each step in doc/records/model_sweep_tt.txt.
+"""
+
+import csv
+import io
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+
+from model_bench import build_model, run_model, say  # noqa: E402
+
+PARAMETERS = ROOT / "model" / "dufband_parameters_tt.svh"
+OUT = ROOT / "build" / "model_sweep"
+RECORD = ROOT / "doc" / "records" / "model_sweep_tt.txt"
+COLUMNS = ["range", "rf_code", "if_code", "rf_ghz", "gain_db", "nf_ssb_db", "best_rf_code"]
+
+
+def main():
+    """Sweep the model and record it."""
+    if not PARAMETERS.exists():
+        sys.exit(f"model sweep: {PARAMETERS} is missing; run make model-sweep")
+    OUT.mkdir(parents=True, exist_ok=True)
+    binary = build_model(OUT, PARAMETERS)
+    say("sweep both ranges, every RF code")
+    lines = [line[len("sweep: "):] for line in run_model(binary, ["+sweep=1"]).splitlines()
+             if line.startswith("sweep: ")]
+    rows = list(csv.DictReader(io.StringIO("\n".join(lines))))
+    if not rows or list(rows[0].keys()) != COLUMNS:
+        sys.exit("model sweep: the model printed no sweep, or other columns")
+    (OUT / "sweep.csv").write_text("\n".join(lines) + "\n")
+
+    # Keep the trimmed code of each step
+    trimmed = [row for row in rows if row["rf_code"] == row["best_rf_code"]]
+    report = [
+        "Model sweep at tt",
+        "",
+        "Made by make model-sweep: benches/model/model_bench.py --params-only ran the block",
+        "runs at tt on the drawn core (extracted) and wrote model/dufband_parameters_tt.svh;",
+        "benches/model/sweep_record.py built the Verilator model with them and swept it.",
+        "Figures are the model's. NF is an estimate from .noise at frozen LO phases.",
+        "Each step uses the RF and IF codes of the model's own trim.",
+        "",
+        f"{'range':>5} {'rf_ghz':>7} {'rf_code':>7} {'if_code':>7} {'gain_db':>8} {'nf_ssb_db':>9}",
+    ]
+    for row in trimmed:
+        report.append(f"{row['range']:>5} {float(row['rf_ghz']):7.2f} {row['rf_code']:>7} "
+                      f"{row['if_code']:>7} {float(row['gain_db']):8.2f} "
+                      f"{float(row['nf_ssb_db']):9.2f}")
+    RECORD.write_text("\n".join(report) + "\n")
+    print("\n".join(report))
+    say(f"wrote {OUT / 'sweep.csv'} and {RECORD}")
+
+
+if __name__ == "__main__":
+    main()
