@@ -4,7 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists ctrl layout sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch crossings
+.PHONY: all netlists ctrl layout sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch crossings \
+	image
 
 all: netlists ctrl layout
 
@@ -101,3 +102,8 @@ crossings: all
 	-signoff sim benches/crossings.toml gain --samples 0 --out build/crossings/gain \
 		--corner $(CROSSINGS) --at rf_ghz=24.25,26,41,43.5
 	$(PYTHON) benches/crossings_record.py
+
+# convert the RF tone and its image at 26 and 41 GHz at tt, and record the rejection
+image: all
+	signoff sim benches/image.toml image --corner tt --samples 0 -j 2 --at rf_ghz=26,41
+	$(PYTHON) benches/image_record.py

@@ -5,7 +5,7 @@
 * and may alter the parameters below.
 
 .param rf_code=8 if_code=8 rf_ac=0 rf_on=0 rf2_on=0 rf2_offset=0.1 lo_on=1 inj=0 rinj=100k
-.param en0=1 en1=1 en_delay=1n rf_dbm=-30 lo_vpk=0.447 if_shift=0
+.param en0=1 en1=1 en_delay=1n rf_dbm=-30 lo_vpk=0.447 if_shift=0 rf_shift=0
 .param vs_side={sqrt(8*100*1e-3*pwr(10,rf_dbm/10))/2}
 .csparam rf_hz={rf_ghz*1e9}
 .csparam vs_peak={2*vs_side}
@@ -48,8 +48,9 @@ rif2 if2_drive if_code2 1k
 rif3 if3_drive if_code3 1k
 
 * drive RF from 100 ohm differential, with an optional second tone
-vrf_p rf_tone_p 0 dc 0 ac {rf_ac} sin(0 {vs_side*rf_on} {rf_ghz*1e9})
-vrf_n rf_tone_n 0 dc 0 ac {-rf_ac} sin(0 {-vs_side*rf_on} {rf_ghz*1e9})
+* rf_shift moves the main tone alone, after the trim, to an image frequency.
+vrf_p rf_tone_p 0 dc 0 ac {rf_ac} sin(0 {vs_side*rf_on} {(rf_ghz+rf_shift)*1e9})
+vrf_n rf_tone_n 0 dc 0 ac {-rf_ac} sin(0 {-vs_side*rf_on} {(rf_ghz+rf_shift)*1e9})
 vrf2_p rf_src_p rf_tone_p sin(0 {vs_side*rf2_on} {(rf_ghz+rf2_offset)*1e9})
 vrf2_n rf_src_n rf_tone_n sin(0 {-vs_side*rf2_on} {(rf_ghz+rf2_offset)*1e9})
 rrf_p rf_src_p rf_p 50

@@ -52,3 +52,15 @@ def tone_dbm(vout_peak, r_load=50.0):
     vout = positive_amplitude(vout_peak, "tone amplitude")
     r_load = positive_number(r_load, "load resistance")
     return float(10.0 * np.log10(vout**2 / (2.0 * r_load) / 1e-3))
+
+
+def image_rejection_db(wanted_if_peak, image_if_peak):
+    """Return how far in dB the IF tone from the image lies below the IF tone from the RF tone.
+
+    Both tones come from sources of the same amplitude, so the rejection is
+    the ratio of the two IF amplitudes, which is also the wanted conversion
+    gain less the image's. It is positive when the image converts less.
+    """
+    wanted = positive_amplitude(wanted_if_peak, "wanted IF amplitude")
+    image = positive_amplitude(image_if_peak, "image IF amplitude")
+    return float(20.0 * np.log10(wanted / image))

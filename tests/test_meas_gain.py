@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from meas import MeasurementError
-from meas.gain import conversion_gain_db, supply_power_mw, tone_dbm
+from meas.gain import conversion_gain_db, image_rejection_db, supply_power_mw, tone_dbm
+from meas.tone import tone_phasor
 
 
 def test_gain_reference_points():
@@ -75,3 +76,33 @@ def test_supply_power_negative_current_raises():
         supply_power_mw(t, np.full(t.size, 5e-3), 1.2, 250e6, 2)
     with pytest.raises(MeasurementError, match="supply voltage"):
         supply_power_mw(t, np.full(t.size, 5e-3), 0.0, 250e6, 1)
+
+
+def test_image_rejection_reference_points():
+    rejection = image_rejection_db(0.1, 0.001)
+    print(f"image rejection of 0.1 V against 1 mV: {rejection:.6f} dB")
+    assert rejection == pytest.approx(40.0, abs=1e-9)
+    # Check the square law and the sign in both orders
+    assert image_rejection_db(0.2, 0.1) == pytest.approx(20 * np.log10(2))
+    assert image_rejection_db(0.1, 0.2) == pytest.approx(-20 * np.log10(2))
+    assert image_rejection_db(0.3j, -0.03 + 0j) == pytest.approx(20.0)
+
+
+def test_image_rejection_matches_gain_difference():
+    # Take both IF tones from records with an interfering tone
+    t = uneven_time(6e-9, 1e-12)
+    interferer = 0.05 * np.cos(2 * np.pi * 10e9 * t)
+    wanted = tone_phasor(t, 0.02 * np.cos(2 * np.pi * 8e9 * t + 0.3) + interferer, 8e9, 0.5e9, 2)
+    image = tone_phasor(t, 0.0004 * np.cos(2 * np.pi * 8e9 * t - 1.1) + interferer, 8e9, 0.5e9, 2)
+    rejection = image_rejection_db(wanted, image)
+    print(f"image rejection from records: {rejection:.4f} dB")
+    assert rejection == pytest.approx(20 * np.log10(50), abs=0.01)
+    difference = conversion_gain_db(wanted, 0.1) - conversion_gain_db(image, 0.1)
+    assert rejection == pytest.approx(difference, abs=1e-9)
+
+
+@pytest.mark.parametrize("wanted, image", [(0.0, 0.1), (0.1, 0.0), (-0.1, 0.1), (0.1, float("nan")), ("garbled", 0.1)])
+def test_image_rejection_bad_amplitude_raises(wanted, image):
+    print(f"image rejection of {wanted!r} against {image!r}")
+    with pytest.raises(MeasurementError):
+        image_rejection_db(wanted, image)

@@ -37,6 +37,7 @@ An `sp` analysis names its results `S_i_j`, `Y_i_j` and `Z_i_j`, where
 | `tone` | `last_window(t, v, grid_hz, periods)` | (t, v) of the last whole-period window |
 | `gain` | `conversion_gain_db(vout_peak, vs_peak, r_source=100.0, r_load=50.0)` | float, dB |
 | `gain` | `supply_power_mw(t, i_supply, vdd, grid_hz, periods)` | float, mW |
+| `gain` | `image_rejection_db(wanted_if_peak, image_if_peak)` | float, dB, positive when the image converts less |
 | `bandwidth` | `centred_bandwidth(f, mag_db, f_centre=8e9, drop_db=1.0)` | `Band(bandwidth, lower_edge, upper_edge, width, peak_db)` |
 | `intercept` | `oip3_dbm(v_f1, v_f2, v_lower_im3, v_upper_im3, r_load=50.0)` | `Intercept(oip3_dbm, lower_dbm, upper_dbm)` |
 | `intercept` | `two_tone_oip3_dbm(t, v, f1, f2, grid_hz, periods, r_load=50.0)` | `Intercept` measured on a record |
