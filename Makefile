@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists ctrl layout sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch crossings \
-	image
+	image ctrl-tb ctrl-reset ctrl-flow
 
 all: netlists ctrl layout
 
@@ -56,6 +56,18 @@ ctrl-check: ctrl
 	@echo "check dufband_ctrl on transistors"
 	@cd tests/ctrl && ngspice -b ctrl_netlist.sp > ../../build/ctrl/ctrl_netlist.log 2>&1; \
 		status=$$?; grep 'ctrl_netlist:' ../../build/ctrl/ctrl_netlist.log; exit $$status
+
+# run the logic's Verilator bench around the real-number model
+ctrl-tb:
+	tests/ctrl/ctrl_tb.sh
+
+# run the logic's reset test on the RTL and the gate netlist
+ctrl-reset: ctrl
+	tests/ctrl/ctrl_reset.sh
+
+# take the logic through the OpenROAD flow and time it at the slow and fast corners
+ctrl-flow:
+	flow/run_flow.sh
 
 # sign off every configuration
 signoff: all

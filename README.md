@@ -48,7 +48,7 @@ The figures come from one whole run of `.ci/run` in a clean clone (the run that 
 | gm_stability: least Rollett K, 1 to 60 GHz | at least 1 | 1.41 | ff | extracted Gm stage |
 | nf_28: SSB noise figure at 28 GHz | at most 16 dB | pending | | the model is not built yet |
 | model_agree: model against transistors | at most 1 dB | pending | | the model is not built yet |
-| ctrl_bench, ctrl_reset, ctrl_slack_slow, ctrl_slack_fast, ctrl_routed | as locked | pending | | the logic's bench, reset test and flow are not built yet |
+| ctrl_bench, ctrl_reset, ctrl_slack_slow, ctrl_slack_fast, ctrl_routed | as locked | pending | | the logic's bench, reset test and flow are in `signoff/ctrl_benches.toml.part`, not yet in the configuration |
 | oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | -2.4 dBm, missed | tt | extracted core |
 | gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -4.08 dB | ss, 85 C | extracted core |
 
@@ -72,14 +72,19 @@ The verdict of the run was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF
 
 The plot comes from `make gain-sweep` (extracted core, tt, the same design as the table), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 14 serves 24.25 GHz and code 3 serves 29.5 GHz, and the high range runs on code 0, whose upper peak sits at 42 GHz.
 
-Four records come from make targets outside CI, each on the extracted core of this design:
+Five records come from make targets outside CI, each on the extracted core of this design:
 
 | Record | What it shows | Source |
 |---|---|---|
 | `doc/records/mismatch_tt_26.txt` | 24 samples at tt and 26 GHz: the tail's sigma is 2.0 % with the LO off and 1.9 % with it on, and the least gain -1.47 dB | `make mismatch` |
 | `doc/records/crossings.txt` | pd, wake, s11, rollett and gain at 24.25, 26, 41 and 43.5 GHz at the three crossings beyond the locked corners (ff at 85 C and 1.08 V, slow transistors with fast passives, and the reverse): all 27 figures met | `make crossings` |
+| `make image` | Converts the RF tone and its image 16 GHz below at 26 and 41 GHz at tt from `benches/image.toml`, and records the rejection and the LO leakage in `doc/records/image_tt.txt` |
+| `make ctrl-tb` | Runs the logic's Verilator bench around the real-number model and prints `failures = N` |
+| `make ctrl-reset` | Runs the logic's reset test with unknown inputs on the RTL and the gate netlist, and prints `unknown_outputs = N` |
+| `make ctrl-flow` | Takes the logic through the OpenROAD flow into `build/flow`, and prints its slack at the slow and fast corners and its routing violations |
 | `doc/records/gain_sweep_tt.txt` | the plot above | `make gain-sweep` |
 | `doc/records/ifbw_lo_stepped.txt` | the IF bandwidth at tt from LO-stepped transients, 0.994 GHz, against 0.975 GHz from the IF injection of bench ifbw | `make ifbw-lo` |
+| `doc/records/image_tt.txt` | the image rejection at tt, with the RF tone moved 16 GHz down after the trim: 26.9 dB at 26 GHz and 8.1 dB at 41 GHz, where code 0's lower peak at 32.5 GHz lies 7.5 GHz above the image | `make image` |
 
 ![Floorplan of the drawn core around the coil terminals](doc/layout/floorplan.png)
 
@@ -139,7 +144,8 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 |---|---|
 | `xschem/` | Leaf cells and symbols: dufband_gm, dufband_rfarray, dufband_quad, dufband_ifarray, dufband_ifbuf, dufband_bias |
 | `spice/` | `coils.spice`, `dufband_core.spice`, `dufband_mixer.spice` |
-| `rtl/` | The control logic and its synthesis script |
+| `rtl/` | The control logic, its synthesis script and the guide to its tests |
+| `flow/` | The logic's OpenROAD configuration, constraints and run script |
 | `benches/` | One ngspice deck a bench, the shared fixture and trim, and the post scripts; `core/` holds the drawn blocks' own benches, `blocks/` a block bench that runs outside CI |
 | `layout/` | One Magic Tcl script a drawn block, and `kit_pcell.py`, which writes one kit PCell to GDS for them |
 | `meas/` | The measurement package (tone DFT, gain, bandwidth, intercept, stability, settling) |

@@ -56,3 +56,36 @@ ngspice -b tests/ctrl/ctrl_netlist.sp
 ```
 
 It loads the typical MOS models and the kit's cells, loads each output with 1 pF (3 pF on `rf_sw`), and steps through six input vectors of 20 ns. For each vector it prints whether every output settled within 10 % of the right rail, and it ends with `ctrl_netlist: N passed, M failed`. It takes about 5 s and exits with status 1 when a vector fails.
+
+## Testing the logic
+
+Three tests judge the logic itself. Each runs from the repository root, works in `$SIGNOFF_DIR` when `signoff` runs it and otherwise in its own folder under `build/`, and exits non-zero when it can't build or run or prints no figure.
+
+| Command | Test | Figures | Time |
+| --- | --- | --- | --- |
+| `make ctrl-tb` | `tests/ctrl/ctrl_tb.sh`: a Verilator bench of the RTL inside the real-number model `model/dufband_mixer.sv` | `failures = N` | about 10 s |
+| `make ctrl-reset` | `tests/ctrl/ctrl_reset.sh`: an Icarus test of unknown inputs on the RTL and on `build/ctrl/dufband_ctrl.v` | `unknown_outputs = N` | under 1 s |
+| `make ctrl-flow` | `flow/run_flow.sh`: the stock OpenROAD flow, then OpenSTA at each Liberty corner | `slack_slow_ns`, `slack_fast_ns`, `route_violations` | about 1 minute |
+
+The bench drives both levels of `en` and `range` with ten codes (all 0, all 1, walking ones and walking zeros) on `rf_code`, and their complements on `if_code`. For each vector it checks every output against the table above, checks that the model's analog part sees the same band and codes, and checks that the model gives no IF output (`if_dbm` at or below -150 dBm) while `en` is low and an IF output once `en` has been high for 300 ns. Each failed check prints a line that starts with `ctrl_tb: FAIL`. A count above zero is a figure, not an error.
+
+The reset test starts with every input at x, then holds `en` low with the other inputs still x, and counts the output bits that are x or z. It prints the count of each view, then their sum.
+
+## Running the flow
+
+`flow/run_flow.sh` takes `rtl/dufband_ctrl.sv` through the flow in `$FLOW_HOME` (default `/opt/orfs/flow`) on the ihp-sg13g2 platform, with `flow/config.mk` and `flow/constraint.sdc`. It writes into `build/flow` and never into `$FLOW_HOME`; the flow's own logs, reports and results are under `build/flow/{logs,reports,results}/ihp-sg13g2/dufband_ctrl/ctrl/`.
+
+| File | Contents |
+| --- | --- |
+| `flow/config.mk` | Design, die, both Liberty corners (`CORNERS = slow fast`), routing tracks and fill cells |
+| `flow/constraint.sdc` | A 10 ns virtual clock, 2 ns input and output delays, 1 pF loads (3 pF on `rf_sw`) and a 5 % derate |
+| `flow/slack.tcl` | The OpenSTA script that times the routed netlist with its extracted parasitics at one corner |
+| `flow/make_tracks.tcl`, `flow/fastroute.tcl` | Tracks on the cells' grid and the global router's layer adjustment |
+
+The pins are static control levels driven through 1 kohm, so no path has a real timing requirement. The 10 ns clock is a fair check that every output reaches its switch gates in a few ns at each corner. The script prints these figures:
+
+| Figure | Meaning |
+| --- | --- |
+| `slack_slow_ns` | Worst setup or hold slack with only the slow Liberty (1.08 V, 125 C) loaded, derated 5 % |
+| `slack_fast_ns` | The same with only the fast Liberty (1.32 V, -40 C) loaded |
+| `route_violations` | Violations listed in detailed routing's report `5_route_drc.rpt`, checked against the router's log |
