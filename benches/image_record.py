@@ -13,14 +13,19 @@ RECORD = ROOT / "doc/records/image_tt.txt"
 FREQUENCIES_GHZ = (26.0, 41.0)
 FIGURES = ("gain_db", "image_gain_db", "image_rejection_db", "lo_if_dbm", "lo2_if_dbm")
 
-# Collect each frequency's codes and figures
+# Collect each frequency's codes, trim peaks and figures
 points = []
+trim_peaks = {}
 for folder in sorted(SWEEP.glob("tt_rf_ghz_*")):
     if "sample" in folder.name:
         continue
     rf_ghz = float(folder.name.split("_")[-1])
     run, post = folder / "run.log", folder / "post.log"
     codes = (int(printed(run, "rf_code")), int(printed(run, "if_code")))
+    peaks = [line for line in post.read_text().splitlines() if line.startswith("rf trim peaks: ")]
+    if not peaks:
+        sys.exit(f"image: no RF trim peaks in {post}")
+    trim_peaks[rf_ghz] = peaks[0].removeprefix("rf trim peaks: ")
     points.append((rf_ghz, *codes, *(printed(post, name) for name in FIGURES)))
     print(f"image: {rf_ghz:5.2f} GHz, gain {points[-1][3]:7.3f} dB, image {points[-1][4]:8.3f} dB, "
           f"rejection {points[-1][5]:7.3f} dB", flush=True)
@@ -51,9 +56,10 @@ lines = [
     *[f"{f:8.2f}  {f - 16:11.2f}  {rc:7d}  {ic:7d}  {g:9.3f}  {ig:15.3f}  {ir:14.3f}  {lo:8.2f}  {lo2:9.2f}"
       for f, rc, ic, g, ig, ir, lo, lo2 in points],
     "",
+    *[f"The RF code at {f:.2f} GHz peaks at {trim_peaks[f]}." for f, *_ in points],
     f"Least image rejection {min(p[5] for p in points):.2f} dB.",
 ]
 RECORD.parent.mkdir(parents=True, exist_ok=True)
 RECORD.write_text("\n".join(lines) + "\n")
-print("\n".join(lines[-4:]), flush=True)
+print("\n".join(lines[-6:]), flush=True)
 print(f"image: recorded in {RECORD.relative_to(ROOT)}", flush=True)
