@@ -20,6 +20,9 @@ for file in "$netlist" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"; do
 done
 
 # run one view and keep its count
+# Icarus prints 'sorry' for the edge-sensitive specify paths of the kit's
+# flip-flop cells. It ignores specify blocks without -gspecify, and the logic
+# holds no flip-flop.
 total=0
 run_view() {
     local view=$1
