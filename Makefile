@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists ctrl layout model sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch \
-	crossings model-sweep
+	crossings model-sweep image ctrl-tb ctrl-reset ctrl-flow
 
 all: netlists ctrl layout model
 
@@ -68,6 +68,18 @@ ctrl-check: ctrl
 	@cd tests/ctrl && ngspice -b ctrl_netlist.sp > ../../build/ctrl/ctrl_netlist.log 2>&1; \
 		status=$$?; grep 'ctrl_netlist:' ../../build/ctrl/ctrl_netlist.log; exit $$status
 
+# run the logic's Verilator bench around the real-number model
+ctrl-tb:
+	tests/ctrl/ctrl_tb.sh
+
+# run the logic's reset test on the RTL and the gate netlist
+ctrl-reset: ctrl
+	tests/ctrl/ctrl_reset.sh
+
+# take the logic through the OpenROAD flow and time it at the slow and fast corners
+ctrl-flow:
+	flow/run_flow.sh
+
 # sign off every configuration
 signoff: all
 	@for config in signoff/*.toml; do \
@@ -118,3 +130,8 @@ crossings: all
 model-sweep: all
 	signoff sim benches/model/model_params.toml model_params --corner tt --samples 0 --out build/model_params
 	$(PYTHON) benches/model/sweep_record.py
+
+# convert the RF tone and its image at 26 and 41 GHz at tt, and record the rejection
+image: all
+	signoff sim benches/image.toml image --corner tt --samples 0 -j 2 --at rf_ghz=26,41
+	$(PYTHON) benches/image_record.py
