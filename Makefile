@@ -4,7 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists ctrl layout sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch crossings
+.PHONY: all netlists ctrl layout sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch crossings \
+	netlist-compare
 
 all: netlists ctrl layout
 
@@ -101,3 +102,9 @@ crossings: all
 	-signoff sim benches/crossings.toml gain --samples 0 --out build/crossings/gain \
 		--corner $(CROSSINGS) --at rf_ghz=24.25,26,41,43.5
 	$(PYTHON) benches/crossings_record.py
+
+# compare the leaf netlists, device for device, with an earlier revision
+# The default is the last revision before the schematics were drawn with wires.
+NETLIST_BASE ?= 010f7a6
+netlist-compare:
+	$(PYTHON) tests/compare_netlists.py $(NETLIST_BASE)

@@ -4,185 +4,330 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -700 -900 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -700 -860 0 0 {name=p2 lab=vss}
-C {iopin.sym} -700 -820 0 0 {name=p3 lab=iref}
-C {ipin.sym} -700 -780 0 0 {name=p4 lab=bias_en}
-C {ipin.sym} -700 -740 0 0 {name=p5 lab=bias_en_n}
-C {opin.sym} -700 -700 0 0 {name=p6 lab=vb_gm}
-C {opin.sym} -700 -660 0 0 {name=p7 lab=vb_quad}
-C {opin.sym} -700 -620 0 0 {name=p8 lab=vg_tail}
-C {opin.sym} -700 -580 0 0 {name=p9 lab=vg_loop}
-C {iopin.sym} -700 -540 0 0 {name=p10 lab=tail_sense}
-C {iopin.sym} -700 -500 0 0 {name=p11 lab=ibuf}
-T {dufband_bias: mixer bias generator with power-down} -700 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=Mreference_switch_n l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
-C {lab_pin.sym} 20 -830 0 1 {name=l1 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -20 -800 0 0 {name=l2 sig_type=std_logic lab=bias_en}
-C {lab_pin.sym} 20 -770 0 1 {name=l3 sig_type=std_logic lab=reference}
-C {lab_pin.sym} 20 -800 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {passes iref when on; with its PMOS twin, under 0.06 V drop at ss -40 C} 90 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mreference_switch_p l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
-C {lab_pin.sym} 20 -630 0 1 {name=l5 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -20 -600 0 0 {name=l6 sig_type=std_logic lab=bias_en_n}
-C {lab_pin.sym} 20 -570 0 1 {name=l7 sig_type=std_logic lab=reference}
-C {lab_pin.sym} 20 -600 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {PMOS half of the iref gate, for overdrive at ff} 90 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=Mreference_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 20 -430 0 1 {name=l9 sig_type=std_logic lab=reference}
-C {lab_pin.sym} -20 -400 0 0 {name=l10 sig_type=std_logic lab=bias_en_n}
-C {lab_pin.sym} 20 -370 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -400 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {pulls every NMOS gate to vss when off; minimum size} 90 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=Mreference l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
-C {lab_pin.sym} 20 -230 0 1 {name=l13 sig_type=std_logic lab=reference}
-C {lab_pin.sym} -20 -200 0 0 {name=l14 sig_type=std_logic lab=reference}
-C {lab_pin.sym} 20 -170 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -200 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {sinks iref, 100 uA; 2 um long for low DIBL, the unit of every NMOS copy} 90 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mcopy_mirror l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
-C {lab_pin.sym} 20 -30 0 1 {name=l17 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=reference}
-C {lab_pin.sym} 20 30 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {100 uA into the PMOS mirror} 90 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mcopy_buffer l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
-C {lab_pin.sym} 20 170 0 1 {name=l21 sig_type=std_logic lab=ibuf}
-C {lab_pin.sym} -20 200 0 0 {name=l22 sig_type=std_logic lab=reference}
-C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {sinks 100 uA from the IF buffer reference} 90 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mcopy_loop l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
-C {lab_pin.sym} 20 370 0 1 {name=l25 sig_type=std_logic lab=loop_gate}
-C {lab_pin.sym} -20 400 0 0 {name=l26 sig_type=std_logic lab=reference}
-C {lab_pin.sym} 20 430 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {100 uA into the tail loop mirror} 90 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mcopy_follower l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
-C {lab_pin.sym} 20 570 0 1 {name=l29 sig_type=std_logic lab=vg_loop}
-C {lab_pin.sym} -20 600 0 0 {name=l30 sig_type=std_logic lab=reference}
-C {lab_pin.sym} 20 630 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {25 uA: the follower bias, small so that tail_sense sits low} 90 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=Mmirror_reference l=1u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-11 ad=7.6e-12 ps=8.136e-05 pd=4.076e-05}
-C {lab_pin.sym} 920 -830 0 1 {name=l33 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 880 -800 0 0 {name=l34 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 920 -770 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 -800 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {100 uA in 8 fingers of 5/1 um} 990 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=Mmirror_gm l=1u w=415u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.181e-11 ad=8.181e-11 ps=0.000443 pd=0.000443}
-C {lab_pin.sym} 920 -630 0 1 {name=l37 sig_type=std_logic lab=gm_replica}
-C {lab_pin.sym} 880 -600 0 0 {name=l38 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 920 -570 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 -600 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {1.0 mA into four replica units, 250 uA each like a Gm emitter at 0.5 mA} 990 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=Mmirror_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 920 -430 0 1 {name=l41 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 880 -400 0 0 {name=l42 sig_type=std_logic lab=bias_en}
-C {lab_pin.sym} 920 -370 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 -400 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {pulls the mirror gate to vdd when off; minimum size} 990 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 -200 0 0 {name=Qgm_replica1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 -230 0 1 {name=l45 sig_type=std_logic lab=gm_replica}
-C {lab_pin.sym} 880 -200 0 0 {name=l46 sig_type=std_logic lab=gm_replica}
-C {lab_pin.sym} 920 -170 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 -200 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {one of four separately drawn units: the kit draws each instance apart, so four average the Gm bias spread} 990 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Qgm_replica2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 -30 0 1 {name=l49 sig_type=std_logic lab=gm_replica}
-C {lab_pin.sym} 880 0 0 0 {name=l50 sig_type=std_logic lab=gm_replica}
-C {lab_pin.sym} 920 30 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {replica unit} 990 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 200 0 0 {name=Qgm_replica3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 170 0 1 {name=l53 sig_type=std_logic lab=gm_replica}
-C {lab_pin.sym} 880 200 0 0 {name=l54 sig_type=std_logic lab=gm_replica}
-C {lab_pin.sym} 920 230 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 200 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {replica unit} 990 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 400 0 0 {name=Qgm_replica4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 370 0 1 {name=l57 sig_type=std_logic lab=gm_replica}
-C {lab_pin.sym} 880 400 0 0 {name=l58 sig_type=std_logic lab=gm_replica}
-C {lab_pin.sym} 920 430 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 400 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {replica unit} 990 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 -800 0 0 {name=Rgm_filter w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -830 0 1 {name=l61 sig_type=std_logic lab=gm_replica}
-C {lab_pin.sym} 1800 -770 0 1 {name=l62 sig_type=std_logic lab=vb_gm}
-T {494 ohm: 1.6 mV drop from the Gm base current at ss 85 C; 1.5 ns pole with Cgm_filter} 1890 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -600 0 0 {name=Cgm_filter model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -630 0 1 {name=l63 sig_type=std_logic lab=vb_gm}
-C {lab_pin.sym} 1800 -570 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {2.0 pF: decouples the centre tap; 1 mA charges it in 2 ns} 1890 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=Mgm_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 1820 -430 0 1 {name=l65 sig_type=std_logic lab=vb_gm}
-C {lab_pin.sym} 1780 -400 0 0 {name=l66 sig_type=std_logic lab=bias_en_n}
-C {lab_pin.sym} 1820 -370 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 -400 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {pulls vb_gm and the replica to vss when off; minimum size} 1890 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=Mquad_on l=0.35u w=400u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.2e-11 ad=7.6e-11 ps=0.0004482 pd=0.0004076}
-C {lab_pin.sym} 1820 -230 0 1 {name=l69 sig_type=std_logic lab=vb_quad}
-C {lab_pin.sym} 1780 -200 0 0 {name=l70 sig_type=std_logic lab=bias_en_n}
-C {lab_pin.sym} 1820 -170 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 -200 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {18 ohm at ss 85 C; the 0.35 um length holds its leakage at ff 85 C to 0.14 uA} 1890 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mquad_off l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 1820 -30 0 1 {name=l73 sig_type=std_logic lab=vb_quad}
-C {lab_pin.sym} 1780 0 0 0 {name=l74 sig_type=std_logic lab=bias_en_n}
-C {lab_pin.sym} 1820 30 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 0 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {pulls vb_quad and Cquad to vss when off} 1890 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=Cquad model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 170 0 1 {name=l77 sig_type=std_logic lab=vb_quad}
-C {lab_pin.sym} 1800 230 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {1.0 pF: decouples the quad bases} 1890 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -800 0 0 {name=Mloop_diode l=1u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.68e-11 ad=6.08e-11 ps=0.0003667 pd=0.0003261}
-C {lab_pin.sym} 2720 -830 0 1 {name=l79 sig_type=std_logic lab=loop_gate}
-C {lab_pin.sym} 2680 -800 0 0 {name=l80 sig_type=std_logic lab=loop_gate}
-C {lab_pin.sym} 2720 -770 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2720 -800 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {weak inversion, so that Mloop_copy stays saturated with 0.1 V at ss -40 C} 2790 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -600 0 0 {name=Mloop_copy l=1u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.68e-11 ad=6.08e-11 ps=0.0003667 pd=0.0003261}
-C {lab_pin.sym} 2720 -630 0 1 {name=l83 sig_type=std_logic lab=tail_sense}
-C {lab_pin.sym} 2680 -600 0 0 {name=l84 sig_type=std_logic lab=loop_gate}
-C {lab_pin.sym} 2720 -570 0 1 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2720 -600 0 1 {name=l86 sig_type=std_logic lab=vdd}
-T {100 uA into the quad replica collectors} 2790 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -400 0 0 {name=Mloop_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 2720 -430 0 1 {name=l87 sig_type=std_logic lab=loop_gate}
-C {lab_pin.sym} 2680 -400 0 0 {name=l88 sig_type=std_logic lab=bias_en}
-C {lab_pin.sym} 2720 -370 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2720 -400 0 1 {name=l90 sig_type=std_logic lab=vdd}
-T {pulls loop_gate to vdd when off; minimum size} 2790 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -200 0 0 {name=Mfollower l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661}
-C {lab_pin.sym} 2720 -230 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2680 -200 0 0 {name=l92 sig_type=std_logic lab=tail_sense}
-C {lab_pin.sym} 2720 -170 0 1 {name=l93 sig_type=std_logic lab=vg_loop}
-C {lab_pin.sym} 2720 -200 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {drives the tail gates from tail_sense less one low Vgs; weak inversion at 25 uA} 2790 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 0 0 0 {name=Cloop model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2700 -30 0 1 {name=l95 sig_type=std_logic lab=tail_sense}
-C {lab_pin.sym} 2700 30 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {0.6 pF: the loop dominant pole, well under the follower pole} 2790 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=Msense_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 2720 170 0 1 {name=l97 sig_type=std_logic lab=tail_sense}
-C {lab_pin.sym} 2680 200 0 0 {name=l98 sig_type=std_logic lab=bias_en_n}
-C {lab_pin.sym} 2720 230 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 200 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {pulls tail_sense to vss when off; minimum size} 2790 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=Mloop_gate_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 2720 370 0 1 {name=l101 sig_type=std_logic lab=vg_loop}
-C {lab_pin.sym} 2680 400 0 0 {name=l102 sig_type=std_logic lab=bias_en_n}
-C {lab_pin.sym} 2720 430 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 400 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {pulls vg_loop to vss when off; minimum size} 2790 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 -800 0 0 {name=Rtail_filter w=2e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 -830 0 1 {name=l105 sig_type=std_logic lab=vg_loop}
-C {lab_pin.sym} 3600 -770 0 1 {name=l106 sig_type=std_logic lab=vg_tail}
-T {about 300 ohm: keeps the tail gates off the follower with a sub-ns pole} 3690 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -600 0 0 {name=Mtail_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 3620 -630 0 1 {name=l107 sig_type=std_logic lab=vg_tail}
-C {lab_pin.sym} 3580 -600 0 0 {name=l108 sig_type=std_logic lab=bias_en_n}
-C {lab_pin.sym} 3620 -570 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3620 -600 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {pulls vg_tail to vss when off; minimum size} 3690 -620 0 0 0.2 0.2 {}
+T {dufband_bias: mixer bias generator with power-down} -1400 -900 0 0 0.2 0.2 {}
+C {iopin.sym} -1400 -700 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -1400 500 0 1 {name=p2 lab=vss}
+C {iopin.sym} -1400 -300 0 0 {name=p3 lab=iref}
+C {ipin.sym} -1400 -500 0 0 {name=p4 lab=bias_en}
+C {ipin.sym} -1400 -440 0 0 {name=p5 lab=bias_en_n}
+C {opin.sym} 1000 0 0 0 {name=p6 lab=vb_gm}
+C {opin.sym} 1400 -420 0 0 {name=p7 lab=vb_quad}
+C {opin.sym} 3000 -100 0 0 {name=p8 lab=vg_tail}
+C {opin.sym} 3000 -220 0 0 {name=p9 lab=vg_loop}
+C {iopin.sym} 2000 -400 0 1 {name=p10 lab=tail_sense}
+C {iopin.sym} -300 150 0 0 {name=p11 lab=ibuf}
+N -1400 -500 -1340 -500 {}
+C {lab_pin.sym} -1340 -500 0 1 {name=l1 sig_type=std_logic lab=bias_en}
+N -1400 -440 -1340 -440 {}
+C {lab_pin.sym} -1340 -440 0 1 {name=l2 sig_type=std_logic lab=bias_en_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -200 0 0 {name=Mreference_switch_n l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
+T {passes iref when on; with its PMOS twin, under 0.06 V drop at ss -40 C} -1400 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -200 0 0 {name=Mreference_switch_p l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
+T {PMOS half of the iref gate, for overdrive at ff} -900 -270 0 0 0.2 0.2 {}
+N -1400 -300 -1180 -300 {}
+N -1180 -300 -1180 -230 {}
+N -1180 -300 -880 -300 {}
+N -880 -300 -880 -230 {}
+N -1180 -170 -1180 -100 {}
+N -1180 -100 -880 -100 {}
+N -880 -100 -800 -100 {}
+N -800 -100 -660 -100 {}
+N -660 -100 -600 -100 {}
+N -880 -170 -880 -100 {}
+N -1220 -200 -1250 -200 {}
+C {lab_pin.sym} -1250 -200 0 0 {name=l3 sig_type=std_logic lab=bias_en}
+N -1180 -200 -1150 -200 {}
+C {lab_pin.sym} -1150 -200 0 1 {name=l4 sig_type=std_logic lab=vss}
+N -920 -200 -950 -200 {}
+C {lab_pin.sym} -950 -200 0 0 {name=l5 sig_type=std_logic lab=bias_en_n}
+N -880 -200 -850 -200 {}
+C {lab_pin.sym} -850 -200 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} -800 -100 0 1 {name=l7 sig_type=std_logic lab=reference}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 50 0 0 {name=Mreference_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+T {pulls every NMOS gate to vss when off; minimum size} -1100 120 0 0 0.2 0.2 {}
+N -800 -100 -800 20 {}
+N -840 50 -870 50 {}
+C {lab_pin.sym} -870 50 0 0 {name=l8 sig_type=std_logic lab=bias_en_n}
+N -800 80 -800 500 {}
+N -800 50 -770 50 {}
+N -770 50 -770 80 {}
+N -770 80 -800 80 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 50 0 0 {name=Mreference l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
+T {sinks iref, 100 uA; 2 um long for low DIBL, the unit of every NMOS copy} -650 120 0 0 0.2 0.2 {}
+N -600 -100 -600 20 {}
+N -640 50 -660 50 {}
+N -660 50 -660 -100 {}
+N -600 80 -600 500 {}
+N -600 50 -570 50 {}
+N -570 50 -570 80 {}
+N -570 80 -600 80 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=Mcopy_buffer l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
+T {sinks 100 uA from the IF buffer reference} -560 380 0 0 0.2 0.2 {}
+N -380 330 -380 500 {}
+N -380 300 -350 300 {}
+N -350 300 -350 330 {}
+N -350 330 -380 330 {}
+N -420 300 -450 300 {}
+C {lab_pin.sym} -450 300 0 0 {name=l9 sig_type=std_logic lab=reference}
+N -380 270 -380 150 {}
+N -380 150 -300 150 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -550 2 1 {name=Mmirror_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+T {pulls the mirror gate to vdd when off; minimum size} -560 -640 0 0 0.2 0.2 {}
+N -380 -580 -380 -700 {}
+N -380 -550 -350 -550 {}
+N -350 -550 -350 -580 {}
+N -350 -580 -380 -580 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -550 2 1 {name=Mmirror_reference l=1u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-11 ad=7.6e-12 ps=8.136e-05 pd=4.076e-05}
+T {100 uA in 8 fingers of 5/1 um} -300 -620 0 0 0.2 0.2 {}
+N -180 -580 -180 -700 {}
+N -180 -550 -150 -550 {}
+N -150 -550 -150 -580 {}
+N -150 -580 -180 -580 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -550 2 1 {name=Mmirror_gm l=1u w=415u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.181e-11 ad=8.181e-11 ps=0.000443 pd=0.000443}
+T {1.0 mA into four replica units, 250 uA each like a Gm emitter at 0.5 mA} 80 -620 0 0 0.2 0.2 {}
+N 20 -580 20 -700 {}
+N 20 -550 50 -550 {}
+N 50 -550 50 -580 {}
+N 50 -580 20 -580 {}
+N -420 -550 -450 -550 {}
+C {lab_pin.sym} -450 -550 0 0 {name=l10 sig_type=std_logic lab=bias_en}
+N -220 -550 -240 -550 {}
+N -240 -550 -240 -480 {}
+N -380 -520 -380 -480 {}
+N -380 -480 -240 -480 {}
+N -240 -480 -180 -480 {}
+N -180 -480 -60 -480 {}
+N -60 -480 -60 -550 {}
+N -60 -550 -20 -550 {}
+N -180 -520 -180 -480 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=Mcopy_mirror l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
+T {100 uA into the PMOS mirror} -150 380 0 0 0.2 0.2 {}
+N -180 330 -180 500 {}
+N -180 300 -150 300 {}
+N -150 300 -150 330 {}
+N -150 330 -180 330 {}
+N -220 300 -250 300 {}
+C {lab_pin.sym} -250 300 0 0 {name=l11 sig_type=std_logic lab=reference}
+N -180 -480 -180 270 {}
+C {lab_wire.sym} -180 -480 0 1 {name=l12 sig_type=std_logic lab=mirror_gate}
+N 20 -520 20 0 {}
+N 20 0 60 0 {}
+C {sg13g2_pr/npn13G2.sym} 100 100 0 0 {name=Qgm_replica1 model=npn13G2 spiceprefix=X Nx=1}
+T {one of four separately drawn units: the kit draws each instance apart, so four average the Gm bias spread} -20 190 0 0 0.2 0.2 {}
+N 120 70 120 0 {}
+N 80 100 60 100 {}
+N 60 100 60 0 {}
+N 120 130 120 500 {}
+N 120 100 150 100 {}
+N 150 100 150 500 {}
+C {sg13g2_pr/npn13G2.sym} 260 100 0 0 {name=Qgm_replica2 model=npn13G2 spiceprefix=X Nx=1}
+T {replica unit} 240 160 0 0 0.2 0.2 {}
+N 280 70 280 0 {}
+N 240 100 220 100 {}
+N 220 100 220 0 {}
+N 280 130 280 500 {}
+N 280 100 310 100 {}
+N 310 100 310 500 {}
+C {sg13g2_pr/npn13G2.sym} 420 100 0 0 {name=Qgm_replica3 model=npn13G2 spiceprefix=X Nx=1}
+T {replica unit} 400 160 0 0 0.2 0.2 {}
+N 440 70 440 0 {}
+N 400 100 380 100 {}
+N 380 100 380 0 {}
+N 440 130 440 500 {}
+N 440 100 470 100 {}
+N 470 100 470 500 {}
+C {sg13g2_pr/npn13G2.sym} 580 100 0 0 {name=Qgm_replica4 model=npn13G2 spiceprefix=X Nx=1}
+T {replica unit} 560 160 0 0 0.2 0.2 {}
+N 600 70 600 0 {}
+N 560 100 540 100 {}
+N 540 100 540 0 {}
+N 600 130 600 500 {}
+N 600 100 630 100 {}
+N 630 100 630 500 {}
+N 60 0 120 0 {}
+N 120 0 220 0 {}
+N 220 0 280 0 {}
+N 280 0 380 0 {}
+N 380 0 440 0 {}
+N 440 0 540 0 {}
+N 540 0 600 0 {}
+N 600 0 640 0 {}
+C {lab_wire.sym} 60 0 0 0 {name=l13 sig_type=std_logic lab=gm_replica}
+C {sg13g2_pr/rppd.sym} 670 0 3 0 {name=Rgm_filter w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {494 ohm: 1.6 mV drop from the Gm base current at ss 85 C; 1.5 ns pole with Cgm_filter} 620 -110 0 0 0.2 0.2 {}
+N 640 0 640 0 {}
+C {sg13g2_pr/cap_cmim.sym} 760 60 0 0 {name=Cgm_filter model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {2.0 pF: decouples the centre tap; 1 mA charges it in 2 ns} 780 40 0 0 0.2 0.2 {}
+N 700 0 760 0 {}
+N 760 0 860 0 {}
+N 860 0 1000 0 {}
+N 760 0 760 30 {}
+N 760 90 760 500 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 160 0 0 {name=Mgm_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+T {pulls vb_gm and the replica to vss when off; minimum size} 890 150 0 0 0.2 0.2 {}
+N 860 190 860 500 {}
+N 860 160 890 160 {}
+N 890 160 890 190 {}
+N 890 190 860 190 {}
+N 860 0 860 130 {}
+N 820 160 790 160 {}
+C {lab_pin.sym} 790 160 0 0 {name=l14 sig_type=std_logic lab=bias_en_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -550 2 1 {name=Mquad_on l=0.35u w=400u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.2e-11 ad=7.6e-11 ps=0.0004482 pd=0.0004076}
+T {18 ohm at ss 85 C; the 0.35 um length holds its leakage at ff 85 C to 0.14 uA} 1180 -600 0 0 0.2 0.2 {}
+N 1120 -580 1120 -700 {}
+N 1120 -550 1150 -550 {}
+N 1150 -550 1150 -580 {}
+N 1150 -580 1120 -580 {}
+N 1080 -550 1050 -550 {}
+C {lab_pin.sym} 1050 -550 0 0 {name=l15 sig_type=std_logic lab=bias_en_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -250 0 0 {name=Mquad_off l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+T {pulls vb_quad and Cquad to vss when off} 1180 -240 0 0 0.2 0.2 {}
+N 1120 -220 1120 500 {}
+N 1120 -250 1150 -250 {}
+N 1150 -250 1150 -220 {}
+N 1150 -220 1120 -220 {}
+N 1080 -250 1050 -250 {}
+C {lab_pin.sym} 1050 -250 0 0 {name=l16 sig_type=std_logic lab=bias_en_n}
+N 1120 -520 1120 -420 {}
+N 1120 -420 1120 -280 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 -330 0 0 {name=Cquad model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {1.0 pF: decouples the quad bases} 1280 -320 0 0 0.2 0.2 {}
+N 1120 -420 1260 -420 {}
+N 1260 -420 1400 -420 {}
+N 1260 -420 1260 -360 {}
+N 1260 -300 1260 500 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -550 2 1 {name=Mloop_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+T {pulls loop_gate to vdd when off; minimum size} 1500 -640 0 0 0.2 0.2 {}
+N 1720 -580 1720 -700 {}
+N 1720 -550 1750 -550 {}
+N 1750 -550 1750 -580 {}
+N 1750 -580 1720 -580 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 2 1 {name=Mloop_diode l=1u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.68e-11 ad=6.08e-11 ps=0.0003667 pd=0.0003261}
+T {weak inversion, so that Mloop_copy stays saturated with 0.1 V at ss -40 C} 1700 -620 0 0 0.2 0.2 {}
+N 1920 -580 1920 -700 {}
+N 1920 -550 1950 -550 {}
+N 1950 -550 1950 -580 {}
+N 1950 -580 1920 -580 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -550 2 1 {name=Mloop_copy l=1u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.68e-11 ad=6.08e-11 ps=0.0003667 pd=0.0003261}
+T {100 uA into the quad replica collectors} 2180 -620 0 0 0.2 0.2 {}
+N 2120 -580 2120 -700 {}
+N 2120 -550 2150 -550 {}
+N 2150 -550 2150 -580 {}
+N 2150 -580 2120 -580 {}
+N 1680 -550 1650 -550 {}
+C {lab_pin.sym} 1650 -550 0 0 {name=l17 sig_type=std_logic lab=bias_en}
+N 1880 -550 1860 -550 {}
+N 1860 -550 1860 -480 {}
+N 1720 -520 1720 -480 {}
+N 1720 -480 1860 -480 {}
+N 1860 -480 1920 -480 {}
+N 1920 -480 2040 -480 {}
+N 2040 -480 2040 -550 {}
+N 2040 -550 2080 -550 {}
+N 1920 -520 1920 -480 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=Mcopy_loop l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
+T {100 uA into the tail loop mirror} 1700 380 0 0 0.2 0.2 {}
+N 1920 330 1920 500 {}
+N 1920 300 1950 300 {}
+N 1950 300 1950 330 {}
+N 1950 330 1920 330 {}
+N 1880 300 1850 300 {}
+C {lab_pin.sym} 1850 300 0 0 {name=l18 sig_type=std_logic lab=reference}
+N 1920 -480 1920 270 {}
+C {lab_wire.sym} 1920 -480 0 1 {name=l19 sig_type=std_logic lab=loop_gate}
+N 2120 -520 2120 -400 {}
+N 2120 -400 2200 -400 {}
+N 2200 -400 2280 -400 {}
+N 2280 -400 2340 -400 {}
+N 2340 -400 2340 -300 {}
+N 2120 -400 2000 -400 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 -300 0 0 {name=Cloop model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {0.6 pF: the loop dominant pole, well under the follower pole} 2020 -230 0 0 0.2 0.2 {}
+N 2200 -400 2200 -330 {}
+N 2200 -270 2200 500 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 -150 0 0 {name=Msense_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+T {pulls tail_sense to vss when off; minimum size} 2320 -90 0 0 0.2 0.2 {}
+N 2280 -120 2280 500 {}
+N 2280 -150 2310 -150 {}
+N 2310 -150 2310 -120 {}
+N 2310 -120 2280 -120 {}
+N 2280 -400 2280 -180 {}
+N 2240 -150 2210 -150 {}
+C {lab_pin.sym} 2210 -150 0 0 {name=l20 sig_type=std_logic lab=bias_en_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=Mfollower l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661}
+T {drives the tail gates from tail_sense less one low Vgs; weak inversion at 25 uA} 2440 -390 0 0 0.2 0.2 {}
+N 2340 -300 2380 -300 {}
+N 2420 -330 2420 -700 {}
+N 2420 -300 2450 -300 {}
+C {lab_pin.sym} 2450 -300 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 2120 -400 0 0 {name=l22 sig_type=std_logic lab=tail_sense}
+C {sg13g2_pr/rppd.sym} 2770 -100 3 0 {name=Rtail_filter w=2e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 300 ohm: keeps the tail gates off the follower with a sub-ns pole} 2700 -165 0 0 0.2 0.2 {}
+N 2420 -270 2420 -100 {}
+N 2420 -100 2480 -100 {}
+N 2480 -100 2640 -100 {}
+N 2640 -100 2740 -100 {}
+C {lab_wire.sym} 2640 -100 0 0 {name=l23 sig_type=std_logic lab=vg_loop}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=Mcopy_follower l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
+T {25 uA: the follower bias, small so that tail_sense sits low} 2040 380 0 0 0.2 0.2 {}
+N 2420 330 2420 500 {}
+N 2420 300 2450 300 {}
+N 2450 300 2450 330 {}
+N 2450 330 2420 330 {}
+N 2380 300 2350 300 {}
+C {lab_pin.sym} 2350 300 0 0 {name=l24 sig_type=std_logic lab=reference}
+N 2420 -100 2420 270 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 80 0 0 {name=Mloop_gate_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+T {pulls vg_loop to vss when off; minimum size} 2510 120 0 0 0.2 0.2 {}
+N 2480 110 2480 500 {}
+N 2480 80 2510 80 {}
+N 2510 80 2510 110 {}
+N 2510 110 2480 110 {}
+N 2480 -100 2480 50 {}
+N 2440 80 2410 80 {}
+C {lab_pin.sym} 2410 80 0 0 {name=l25 sig_type=std_logic lab=bias_en_n}
+N 2640 -100 2640 -220 {}
+N 2640 -220 3000 -220 {}
+N 2800 -100 2880 -100 {}
+N 2880 -100 3000 -100 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 80 0 0 {name=Mtail_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+T {pulls vg_tail to vss when off; minimum size} 2910 120 0 0 0.2 0.2 {}
+N 2880 110 2880 500 {}
+N 2880 80 2910 80 {}
+N 2910 80 2910 110 {}
+N 2910 110 2880 110 {}
+N 2880 -100 2880 50 {}
+N 2840 80 2810 80 {}
+C {lab_pin.sym} 2810 80 0 0 {name=l26 sig_type=std_logic lab=bias_en_n}
+N -1400 -700 -380 -700 {}
+N -380 -700 -180 -700 {}
+N -180 -700 20 -700 {}
+N 20 -700 1120 -700 {}
+N 1120 -700 1720 -700 {}
+N 1720 -700 1920 -700 {}
+N 1920 -700 2120 -700 {}
+N 2120 -700 2420 -700 {}
+N 2420 -700 3000 -700 {}
+N -1400 500 -800 500 {}
+N -800 500 -600 500 {}
+N -600 500 -380 500 {}
+N -380 500 -180 500 {}
+N -180 500 120 500 {}
+N 120 500 150 500 {}
+N 150 500 280 500 {}
+N 280 500 310 500 {}
+N 310 500 440 500 {}
+N 440 500 470 500 {}
+N 470 500 600 500 {}
+N 600 500 630 500 {}
+N 630 500 760 500 {}
+N 760 500 860 500 {}
+N 860 500 1120 500 {}
+N 1120 500 1260 500 {}
+N 1260 500 1920 500 {}
+N 1920 500 2200 500 {}
+N 2200 500 2280 500 {}
+N 2280 500 2420 500 {}
+N 2420 500 2480 500 {}
+N 2480 500 2880 500 {}
+N 2880 500 3000 500 {}
