@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists ctrl layout sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch crossings \
-	netlist-compare
+	netlist-compare datasheet-runs datasheet-plots
 
 all: netlists ctrl layout
 
@@ -108,3 +108,16 @@ crossings: all
 NETLIST_BASE ?= 010f7a6
 netlist-compare:
 	$(PYTHON) tests/compare_netlists.py $(NETLIST_BASE)
+
+# run the datasheet's transistor-level benches at tt and record them
+# Each bench runs alone, so that no more than two simulations share the host.
+DATASHEET := build/datasheet
+datasheet-runs: all
+	signoff sim signoff/dufband.toml ifbw --corner tt --samples 0 --out $(DATASHEET)/ifbw
+	signoff sim signoff/dufband.toml s11 --corner tt --samples 0 -j 2 --at range_hi=0,1 --out $(DATASHEET)/s11
+	signoff sim signoff/dufband.toml wake --corner tt --samples 0 --out $(DATASHEET)/wake
+	$(PYTHON) benches/datasheet_record.py
+
+# plot the datasheet's figures from the runs and the model's sweep
+datasheet-plots:
+	$(PYTHON) doc/plots/plot_datasheet.py

@@ -23,5 +23,8 @@ let s11 = (v(rf_p)-v(rf_n)) - 1
 let s11_db_f = db(mag(s11))
 let worst = vecmax(s11_db_f)
 echo "s11_db = $&worst"
+
+* keep the sweep for the datasheet plot
+wrdata s11.txt s11_db_f
 .endc
 .end

@@ -1,7 +1,7 @@
 """Mixer measurement package.
 
 The bench post scripts import the functions from the modules: ngspice,
-tone, gain, bandwidth, intercept and stability.
+tone, gain, bandwidth, intercept, stability, settling and datasheet.
 """
 
 from meas.checks import MeasurementError

@@ -72,7 +72,7 @@ The verdict of the run was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF
 
 The plot comes from `make gain-sweep` (extracted core, tt, the same design as the table), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 14 serves 24.25 GHz and code 3 serves 29.5 GHz, and the high range runs on code 0, whose upper peak sits at 42 GHz.
 
-Four records come from make targets outside CI, each on the extracted core of this design:
+Five records come from make targets outside CI, each on the extracted core of this design:
 
 | Record | What it shows | Source |
 |---|---|---|
@@ -80,6 +80,7 @@ Four records come from make targets outside CI, each on the extracted core of th
 | `doc/records/crossings.txt` | pd, wake, s11, rollett and gain at 24.25, 26, 41 and 43.5 GHz at the three crossings beyond the locked corners (ff at 85 C and 1.08 V, slow transistors with fast passives, and the reverse): all 27 figures met | `make crossings` |
 | `doc/records/gain_sweep_tt.txt` | the plot above | `make gain-sweep` |
 | `doc/records/ifbw_lo_stepped.txt` | the IF bandwidth at tt from LO-stepped transients, 0.994 GHz, against 0.975 GHz from the IF injection of bench ifbw | `make ifbw-lo` |
+| `doc/records/datasheet_tt.txt` | the datasheet's runs at tt: the IF 1 dB bandwidth 0.975 GHz, the worst S11 -17.4 dB (low range) and -21.7 dB (high range), and the wake-up within 2 % after 29.9 ns | `make datasheet-runs` |
 
 ![Floorplan of the drawn core around the coil terminals](doc/layout/floorplan.png)
 
@@ -130,6 +131,9 @@ Digital pins take 1.2 V CMOS levels. Pick the RF code with the largest current i
 | `make gain-sweep` | Sweeps the conversion gain across both ranges at tt, records it in `doc/records/gain_sweep_tt.txt` and plots `doc/gain_tt.png` |
 | `make mismatch` | Runs 24 mismatch samples of the gain bench at tt and 26 GHz and records each sample's tail current and gain in `doc/records/mismatch_tt_26.txt` |
 | `make crossings` | Runs pd, wake, s11, rollett and gain (24.25, 26, 41 and 43.5 GHz) at the crossings of the specification's ranges from `benches/crossings.toml`, and records them in `doc/records/crossings.txt` |
+| `make netlist-compare` | Netlists the six leaf schematics as they stand and as they stood at `NETLIST_BASE` (by default 010f7a6, the last revision before they were drawn with wires), and compares their pin lists and sorted device lines |
+| `make datasheet-runs` | Runs the benches ifbw, s11 (both ranges) and wake at tt into `build/datasheet/` and records their figures in `doc/records/datasheet_tt.txt` |
+| `make datasheet-plots` | Plots the datasheet's figures into `doc/plots/` from `build/datasheet/` and from the model's sweep `build/model_sweep/sweep.csv`. Until the model writes that sweep, the target writes the three transistor-level plots and fails on the two model plots |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -145,4 +149,4 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | `meas/` | The measurement package (tone DFT, gain, bandwidth, intercept, stability, settling) |
 | `tests/` | Tests of `meas/`, the logic's transistor check, test inputs in `cases/`, planted faults in `faults/` |
 | `signoff/` | The two configurations (`dufband.toml` for the whole macro, `dufband_core.toml` for the drawn blocks), the copies of the locked limits, and `pending` |
-| `doc/` | The design review table, design-failure notes in `failures/`, recorded runs in `records/`, the layout pictures and their script in `layout/`, and plots |
+| `doc/` | The design review table, design-failure notes in `failures/`, recorded runs in `records/`, the layout pictures and their script in `layout/`, the datasheet's plots and their script in `plots/`, and plots |

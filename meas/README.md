@@ -44,6 +44,10 @@ An `sp` analysis names its results `S_i_j`, `Y_i_j` and `Z_i_j`, where
 | `stability` | `read_sparameters(path, ports=4)` | (frequency, s) with s of shape (points, 4, 4) |
 | `stability` | `differential_sparameters(frequency, s)` | Sdd, shape (points, 2, 2), 100 ohm reference |
 | `stability` | `differential_stability(frequency, s, f_min=1e9, f_max=60e9)` | `Stability(k_min, k_frequency, mu_min, mu_frequency)` |
+| `datasheet` | `read_sweep(path)` | list of `SweepRow(range, rf_code, if_code, rf_ghz, gain_db, nf_ssb_db)` from the model's sweep CSV |
+| `datasheet` | `best_code_points(rows, range_name)` | the row of most gain at each RF frequency of a range, sorted by frequency |
+| `datasheet` | `worst_point(f, values_db)` | (frequency, value) of the largest value, such as the worst S11 |
+| `datasheet` | `normalised(x, final)` | x over its final value |
 
 Frequencies are in Hz, times in seconds, voltages are peak values.
 
