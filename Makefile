@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists ctrl layout model sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch \
-	crossings model-sweep image ctrl-tb ctrl-reset ctrl-flow
+	crossings model-sweep image ctrl-tb ctrl-reset ctrl-flow netlist-compare datasheet-runs datasheet-plots
 
 all: netlists ctrl layout model
 
@@ -135,3 +135,22 @@ model-sweep: all
 image: all
 	signoff sim benches/image.toml image --corner tt --samples 0 -j 2 --at rf_ghz=26,41
 	$(PYTHON) benches/image_record.py
+
+# compare the leaf netlists, device for device, with an earlier revision
+# The default is the last revision before the schematics were drawn with wires.
+NETLIST_BASE ?= 010f7a6
+netlist-compare:
+	$(PYTHON) tests/compare_netlists.py $(NETLIST_BASE)
+
+# run the datasheet's transistor-level benches at tt and record them
+# Each bench runs alone, so that no more than two simulations share the host.
+DATASHEET := build/datasheet
+datasheet-runs: all
+	signoff sim signoff/dufband.toml ifbw --corner tt --samples 0 --out $(DATASHEET)/ifbw
+	signoff sim signoff/dufband.toml s11 --corner tt --samples 0 -j 2 --at range_hi=0,1 --out $(DATASHEET)/s11
+	signoff sim signoff/dufband.toml wake --corner tt --samples 0 --out $(DATASHEET)/wake
+	$(PYTHON) benches/datasheet_record.py
+
+# plot the datasheet's figures from the runs and the model's sweep
+datasheet-plots:
+	$(PYTHON) doc/plots/plot_datasheet.py

@@ -52,6 +52,10 @@ An `sp` analysis names its results `S_i_j`, `Y_i_j` and `Z_i_j`, where
 | `noise` | `refer_to_current(output_density, transimpedance)` | float, A^2/Hz |
 | `noise` | `noise_factor(source_density, added_densities)` | float, linear |
 | `noise` | `thermal_ratio(density, resistance, temp_celsius)` | float, density over 4 k T R |
+| `datasheet` | `read_sweep(path)` | list of `SweepRow(range, rf_code, if_code, rf_ghz, gain_db, nf_ssb_db)` from the model's sweep CSV |
+| `datasheet` | `best_code_points(rows, range_name)` | the row of most gain at each RF frequency of a range, sorted by frequency |
+| `datasheet` | `worst_point(f, values_db)` | (frequency, value) of the largest value, such as the worst S11 |
+| `datasheet` | `normalised(x, final)` | x over its final value |
 
 Frequencies are in Hz, times in seconds, voltages are peak values.
 
