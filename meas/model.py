@@ -106,3 +106,25 @@ def endpoints(frequency_hz, values, start_hz, stop_hz):
             raise MeasurementError(f"run holds no point at {target / 1e9:g} GHz")
         picked.append(v[index])
     return picked
+
+
+def transient_conversion(t, v_sec, i_if, drive_peak, rf_hz, if_hz, grid_hz, periods):
+    """Return the quad's conversion and its RF admittance under the LO, from a transient.
+
+    The run drives a sine current of drive_peak amperes at rf_hz into the
+    secondary's terminals, drive_peak sin(2 pi rf_hz t), with the LO on and
+    the collectors shorted at the IF. The conversion is the IF current's
+    amplitude at if_hz over the RF voltage's amplitude across the emitters;
+    the admittance is the drive's phasor over the RF voltage's phasor, both
+    from DFTs over the last whole periods of the grid.
+    """
+    from meas.tone import tone_phasor
+
+    v = tone_phasor(t, v_sec, rf_hz, grid_hz, periods)
+    i = tone_phasor(t, i_if, if_hz, grid_hz, periods)
+    if not np.isfinite(abs(v)) or abs(v) == 0 or not np.isfinite(abs(i)):
+        raise MeasurementError("the quad's transient holds no RF voltage across its emitters")
+    if drive_peak <= 0:
+        raise MeasurementError("the RF drive must be a positive amplitude")
+    drive = -1j * drive_peak
+    return abs(i) / abs(v), drive / v

@@ -98,3 +98,29 @@ def test_endpoints_pick_both_edges_in_order():
     assert endpoints(f, v, 29.5e9, 24.25e9) == [3.0, 1.0]
     with pytest.raises(MeasurementError):
         endpoints(f, v, 24.25e9, 30e9)
+
+
+def test_transient_conversion_of_known_tones():
+    # 10 mV at 41 GHz and 50 uA at 8 GHz: 5 mS; drive 1 mA sin against a
+    # voltage in phase with it gives 100 mS, real
+    from meas.model import transient_conversion
+
+    t = np.linspace(0, 4e-9, 16001)
+    v = 10e-3 * np.sin(2 * np.pi * 41e9 * t)
+    i = 50e-6 * np.cos(2 * np.pi * 8e9 * t + 0.3)
+    conversion, y = transient_conversion(t, v, i, 1e-3, 41e9, 8e9, 0.5e9, 2)
+    assert conversion == pytest.approx(5e-3, rel=1e-3)
+    assert y.real == pytest.approx(0.1, rel=1e-3)
+    assert y.imag == pytest.approx(0.0, abs=1e-4)
+    # a voltage that lags the drive current by 90 degrees reads as a capacitance
+    v_lag = 10e-3 * np.sin(2 * np.pi * 41e9 * t - np.pi / 2)
+    _, y_lag = transient_conversion(t, v_lag, i, 1e-3, 41e9, 8e9, 0.5e9, 2)
+    assert y_lag.imag == pytest.approx(0.1, rel=1e-3)
+
+
+def test_transient_conversion_refuses_an_empty_run():
+    from meas.model import transient_conversion
+
+    t = np.linspace(0, 4e-9, 16001)
+    with pytest.raises(MeasurementError):
+        transient_conversion(t, 0 * t, 0 * t + 1e-6, 1e-3, 41e9, 8e9, 0.5e9, 2)

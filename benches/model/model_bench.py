@@ -37,7 +37,7 @@ from meas.model import (  # noqa: E402
     commutation,
     conductance_capacitance,
     endpoints,
-    phase_mean,
+    transient_conversion,
 )
 from meas.ngspice import read_wrdata  # noqa: E402
 from noise_runs import noise_parameters  # noqa: E402
@@ -51,6 +51,12 @@ SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech
 
 # range edges where each port is measured, low range then high
 RF_POINTS_GHZ = ((24.25, 29.5), (37.0, 43.5))
+
+# RF of the quad's transient in each range, on the DFT's 0.5 GHz grid
+QUAD_RF_GHZ = (27.0, 40.0)
+GRID_HZ = 0.5e9
+PERIODS = 2
+QUAD_DRIVE_A = 1e-3
 IF_POINTS_GHZ = (7.0, 9.0)
 
 # coil values that the model takes from spice/coils.spice
@@ -135,6 +141,13 @@ def port_runs(folder, common, hi):
                   VB_P=rest["base_p"], VB_N=rest["base_n"], VG_TAIL=rest["vg_tail"],
                   A_BASE=base_v, PHASES=PHASES)
     run_ngspice(folder, "quad_phases", fill("benches/model/quad_phases.sp", fields))
+
+    # The frozen phases miss the quad's switching dynamics, which cost up to
+    # 3 dB with a 32 GHz LO; one transient of the quad block sets their scale.
+    f_quad = QUAD_RF_GHZ[hi]
+    say(f"range {hi}: quad converting {f_quad:g} GHz under its LO, transient")
+    fields = dict(common, LO_VPK=LO_VPK, LO_HZ=(f_quad - IF_GHZ) * GHZ, RF_HZ=f_quad * GHZ)
+    run_ngspice(folder, "quad_convert", fill("benches/model/quad_convert.sp", fields))
     return base_v
 
 
@@ -164,25 +177,31 @@ def range_parameters(folder, hi, base_v):
         result[f"{port}_g_ms"] = g_points
         result[f"{port}_c_ff"] = c_points
 
-    # quad: conversion, and its admittance under the LO against at rest
+    # quad: conversion from the frozen phases
     transfer = {0: [], 1: []}
-    y_sec = {0: [], 1: []}
     for step in range(PHASES):
         run = read_wrdata(folder / f"phase_{step}.txt")
         for point, value in enumerate(endpoints(run["frequency"], run["i_if"] / run["v_sec"], f_a, f_b)):
             transfer[point].append(value)
-        for point, value in enumerate(endpoints(run["frequency"], 1 / run["v_sec"], f_a, f_b)):
-            y_sec[point].append(value)
-    result["quad_gconv_ms"] = [commutation(transfer[p]) * 1e3 for p in (0, 1)]
-    lo_g, lo_c = [], []
-    for point, f in enumerate((f_a, f_b)):
-        # The phase a quarter period in holds the bases at rest.
-        delta = phase_mean(y_sec[point]) - y_sec[point][PHASES // 4]
-        g, c = conductance_capacitance(delta, f)
-        lo_g.append(float(g))
-        lo_c.append(float(c))
-    result["quad_lo_g_ms"] = lo_g
-    result["quad_lo_c_ff"] = lo_c
+    frozen = [commutation(transfer[p]) for p in (0, 1)]
+
+    # scale the frozen phases' conversion to the transient's
+    f_quad = QUAD_RF_GHZ[hi] * GHZ
+    run = read_wrdata(folder / "quad_convert.txt")
+    dynamic, y_lo = transient_conversion(run["time"], run["v_sec"], run["i_if"], QUAD_DRIVE_A,
+                                         f_quad, IF_GHZ * GHZ, GRID_HZ, PERIODS)
+    frozen_at_quad = frozen[0] + (frozen[1] - frozen[0]) * (f_quad - f_a) / (f_b - f_a)
+    scale = dynamic / frozen_at_quad
+    say(f"range {hi}: conversion {dynamic * 1e3:.2f} mS in the transient, "
+        f"{frozen_at_quad * 1e3:.2f} mS from frozen phases")
+    result["quad_gconv_ms"] = [value * scale * 1e3 for value in frozen]
+
+    # take the quad's admittance under the LO against at rest, from the same run
+    rest = read_wrdata(folder / "quad_rest.txt")
+    y_rest = admittance(endpoints(rest["frequency"], rest["v_rest"], f_quad, f_quad)[0])
+    g, c = conductance_capacitance(y_lo - y_rest, f_quad)
+    result["quad_lo_g_ms"] = [float(g), float(g)]
+    result["quad_lo_c_ff"] = [float(c), float(c)]
     return result
 
 

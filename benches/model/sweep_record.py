@@ -20,7 +20,33 @@ from model_bench import build_model, run_model, say  # noqa: E402
 PARAMETERS = ROOT / "model" / "dufband_parameters_tt.svh"
 OUT = ROOT / "build" / "model_sweep"
 RECORD = ROOT / "doc" / "records" / "model_sweep_tt.txt"
+TRANSISTORS = ROOT / "doc" / "records" / "gain_sweep_tt.txt"
 COLUMNS = ["range", "rf_code", "if_code", "rf_ghz", "gain_db", "nf_ssb_db", "best_rf_code"]
+
+
+def compare_with_transistors(binary):
+    """Return lines that set the model against the transistors' gain sweep at their codes."""
+    rows = []
+    for line in TRANSISTORS.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and all(part.replace(".", "").replace("-", "").isdigit()
+                                    for part in fields):
+            rows.append((float(fields[0]), int(fields[1]), int(fields[2]), float(fields[3])))
+    if not rows:
+        sys.exit(f"model sweep: no sweep rows in {TRANSISTORS}")
+    lines = [
+        f"Against the transistors' sweep in {TRANSISTORS.relative_to(ROOT)} (make gain-sweep,",
+        "extracted core, tt), each at the transistors' own trim codes:",
+        "",
+        f"{'rf_ghz':>7} {'rf_code':>7} {'if_code':>7} {'transistors':>11} {'model':>8} {'error':>7}",
+    ]
+    for rf_ghz, rf_code, if_code, gain in rows:
+        output = run_model(binary, [f"+rf_ghz={rf_ghz}", f"+rf_code={rf_code}",
+                                    f"+if_code={if_code}"])
+        model = float(output.split("model_gain_db = ")[1].split()[0])
+        lines.append(f"{rf_ghz:7.2f} {rf_code:>7} {if_code:>7} {gain:11.2f} {model:8.2f} "
+                     f"{model - gain:+7.2f}")
+    return lines
 
 
 def main():
@@ -54,6 +80,7 @@ def main():
         report.append(f"{row['range']:>5} {float(row['rf_ghz']):7.2f} {row['rf_code']:>7} "
                       f"{row['if_code']:>7} {float(row['gain_db']):8.2f} "
                       f"{float(row['nf_ssb_db']):9.2f}")
+    report += ["", *compare_with_transistors(binary)]
     RECORD.write_text("\n".join(report) + "\n")
     print("\n".join(report))
     say(f"wrote {OUT / 'sweep.csv'} and {RECORD}")
