@@ -56,10 +56,13 @@ module model_tb;
     real response[81];
     best = 4'd0;
     for (int code = 0; code < 16; code++) begin
-      real peak = -1e9;
-      real weight = 0.0;
-      real moment = 0.0;
+      real peak;
+      real weight;
+      real moment;
       real score;
+      peak = -1e9;
+      weight = 0.0;
+      moment = 0.0;
       if_code = 4'(code);
       for (int step = 0; step < 81; step++) begin
         lo_ghz = rf_ghz - (6.0 + 0.05 * step);
@@ -98,6 +101,8 @@ module model_tb;
       int counts[2] = '{12, 14};
       $display("sweep: range,rf_code,if_code,rf_ghz,gain_db,nf_ssb_db,best_rf_code");
       for (int band = 0; band < 2; band++) begin
+        string band_name;
+        band_name = band != 0 ? "high" : "low";
         range = band[0];
         for (int step = 0; step < counts[band]; step++) begin
           rf_ghz = steps[band][step];
@@ -107,7 +112,7 @@ module model_tb;
           for (int code = 0; code < 16; code++) begin
             rf_code = 4'(code);
             settle();
-            $display("sweep: %0d,%0d,%0d,%.3f,%.4f,%.4f,%0d", band, code, if_best, rf_ghz,
+            $display("sweep: %s,%0d,%0d,%.3f,%.4f,%.4f,%0d", band_name, code, if_best, rf_ghz,
                      gain_db, nf_ssb_db, rf_best);
           end
         end
