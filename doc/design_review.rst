@@ -70,8 +70,9 @@ unless the row says otherwise.
        top of the range and code 15 below its bottom at tt.
      - Rows gain_41 and gain_43p5 at their corners; ``make gain-sweep`` at tt
        (``doc/records/gain_sweep_tt.txt``), where the high range runs on code 0
-       at every frequency. The crossing runs at 24.25 and 43.5 GHz are not
-       built yet and stand in ``signoff/pending``.
+       at every frequency; ``make crossings`` at 24.25 and 43.5 GHz at the
+       three crossings beyond the locked corners
+       (``doc/records/crossings.txt``).
    * - R7
      - A quad at rest cancels any AC drive from the RF or LO port at its IF, so
        an IF code chosen from such a sweep is numerical residue.

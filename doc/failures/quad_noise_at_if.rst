@@ -3,8 +3,8 @@ SSB noise figure over 16 dB at the slow corner
 
 Symptom
    The model's SSB noise figure at 28 GHz, an estimate from ``.noise``, is
-   15.7 dB at tt and about 18 dB at ss (85 C, 1.08 V), against the 16 dB of
-   row nf_28. The quad makes three quarters of the noise factor: its
+   18.1 dB at ss (85 C, 1.08 V), against the 16 dB of row nf_28; it is
+   15.7 dB at tt, 15.3 dB at ss_cold and 13.2 dB at ff. The quad makes three quarters of the noise factor: its
    equivalent noise current at the IF primary is 7.4e-22 A^2/Hz at every
    corner, against 2.8e-23 A^2/Hz that the source gives at tt.
 
@@ -21,7 +21,9 @@ Cause
 Attempts
    Each ran the model bench's block runs at ss on the extracted core, with
    the change made in a scratch copy of the netlists, and read the model's
-   figure at its own trim (RF code 3, IF code 4):
+   figure at its own trim (RF code 3, IF code 4). They ran with the first
+   model, whose quad conversion came from frozen phases alone and which
+   read 17.9 dB at ss for the design as it stands (18.1 dB now):
 
    1. The quad's tail at 62.5 % (six of the sixteen loop-copy fingers
       dropped, 2.7 mA): the quad's noise fell by a third, but the gain fell
@@ -32,7 +34,9 @@ Attempts
       fell from 7.4e-22 to 4.9e-22 A^2/Hz, and the figure to 16.6 dB with
       the gain taken as unchanged. The trap's own loss gives 7 % of the
       output noise, and at the balanced phase the noise does not move.
-   3. Both, with the trap's Q raised to 20: 3.3e-22 A^2/Hz and 16.3 dB.
+   3. Both, with the trap's Q raised to 20: 3.3e-22 A^2/Hz and 16.3 dB, with
+      the gain of attempt 1, because the trap is not in the model's
+      resonator.
 
    None reaches 16 dB at ss, and each changes the resonator that every
    other row rests on, so none is in the design. The row stands in

@@ -28,9 +28,9 @@ The design rests on a capacitor-tuned current-to-current coupled resonator (k = 
 
 ## Results
 
-The five core blocks (Gm stage, RF array, quad with its tail, IF array, bias) are drawn by one Magic script each, pass the kit's KLayout DRC and netgen LVS, and are simulated from their extracted netlists (capacitance only), with the three coil models and the core's route estimates of `spice/dufband_core.spice` put back. The IF buffer is not part of the drawn core and stays a schematic with estimated wire loads, and the control logic is its synthesised gate netlist on transistors. Because those two cells are schematics, `signoff` labels the whole-macro rows "on the schematic"; every drawn block in those runs is its extracted netlist.
+The five core blocks (Gm stage, RF array, quad with its tail, IF array, bias) are drawn by one Magic script each, pass the kit's KLayout DRC and netgen LVS, and are simulated from their extracted netlists (capacitance only), with the three coil models and the core's route estimates of `spice/dufband_core.spice` put back. The IF buffer is not part of the drawn core and stays a schematic with estimated wire loads, and the control logic is its synthesised gate netlist on transistors. Because those two cells are schematics, `signoff` labels the whole-macro rows "on the schematic"; every drawn block in those runs is its extracted netlist. The model's rows come from `model/dufband_mixer.sv` in Verilator, with its parameters from block runs of the extracted core at each corner. The user's document is the datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), with every row at every corner.
 
-The figures come from one whole run of `.ci/run` in a clean clone (the run that `make test` makes), on commit c0a93a6, on 2026-12-20, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). Mismatch rows take 8 fixed-seed samples at tt.
+The figures come from one whole run of `.ci/run` in a clean clone (the run that `make test` makes), named below the table, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). Mismatch rows take 8 fixed-seed samples at tt.
 
 | Row | Limit | Result (worst corner) | Where | Source |
 |---|---|---|---|---|
@@ -42,13 +42,17 @@ The figures come from one whole run of `.ci/run` in a clean clone (the run that 
 | gain_41_mismatch: 8 samples | at least -6 dB | +0.01 dB | tt, sample 6 | extracted core |
 | if_bw: IF 1 dB bandwidth, RF at 26 GHz | at least 0.8 GHz | 0.89 GHz | ss_cold | extracted core |
 | s11: worst across the selected range | at most -7 dB | -12.6 dB | ff, low range | extracted core |
+| nf_28: SSB noise figure at 28 GHz, an estimate from `.noise` | at most 16 dB | 18.1 dB, **missed** (15.7 at tt, 15.3 at ss_cold, 13.2 at ff) | ss | model |
 | wake: enable to every bias current within 2 % | at most 150 ns | 33.5 ns | ss | extracted core |
 | power_down: supply current, en low | at most 2 uA | 1.78 uA | ff, 85 C | extracted core |
 | power: supply power, LO excluded | at most 28 mW | 19.4 mW | tt | extracted core |
 | gm_stability: least Rollett K, 1 to 60 GHz | at least 1 | 1.41 | ff | extracted Gm stage |
-| nf_28: SSB noise figure at 28 GHz | at most 16 dB | pending | | the model is not built yet |
-| model_agree: model against transistors | at most 1 dB | pending | | the model is not built yet |
-| ctrl_bench, ctrl_reset, ctrl_slack_slow, ctrl_slack_fast, ctrl_routed | as locked | pending | | the logic's bench, reset test and flow are in `signoff/ctrl_benches.toml.part`, not yet in the configuration |
+| model_agree: model against transistors, gain at 28 GHz | at most 1 dB | 0.22 dB | ff | model and extracted core |
+| ctrl_bench: failed checks of the logic's bench around the model | 0 | 0 | one run | logic, Verilator |
+| ctrl_reset: unknown outputs after reset | 0 | 0 | one run | RTL and gate netlist, Icarus |
+| ctrl_slack_slow: worst slack, slow corner, 5 % derate | at least 0 ns | 1.20 ns | slow Liberty | logic, OpenROAD flow |
+| ctrl_slack_fast: worst slack, fast corner, 5 % derate | at least 0 ns | 0.52 ns | fast Liberty | logic, OpenROAD flow |
+| ctrl_routed: violations after detailed routing | 0 | 0 | one run | logic, OpenROAD flow |
 | oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | -2.4 dBm, missed | tt | extracted core |
 | gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -4.08 dB | ss, 85 C | extracted core |
 
@@ -66,30 +70,37 @@ The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run
 | quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.159 V | ss_cold |
 | bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 34.0 ns | ss |
 
-The verdict of the run was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row that was measured is met but the stretch row oip3, both planted faults (the IF buffer's enable polarity and the Gm stage's band_low crossbar) were caught, and all that failed stands in `signoff/pending`. The quad's tail carries 4.30 mA at tt with the LO off and 4.26 mA with it on, and 3.88 and 3.80 mA at ss_cold, 11.6 % under its typical value, which stands in `signoff/pending` as an open review case. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.7 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold). The whole CI run took 1181 s (19.7 minutes) on 8 cores. Later runs of `.ci/run` in clean clones gave the same figures: on commit 1df9f72 in 1227 s, and on commit 414160f, the last change to code, in 1341 s.
+@RUN@
+
+Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`. The quad's tail carries 4.30 mA at tt with the LO off and 4.26 mA with it on, and 3.88 and 3.80 mA at ss_cold, 11.6 % under its typical value, which stands in `signoff/pending` as an open review case. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.7 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold).
 
 ![Conversion gain across both ranges at tt](doc/gain_tt.png)
 
-The plot comes from `make gain-sweep` (extracted core, tt, the same design as the table), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 14 serves 24.25 GHz and code 3 serves 29.5 GHz, and the high range runs on code 0, whose upper peak sits at 42 GHz.
+The plot comes from `make gain-sweep` (extracted core, tt), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 14 serves 24.25 GHz and code 3 serves 29.5 GHz, and the high range runs on code 0, whose upper peak sits at 42 GHz. The datasheet's curves are in `doc/plots/`.
 
-Five records come from make targets outside CI, each on the extracted core of this design:
+These records come from make targets outside CI, each on the extracted core of this design or on the model built from it:
 
 | Record | What it shows | Source |
 |---|---|---|
 | `doc/records/mismatch_tt_26.txt` | 24 samples at tt and 26 GHz: the tail's sigma is 2.0 % with the LO off and 1.9 % with it on, and the least gain -1.47 dB | `make mismatch` |
 | `doc/records/crossings.txt` | pd, wake, s11, rollett and gain at 24.25, 26, 41 and 43.5 GHz at the three crossings beyond the locked corners (ff at 85 C and 1.08 V, slow transistors with fast passives, and the reverse): all 27 figures met | `make crossings` |
-| `make image` | Converts the RF tone and its image 16 GHz below at 26 and 41 GHz at tt from `benches/image.toml`, and records the rejection and the LO leakage in `doc/records/image_tt.txt` |
-| `make ctrl-tb` | Runs the logic's Verilator bench around the real-number model and prints `failures = N` |
-| `make ctrl-reset` | Runs the logic's reset test with unknown inputs on the RTL and the gate netlist, and prints `unknown_outputs = N` |
-| `make ctrl-flow` | Takes the logic through the OpenROAD flow into `build/flow`, and prints its slack at the slow and fast corners and its routing violations |
 | `doc/records/gain_sweep_tt.txt` | the plot above | `make gain-sweep` |
 | `doc/records/ifbw_lo_stepped.txt` | the IF bandwidth at tt from LO-stepped transients, 0.994 GHz, against 0.975 GHz from the IF injection of bench ifbw | `make ifbw-lo` |
-| `doc/records/image_tt.txt` | the image rejection at tt, with the RF tone moved 16 GHz down after the trim: 26.9 dB at 26 GHz and 8.1 dB at 41 GHz, where code 0's lower peak at 32.5 GHz lies 7.5 GHz above the image | `make image` |
+| `doc/records/image_tt.txt` | the image rejection at tt, with the RF tone moved 16 GHz down after the trim: 26.9 dB at 26 GHz and 8.1 dB at 41 GHz, where code 0's lower peak at 32.5 GHz lies 7.5 GHz above the image; the LO at `if_out` at -88.5 and -97.5 dBm, the 2LO at -50.6 and -54.6 dBm | `make image` |
 | `doc/records/datasheet_tt.txt` | the datasheet's runs at tt: the IF 1 dB bandwidth 0.975 GHz, the worst S11 -17.4 dB (low range) and -21.7 dB (high range), and the wake-up within 2 % after 29.9 ns | `make datasheet-runs` |
+| `doc/records/model_sweep_tt.txt` | the model's gain and NF for every code across both ranges at tt, and the model against `doc/records/gain_sweep_tt.txt`: 0.03 to 0.45 dB low across the low range, 0.6 to 1.6 dB low across the high range | `make model-sweep` |
 
 ![Floorplan of the drawn core around the coil terminals](doc/layout/floorplan.png)
 
 The floorplan places the five blocks around the coil terminals; the route estimates in `spice/dufband_core.spice` follow it. Each block's picture is in `doc/layout/`, drawn by `doc/layout/plot_layout.py` from `make layout`.
+
+## The model and the logic
+
+`model/dufband_mixer.sv` is a real-number model of the macro for chip simulation in Verilator, with the control logic in front of it; `model/README.md` is its guide. Each block is the formula it stands for, with its parameters from block runs: the coil ports' admittances for each code bit, the Gm stage's output current, the quad's conversion from 16 frozen LO phases scaled by one transient of the quad block, the buffer's gain, the noise of each block from `.noise` runs, and the bias block's wake time. The bench `model` runs those block runs at each corner, builds the model, and compares it with the whole mixer's transient at 28 GHz.
+
+The control logic `rtl/dufband_ctrl.sv` has a self-checking Verilator bench around the model (`tests/ctrl/ctrl_tb.sv`), a reset test in Icarus on the RTL and the gate netlist (`tests/ctrl/ctrl_reset.v`), and a run through the kit's stock OpenROAD flow at its slow and fast Liberty corners with a 5 % derate (`flow/`); `rtl/README.md` describes them.
+
+Four faults are planted in CI as patches to a copy: the IF buffer's power-down switch on the wrong enable (caught by power_down), the IF buffer's gate stopper with its width and length swapped (caught by nf_28, through the model), the Gm stage's band_low crossbar stopping short in the layout (caught by LVS in `signoff/dufband_core.toml`), and the top RF code bit left ungated by `en` (caught by ctrl_bench and ctrl_reset).
 
 ## Tools you need
 
@@ -102,6 +113,9 @@ The floorplan places the five blocks around the coil terminals; the route estima
 | Magic | The core's layouts, one Tcl script a block, and their extraction (through `signoff`) |
 | KLayout (its Python module) | The kit's PCells for the layouts, the kit's DRC deck (through `signoff`) and the layout pictures |
 | netgen | LVS of each drawn block (through `signoff`) |
+| Verilator 5 | The real-number model and the logic's bench |
+| Icarus Verilog | The logic's reset test |
+| OpenROAD with the flow in `$FLOW_HOME` | The logic's place and route, timing and routing check |
 | Python 3.11 with numpy, scikit-rf, pytest and matplotlib | The measurement package `meas/`, its tests and the plots (`requirements.txt`) |
 
 The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
@@ -128,7 +142,7 @@ Digital pins take 1.2 V CMOS levels. Pick the RF code with the largest current i
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells into `build/xschem/`, synthesises the logic into `build/ctrl/` and draws the core's blocks into `build/layout/` |
+| `make` | Netlists the leaf cells into `build/xschem/`, synthesises the logic into `build/ctrl/`, draws the core's blocks into `build/layout/` and builds the model with its typical parameters into `build/model/` |
 | `make layout` | Draws the five core blocks from their Magic scripts into `build/layout/` |
 | `make sim` | Runs the typical conversion at 28 GHz and prints it |
 | `make test` | The test command: the measurement tests, the logic's transistor check, `signoff run` on every configuration in `signoff/`, and `signoff/pending` |
@@ -138,7 +152,12 @@ Digital pins take 1.2 V CMOS levels. Pick the RF code with the largest current i
 | `make crossings` | Runs pd, wake, s11, rollett and gain (24.25, 26, 41 and 43.5 GHz) at the crossings of the specification's ranges from `benches/crossings.toml`, and records them in `doc/records/crossings.txt` |
 | `make netlist-compare` | Netlists the six leaf schematics as they stand and as they stood at `NETLIST_BASE` (by default 010f7a6, the last revision before they were drawn with wires), and compares their pin lists and sorted device lines |
 | `make datasheet-runs` | Runs the benches ifbw, s11 (both ranges) and wake at tt into `build/datasheet/` and records their figures in `doc/records/datasheet_tt.txt` |
-| `make datasheet-plots` | Plots the datasheet's figures into `doc/plots/` from `build/datasheet/` and from the model's sweep `build/model_sweep/sweep.csv`. Until the model writes that sweep, the target writes the three transistor-level plots and fails on the two model plots |
+| `make datasheet-plots` | Plots the datasheet's figures into `doc/plots/` from `build/datasheet/` and from the model's sweep `build/model_sweep/sweep.csv` |
+| `make model-sweep` | Runs the model's block runs at tt, rewrites `model/dufband_parameters_tt.svh`, sweeps the model over every code in both ranges into `build/model_sweep/sweep.csv` and records it in `doc/records/model_sweep_tt.txt` |
+| `make image` | Converts the RF tone and its image 16 GHz below at 26 and 41 GHz at tt from `benches/image.toml`, and records the rejection and the LO leakage in `doc/records/image_tt.txt` |
+| `make ctrl-tb` | Runs the logic's Verilator bench around the model and prints `failures = N` |
+| `make ctrl-reset` | Runs the logic's reset test with unknown inputs on the RTL and the gate netlist, and prints `unknown_outputs = N` |
+| `make ctrl-flow` | Takes the logic through the OpenROAD flow into `build/flow`, and prints its slack at the slow and fast corners and its routing violations |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -149,10 +168,11 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | `xschem/` | Leaf cells and symbols: dufband_gm, dufband_rfarray, dufband_quad, dufband_ifarray, dufband_ifbuf, dufband_bias |
 | `spice/` | `coils.spice`, `dufband_core.spice`, `dufband_mixer.spice` |
 | `rtl/` | The control logic, its synthesis script and the guide to its tests |
+| `model/` | The real-number model, its bench, its typical parameters (generated by `make model-sweep`) and its guide |
 | `flow/` | The logic's OpenROAD configuration, constraints and run script |
-| `benches/` | One ngspice deck a bench, the shared fixture and trim, and the post scripts; `core/` holds the drawn blocks' own benches, `blocks/` a block bench that runs outside CI |
+| `benches/` | One ngspice deck a bench, the shared fixture and trim, and the post scripts; `core/` holds the drawn blocks' own benches, `model/` the model bench and its block runs, `blocks/` a block bench that runs outside CI |
 | `layout/` | One Magic Tcl script a drawn block, and `kit_pcell.py`, which writes one kit PCell to GDS for them |
-| `meas/` | The measurement package (tone DFT, gain, bandwidth, intercept, stability, settling) |
-| `tests/` | Tests of `meas/`, the logic's transistor check, test inputs in `cases/`, planted faults in `faults/` |
+| `meas/` | The measurement package (tone DFT, gain, bandwidth, intercept, stability, settling, noise, the model's parameters, the datasheet's points) |
+| `tests/` | Tests of `meas/`, the logic's transistor check, bench and reset test in `ctrl/`, test inputs in `cases/`, planted faults in `faults/` |
 | `signoff/` | The two configurations (`dufband.toml` for the whole macro, `dufband_core.toml` for the drawn blocks), the copies of the locked limits, and `pending` |
-| `doc/` | The design review table, design-failure notes in `failures/`, recorded runs in `records/`, the layout pictures and their script in `layout/`, the datasheet's plots and their script in `plots/`, and plots |
+| `doc/` | The datasheet (`datasheet.rst`, with its table generated by `datasheet_table.py`), the design review table, design-failure notes in `failures/`, recorded runs in `records/`, the layout pictures and their script in `layout/`, and the datasheet's plots and their script in `plots/` |
