@@ -6,7 +6,7 @@ from pathlib import Path
 from report import printed
 
 from meas import MeasurementError
-from meas.datasheet import worst_point
+from meas.datasheet import EN_STEP, WAKE_NAMES, worst_point
 from meas.ngspice import read_wrdata
 from meas.settling import settling_time
 
@@ -15,14 +15,6 @@ RUNS = ROOT / "build/datasheet"
 RECORD = ROOT / "doc/records/datasheet_tt.txt"
 GHZ = 1e9
 NS = 1e-9
-EN_STEP = 20e-9
-WAKE_NAMES = {
-    "i_gm": "Gm collectors",
-    "i_tail": "quad tail",
-    "i_quad": "quad collectors",
-    "i_supply": "supply",
-    "i_iref": "iref branch",
-}
 
 
 def folder(bench, point):

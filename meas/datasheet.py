@@ -12,6 +12,16 @@ from meas.checks import MeasurementError, real_array, require_increasing, requir
 SWEEP_COLUMNS = ("range", "rf_code", "if_code", "rf_ghz", "gain_db", "nf_ssb_db")
 RANGES = ("low", "high")
 
+# name the wake bench's currents; en steps at 20 ns in benches/wake.sp
+EN_STEP = 20e-9
+WAKE_NAMES = {
+    "i_gm": "Gm collectors",
+    "i_tail": "quad tail",
+    "i_quad": "quad collectors",
+    "i_supply": "supply",
+    "i_iref": "iref branch",
+}
+
 
 @dataclass(frozen=True)
 class SweepRow:

@@ -28,7 +28,15 @@ sys.path.insert(0, str(ROOT))
 
 from meas import MeasurementError  # noqa: E402
 from meas.bandwidth import centred_bandwidth  # noqa: E402
-from meas.datasheet import RANGES, best_code_points, normalised, read_sweep, worst_point  # noqa: E402
+from meas.datasheet import (  # noqa: E402
+    EN_STEP,
+    RANGES,
+    WAKE_NAMES,
+    best_code_points,
+    normalised,
+    read_sweep,
+    worst_point,
+)
 from meas.ngspice import read_wrdata  # noqa: E402
 from meas.settling import settling_time  # noqa: E402
 
@@ -37,17 +45,9 @@ NS = 1e-9
 RUNS = ROOT / "build/datasheet"
 SWEEP = ROOT / "build/model_sweep/sweep.csv"
 S11_LIMIT_DB = -7.0
-EN_STEP = 20e-9
 SIZE = (6.4, 4.0)
 MAX_BYTES = 100 * 1024
 RANGE_SPANS = {"low": (24.25, 29.5), "high": (37.0, 43.5)}
-WAKE_NAMES = {
-    "i_gm": "Gm collectors",
-    "i_tail": "quad tail",
-    "i_quad": "quad collectors",
-    "i_supply": "supply",
-    "i_iref": "iref branch",
-}
 
 
 def run_folder(runs, bench, point):
