@@ -19,6 +19,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -57,6 +58,9 @@ QUAD_RF_GHZ = (27.0, 40.0)
 GRID_HZ = 0.5e9
 PERIODS = 2
 QUAD_DRIVE_A = 1e-3
+
+# block runs at once, besides the transistors' transient
+BLOCK_WORKERS = 3
 IF_POINTS_GHZ = (7.0, 9.0)
 
 # coil values that the model takes from spice/coils.spice
@@ -278,18 +282,34 @@ def write_parameters(path, corner, temp_c, parameters):
     path.write_text("\n".join(lines) + "\n")
 
 
+def range_run(folder, common, hi):
+    """Run one range's blocks and return its numbers."""
+    base_v = port_runs(folder, common, hi)
+    return range_parameters(folder, hi, base_v)
+
+
 def block_parameters(folder, common, vdd):
-    """Run every block and gather the model's parameters."""
+    """Run every block and gather the model's parameters.
+
+    The runs are independent, so three go at once, each on one ngspice
+    thread in its own folder.
+    """
     parameters = {}
-    ranges = []
-    for hi in (0, 1):
-        range_folder = folder / f"range_{hi}"
-        base_v = port_runs(range_folder, common, hi)
-        ranges.append(range_parameters(range_folder, hi, base_v))
-        if hi == 0:
-            parameters.update(if_parameters(range_folder))
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        ranges = [pool.submit(range_run, folder / f"range_{hi}", common, hi) for hi in (0, 1)]
+        wake = pool.submit(wake_run, folder / "wake", common)
+        # The quad and IF chain do not depend on the RF range, so the high
+        # range's noise run takes the fewest phases that resolve one LO period.
+        low = pool.submit(noise_parameters, folder / "noise_low", common["HEADER"],
+                          common["NETLIST"], vdd, RF_GHZ)
+        high = pool.submit(noise_parameters, folder / "noise_high", common["HEADER"],
+                           common["NETLIST"], vdd, 41.0, phases=4)
+        ranges = [future.result() for future in ranges]
+        wake_ns, low, high = wake.result(), low.result(), high.result()
+    parameters.update(if_parameters(folder / "range_0"))
     for name in ranges[0]:
         parameters[name] = [ranges[0][name], ranges[1][name]]
+    parameters["wake_ns"] = wake_ns
 
     # coils from their models
     coils = coil_values()
@@ -298,17 +318,7 @@ def block_parameters(folder, common, vdd):
                       if_l_nh=coils["if_l"] * 1e9, if_k=coils["if_k"], if_q=coils["if_q"],
                       if_fq_ghz=coils["if_fq"] / GHZ, if_cwind_ff=coils["if_cwind"] * 1e15)
 
-    parameters["wake_ns"] = wake_run(folder / "wake", common)
-
     # noise from .noise runs: the front end in each range, the IF chain at 28 GHz
-    # The quad and IF chain do not depend on the RF range, so the high range's
-    # run takes the fewest phases that resolve one LO period.
-    say("noise runs at 28 GHz")
-    low = noise_parameters(folder / "noise_low", common["HEADER"], common["NETLIST"], vdd,
-                           RF_GHZ)
-    say("noise run at 41 GHz, front end only")
-    high = noise_parameters(folder / "noise_high", common["HEADER"], common["NETLIST"], vdd,
-                            41.0, phases=4)
     parameters.update(gm_noise_factor=[low["gm_noise_factor"], high["gm_noise_factor"]],
                       quad_noise_a2hz=low["quad_noise_a2hz"],
                       ifres_noise_a2hz=low["ifres_noise_a2hz"],
@@ -387,22 +397,27 @@ def main():
               "ROOT": ROOT}
     say(f"corner {corner}, {temp_c:g} C")
 
-    try:
-        parameters = block_parameters(folder / "blocks", common, vdd)
-    except (MeasurementError, RuntimeError) as error:
-        sys.exit(f"model: a block run gave an unusable result: {error}")
-    parameter_file = folder / "dufband_parameters.svh"
-    write_parameters(parameter_file, corner, temp_c, parameters)
-    if args.out:
-        write_parameters(args.out, corner, temp_c, parameters)
-    say(f"parameters in {parameter_file}")
+    # Run the transistors' transient beside the block runs: each is one
+    # ngspice thread, and the transient is the longest single run.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistors = None
+        if not args.params_only:
+            transistors = pool.submit(transistor_gain, folder / "transistors", common)
+        try:
+            parameters = block_parameters(folder / "blocks", common, vdd)
+        except (MeasurementError, RuntimeError) as error:
+            sys.exit(f"model: a block run gave an unusable result: {error}")
+        parameter_file = folder / "dufband_parameters.svh"
+        write_parameters(parameter_file, corner, temp_c, parameters)
+        if args.out:
+            write_parameters(args.out, corner, temp_c, parameters)
+        say(f"parameters in {parameter_file}")
 
-    binary = build_model(folder, parameter_file)
-    if args.params_only:
-        print(run_model(binary, [f"+rf_ghz={RF_GHZ}", "+trim=1"]), end="")
-        return
-
-    rf_code, if_code, gain_db = transistor_gain(folder / "transistors", common)
+        binary = build_model(folder, parameter_file)
+        if args.params_only:
+            print(run_model(binary, [f"+rf_ghz={RF_GHZ}", "+trim=1"]), end="")
+            return
+        rf_code, if_code, gain_db = transistors.result()
     output = run_model(binary, [f"+rf_ghz={RF_GHZ}", f"+rf_code={rf_code}",
                                 f"+if_code={if_code}"])
     print(output, end="", flush=True)
