@@ -100,7 +100,7 @@ The floorplan places the five blocks around the coil terminals; the route estima
 
 The control logic `rtl/dufband_ctrl.sv` has a self-checking Verilator bench around the model (`tests/ctrl/ctrl_tb.sv`), a reset test in Icarus on the RTL and the gate netlist (`tests/ctrl/ctrl_reset.v`), and a run through the kit's stock OpenROAD flow at its slow and fast Liberty corners with a 5 % derate (`flow/`); `rtl/README.md` describes them.
 
-Four faults are planted in CI as patches to a copy: the IF buffer's power-down switch on the wrong enable (caught by power_down), the IF buffer's gate stopper with its width and length swapped (caught by nf_28, through the model), the Gm stage's band_low crossbar stopping short in the layout (caught by LVS in `signoff/dufband_core.toml`), and the top RF code bit left ungated by `en` (caught by ctrl_bench and ctrl_reset).
+Four faults are planted in CI as patches to a copy: the IF buffer's power-down switch on the wrong enable (caught by power_down), the IF buffer's gate stopper with its width and length swapped (caught by model_agree: the model's gain falls with the buffer's, but 2.0 to 2.4 dB further than the transistors'), the Gm stage's band_low crossbar stopping short in the layout (caught by LVS in `signoff/dufband_core.toml`), and the top RF code bit left ungated by `en` (caught by ctrl_bench and ctrl_reset).
 
 ## Tools you need
 
