@@ -111,9 +111,10 @@ Results
 
 The model's rows: nf_28 is the SSB noise figure at 28 GHz from the model, an
 **estimate** from ``.noise`` runs, because ngspice has no periodic noise
-analysis: the quad's noise is the average of 16 frozen LO phases. It is not
-met at the slow corners; ``doc/failures/quad_noise_at_if.rst`` gives the
-cause and three attempts. model_agree is the magnitude of the model's gain
+analysis: the quad's noise is the average of 16 frozen LO phases. It is
+18.1 dB at ss (85 C, 1.08 V), over the 16 dB limit, and met at the other
+three corners; ``doc/failures/quad_noise_at_if.rst`` gives the cause and
+three attempts. model_agree is the magnitude of the model's gain
 minus the transistors' at 28 GHz, at the codes of the transistors' trim.
 
 The logic's rows (ctrl_bench, ctrl_reset, ctrl_slack_slow, ctrl_slack_fast,

@@ -70,11 +70,13 @@ def source(row, netlists):
         return "model (block runs on the extracted core)"
     if row["figure"].split(".")[0] in LOGIC_BENCHES:
         return "logic"
-    kinds = sorted(set(netlists))
-    if kinds == ["schematic"]:
-        # signoff names a whole-macro row by its least-drawn cell
-        return "extracted core, IF buffer schematic"
-    return ", ".join(kinds)
+    # signoff names a whole-macro run by its least-drawn cell, the IF buffer
+    names = {
+        "schematic": "extracted core, IF buffer and logic as schematics",
+        "layout": "extracted block",
+        "configured": "extracted Gm stage",
+    }
+    return ", ".join(names.get(kind, kind) for kind in sorted(set(netlists)))
 
 
 def limit_text(row):

@@ -9,7 +9,9 @@ code at each step in doc/records/model_sweep_tt.txt.
 
 import csv
 import io
+import subprocess
 import sys
+from datetime import date
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -63,6 +65,13 @@ def main():
         sys.exit("model sweep: the model printed no sweep, or other columns")
     (OUT / "sweep.csv").write_text("\n".join(lines) + "\n")
 
+    # Name the commit that the block runs simulated
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True, check=True).stdout.strip()
+    source = commit + (" with uncommitted changes" if changed else "")
+
     # Keep the trimmed code of each step
     trimmed = [row for row in rows if row["rf_code"] == row["best_rf_code"]]
     report = [
@@ -73,6 +82,7 @@ def main():
         "benches/model/sweep_record.py built the Verilator model with them and swept it.",
         "Figures are the model's. NF is an estimate from .noise at frozen LO phases.",
         "Each step uses the RF and IF codes of the model's own trim.",
+        f"Run on commit {source}, {date.today().isoformat()}.",
         "",
         f"{'range':>5} {'rf_ghz':>7} {'rf_code':>7} {'if_code':>7} {'gain_db':>8} {'nf_ssb_db':>9}",
     ]

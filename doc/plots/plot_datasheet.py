@@ -195,9 +195,9 @@ def plot_nf_rf(sweep, out):
                   label=f"{range_name} range")
     axes.set_xlabel("RF frequency (GHz)")
     axes.set_ylabel("SSB noise figure (dB)")
-    axes.set_title("Noise figure at the RF code of most gain", fontsize=10)
+    axes.set_title("SSB noise figure at the RF code of most gain, an estimate from .noise", fontsize=10)
     axes.legend(fontsize=8)
-    save(figure, out, "nf_rf.png", f"model, tt, sweep {display(sweep)}")
+    save(figure, out, "nf_rf.png", f"model, tt, frozen LO phases in .noise, sweep {display(sweep)}")
 
 
 def display(path):

@@ -38,8 +38,8 @@ The figures come from one whole run of `.ci/run` in a clean clone (the run that 
 | convert: gain at 28 GHz | at least -6 dB | -1.89 dB | ss | extracted core |
 | gain_26: gain at 26 GHz | at least -6 dB | -3.14 dB | ss | extracted core |
 | gain_41: gain at 41 GHz | at least -6 dB | -2.12 dB | ss | extracted core |
-| gain_26_mismatch: 8 samples | at least -6 dB | -0.81 dB | tt, sample 6 | extracted core |
-| gain_41_mismatch: 8 samples | at least -6 dB | +0.01 dB | tt, sample 6 | extracted core |
+| gain_26_mismatch: 8 samples | at least -6 dB | -0.85 dB | tt, sample 6 | extracted core |
+| gain_41_mismatch: 8 samples | at least -6 dB | -0.03 dB | tt, sample 6 | extracted core |
 | if_bw: IF 1 dB bandwidth, RF at 26 GHz | at least 0.8 GHz | 0.89 GHz | ss_cold | extracted core |
 | s11: worst across the selected range | at most -7 dB | -12.6 dB | ff, low range | extracted core |
 | nf_28: SSB noise figure at 28 GHz, an estimate from `.noise` | at most 16 dB | 18.1 dB, **missed** (15.7 at tt, 15.3 at ss_cold, 13.2 at ff) | ss | model |
@@ -70,7 +70,7 @@ The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run
 | quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.159 V | ss_cold |
 | bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 34.0 ns | ss |
 
-@RUN@
+The run was on commit 267da0f, on 2026-12-21, and took 2480 s (41 minutes) on 8 cores, of which the whole-macro rows took 1730 s and their planted faults 537 s. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss and the stretch row oip3, all five planted faults were caught, and all that failed stands in `signoff/pending`. The worst mismatch samples moved by 0.04 dB from the runs before the leaf schematics were drawn with wires. The IF buffer's netlist now lists the same devices in another order, which is the likely cause; it was not checked further. The model bench is the longest bench at each corner (about 9 minutes), and its planted fault runs it again at every corner, so CI takes 41 minutes against the 30 that it aims at.
 
 Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`. The quad's tail carries 4.30 mA at tt with the LO off and 4.26 mA with it on, and 3.88 and 3.80 mA at ss_cold, 11.6 % under its typical value, which stands in `signoff/pending` as an open review case. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.7 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold).
 
