@@ -128,23 +128,23 @@ module dufband_mixer_analog (
         * 1e-3;
   endfunction
 
+  // add the steps of a code's bits at each measured point of a port
+  function automatic real bits_at(real steps[2][5], int point, logic [3:0] code);
+    return with_bits(steps[point][0], steps[point][1], steps[point][2], steps[point][3],
+                     steps[point][4], code);
+  endfunction
+
   // RF resonator: primary and secondary port admittances for a code
   function automatic complex_t rf_port(int hi, int secondary, logic [3:0] code, real f);
     real g[2];
     real c[2];
     for (int p = 0; p < 2; p++) begin
       if (secondary != 0) begin
-        g[p] = with_bits(rf_sec_g_ms[hi][p][0], rf_sec_g_ms[hi][p][1], rf_sec_g_ms[hi][p][2],
-                         rf_sec_g_ms[hi][p][3], rf_sec_g_ms[hi][p][4], code)
-            + quad_lo_g_ms[hi][p];
-        c[p] = with_bits(rf_sec_c_ff[hi][p][0], rf_sec_c_ff[hi][p][1], rf_sec_c_ff[hi][p][2],
-                         rf_sec_c_ff[hi][p][3], rf_sec_c_ff[hi][p][4], code)
-            + quad_lo_c_ff[hi][p];
+        g[p] = bits_at(rf_sec_g_ms[hi], p, code) + quad_lo_g_ms[hi][p];
+        c[p] = bits_at(rf_sec_c_ff[hi], p, code) + quad_lo_c_ff[hi][p];
       end else begin
-        g[p] = with_bits(rf_pri_g_ms[hi][p][0], rf_pri_g_ms[hi][p][1], rf_pri_g_ms[hi][p][2],
-                         rf_pri_g_ms[hi][p][3], rf_pri_g_ms[hi][p][4], code);
-        c[p] = with_bits(rf_pri_c_ff[hi][p][0], rf_pri_c_ff[hi][p][1], rf_pri_c_ff[hi][p][2],
-                         rf_pri_c_ff[hi][p][3], rf_pri_c_ff[hi][p][4], code);
+        g[p] = bits_at(rf_pri_g_ms[hi], p, code);
+        c[p] = bits_at(rf_pri_c_ff[hi], p, code);
       end
     end
     return port(between(f, rf_point_ghz[hi][0], rf_point_ghz[hi][1], g[0], g[1]),
@@ -185,17 +185,8 @@ module dufband_mixer_analog (
     real g[2];
     real c[2];
     for (int p = 0; p < 2; p++) begin
-      if (secondary != 0) begin
-        g[p] = with_bits(if_sec_g_ms[p][0], if_sec_g_ms[p][1], if_sec_g_ms[p][2],
-                         if_sec_g_ms[p][3], if_sec_g_ms[p][4], code);
-        c[p] = with_bits(if_sec_c_ff[p][0], if_sec_c_ff[p][1], if_sec_c_ff[p][2],
-                         if_sec_c_ff[p][3], if_sec_c_ff[p][4], code);
-      end else begin
-        g[p] = with_bits(if_pri_g_ms[p][0], if_pri_g_ms[p][1], if_pri_g_ms[p][2],
-                         if_pri_g_ms[p][3], if_pri_g_ms[p][4], code);
-        c[p] = with_bits(if_pri_c_ff[p][0], if_pri_c_ff[p][1], if_pri_c_ff[p][2],
-                         if_pri_c_ff[p][3], if_pri_c_ff[p][4], code);
-      end
+      g[p] = secondary != 0 ? bits_at(if_sec_g_ms, p, code) : bits_at(if_pri_g_ms, p, code);
+      c[p] = secondary != 0 ? bits_at(if_sec_c_ff, p, code) : bits_at(if_pri_c_ff, p, code);
     end
     return port(between(f, if_point_ghz[0], if_point_ghz[1], g[0], g[1]),
                 between(f, if_point_ghz[0], if_point_ghz[1], c[0], c[1]), f);

@@ -103,6 +103,34 @@ def fill(template, fields):
     return text
 
 
+def corner_deck(deck, common, lines=""):
+    """Return one of the project's plain decks with the corner's header and netlist.
+
+    signoff adds these to a plain deck itself; here they follow the title, with
+    any extra lines, and the deck's own includes point at the project's root.
+    """
+    text = (ROOT / deck).read_text()
+    text = text.replace(".include spice/", f".include {ROOT}/spice/")
+    text = text.replace(".include benches/", f".include {ROOT}/benches/")
+    title, body = text.split("\n", 1)
+    return f"{title}\n.include {common['HEADER']}\n.include {common['NETLIST']}\n{lines}{body}"
+
+
+def port_points(frequency, by_code, targets_hz, label):
+    """Return a port's conductance and capacitance, base and bit steps, at two frequencies."""
+    base, steps, error = bit_steps(by_code)
+    say(f"{label} code 15 against its bits: {error * 100:.2f} %")
+    table = np.column_stack([base] + steps)
+    g_points, c_points = [], []
+    points = zip(endpoints(frequency, frequency, *targets_hz),
+                 endpoints(frequency, table, *targets_hz))
+    for point_hz, values in points:
+        g, c = conductance_capacitance(values, point_hz)
+        g_points.append(list(g))
+        c_points.append(list(c))
+    return g_points, c_points
+
+
 def printed_value(text, name):
     """Return the number that a log printed as 'name = number', or stop."""
     match = re.search(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
@@ -167,17 +195,9 @@ def range_parameters(folder, hi, base_v):
     # RF ports: base and bit steps at both edges
     for port, name in (("rf_pri", "z_pri"), ("rf_sec", "z_sec")):
         runs = {code: read_wrdata(folder / f"rf_ports_{code}.txt") for code in CODES + (CHECK_CODE,)}
-        frequency = runs[0]["frequency"]
         by_code = {code: admittance(run[name]) for code, run in runs.items()}
-        base, steps, error = bit_steps(by_code)
-        say(f"range {hi}: {port} code 15 against its bits: {error * 100:.2f} %")
-        g_points, c_points = [], []
-        for target in (f_a, f_b):
-            index = int(np.argmin(np.abs(frequency - target)))
-            values = [base[index]] + [step[index] for step in steps]
-            g, c = conductance_capacitance(np.array(values), frequency[index])
-            g_points.append(list(g))
-            c_points.append(list(c))
+        g_points, c_points = port_points(runs[0]["frequency"], by_code, (f_a, f_b),
+                                         f"range {hi}: {port}")
         result[f"{port}_g_ms"] = g_points
         result[f"{port}_c_ff"] = c_points
 
@@ -216,15 +236,8 @@ def if_parameters(folder):
     runs = {code: read_wrdata(folder / f"if_ports_{code}.txt") for code in CODES + (CHECK_CODE,)}
     frequency = runs[0]["frequency"]
     for port, name in (("if_pri", "z_if_pri"), ("if_sec", "z_if_sec")):
-        base, steps, error = bit_steps({code: admittance(run[name]) for code, run in runs.items()})
-        say(f"{port} code 15 against its bits: {error * 100:.2f} %")
-        g_points, c_points = [], []
-        for target in (f_a, f_b):
-            index = int(np.argmin(np.abs(frequency - target)))
-            g, c = conductance_capacitance(np.array([base[index]] + [s[index] for s in steps]),
-                                           frequency[index])
-            g_points.append(list(g))
-            c_points.append(list(c))
+        by_code = {code: admittance(run[name]) for code, run in runs.items()}
+        g_points, c_points = port_points(frequency, by_code, (f_a, f_b), port)
         result[f"{port}_g_ms"] = g_points
         result[f"{port}_c_ff"] = c_points
 
@@ -238,12 +251,7 @@ def if_parameters(folder):
 def wake_run(folder, common):
     """Run the bias block's wake-up and return its wake time in ns."""
     say("bias wake-up")
-    deck = (ROOT / "benches/core/bias_wake.sp").read_text()
-    deck = deck.replace(".include spice/", f".include {ROOT}/spice/")
-    deck = deck.replace(".include benches/", f".include {ROOT}/benches/")
-    title, body = deck.split("\n", 1)
-    text = f"{title}\n.include {common['HEADER']}\n.include {common['NETLIST']}\n{body}"
-    log = run_ngspice(folder, "bias_wake", text)
+    log = run_ngspice(folder, "bias_wake", corner_deck("benches/core/bias_wake.sp", common))
     return printed_value(log, "wake_ns")
 
 
@@ -359,13 +367,8 @@ def run_model(binary, arguments):
 def transistor_gain(folder, common):
     """Run the whole mixer's gain transient at 28 GHz and return its codes and gain."""
     say(f"whole-mixer transient at {RF_GHZ:g} GHz on transistors")
-    deck = (ROOT / "benches/gain.sp").read_text()
-    deck = deck.replace(".include spice/", f".include {ROOT}/spice/")
-    deck = deck.replace(".include benches/", f".include {ROOT}/benches/")
-    title, body = deck.split("\n", 1)
-    text = (f"{title}\n.include {common['HEADER']}\n.include {common['NETLIST']}\n"
-            f".param rf_ghz={RF_GHZ}\n{body}")
-    log = run_ngspice(folder, "gain", text)
+    log = run_ngspice(folder, "gain",
+                      corner_deck("benches/gain.sp", common, f".param rf_ghz={RF_GHZ}\n"))
     rf_code = int(printed_value(log, "rf_code"))
     if_code = int(printed_value(log, "if_code"))
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_RF_GHZ=str(RF_GHZ))
