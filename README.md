@@ -70,7 +70,7 @@ The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run
 | quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.159 V | ss_cold |
 | bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 34.0 ns | ss |
 
-The run was on commit 267da0f, on 2026-12-21, and took 2480 s (41 minutes) on 8 cores, of which the whole-macro rows took 1730 s and their planted faults 537 s. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss and the stretch row oip3, all five planted faults were caught, and all that failed stands in `signoff/pending`. The worst mismatch samples moved by 0.04 dB from the runs before the leaf schematics were drawn with wires. The IF buffer's netlist now lists the same devices in another order, which is the likely cause; it was not checked further. The model bench is the longest bench at each corner (about 9 minutes), and its planted fault runs it again at every corner, so CI takes 41 minutes against the 30 that it aims at. A repeat of `.ci/run` in a clean clone on commit 37812ad, which changed only documents, the datasheet's scripts and the model sweep's record since, gave the same figures and verdicts in 2599 s (43 minutes).
+The run was on commit 267da0f, on 2026-12-21, and took 2480 s (41 minutes) on 8 cores, of which the whole-macro rows took 1730 s and their planted faults 537 s. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss and the stretch row oip3, all five planted faults were caught, and all that failed stands in `signoff/pending`. The worst mismatch samples moved by 0.04 dB from the runs before the leaf schematics were drawn with wires. The IF buffer's netlist now lists the same devices in another order, which is the likely cause; it was not checked further. The model bench is the longest bench at each corner (about 9 minutes), and its planted fault runs it again at every corner, so CI takes 41 minutes against the 30 that it aims at. A repeat of `.ci/run` in a clean clone on commit 37812ad, which changed only documents, the datasheet's scripts and the model sweep's record since, gave the same figures and verdicts in 2599 s (43 minutes), and so did the last run, on commit f0da1e9, which shares two pieces of the model bench and one of the model, in 2642 s (44 minutes).
 
 Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`. The quad's tail carries 4.30 mA at tt with the LO off and 4.26 mA with it on, and 3.88 and 3.80 mA at ss_cold, 11.6 % under its typical value, which stands in `signoff/pending` as an open review case. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.7 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold).
 
