@@ -54,9 +54,14 @@ build/model/model_tb: $(MODEL_SOURCES) model/dufband_parameters_tt.svh
 
 model: build/model/model_tb
 
-# run the typical conversion at 28 GHz
-sim: all
-	signoff sim signoff/dufband.toml gain --corner tt --at rf_ghz=28
+# run the typical conversion at 28 GHz alone and summarise it
+# It is a new user's first command, so it installs the Python packages first,
+# and it runs one ngspice process with no mismatch samples.
+SIM := build/sim
+sim: netlists ctrl layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	signoff sim signoff/dufband.toml gain --corner tt --samples 0 -j 1 --at rf_ghz=28 --out $(SIM)
+	$(PYTHON) benches/sim_summary.py $(SIM)
 
 # test the measurement code
 unit:
