@@ -155,7 +155,9 @@ Curves
 
    Wake-up of every bias current after en rises, extracted core, tt, bench
    wake (``make datasheet-runs``). The slowest, the Gm stage's collectors,
-   is within 2 % after 29.9 ns.
+   is within 2 % after 29.9 ns. The iref branch has the lower panel: as its
+   path opens, it peaks at about ten times its final value, and it is within
+   2 % after 9.8 ns.
 
 .. figure:: layout/floorplan.png
 

@@ -48,6 +48,8 @@ S11_LIMIT_DB = -7.0
 SIZE = (6.4, 4.0)
 MAX_BYTES = 100 * 1024
 RANGE_SPANS = {"low": (24.25, 29.5), "high": (37.0, 43.5)}
+WAKE_END_NS = 120
+WAKE_APART = ("i_iref",)
 
 
 def run_folder(runs, bench, point):
@@ -139,28 +141,50 @@ def plot_s11(runs, out):
     return worst
 
 
+def span(traces, least, greatest):
+    """Return axis limits that hold every trace and the given range, with a margin."""
+    low = min(least, *(float(trace.min()) for trace in traces))
+    high = max(greatest, *(float(trace.max()) for trace in traces))
+    margin = 0.05 * (high - low)
+    return low - margin, high + margin
+
+
 def plot_wake(runs, out):
-    """Plot every bias current that the wake bench records, normalised to its final value."""
+    """Plot every bias current that the wake bench records, normalised to its final value.
+
+    The iref branch has a panel of its own, because its spike as the
+    reference path opens reaches about ten times its final value.
+    """
     folder = run_folder(runs, "wake", "tt")
     data = read_wrdata(folder / "wake.txt")
-    figure, axes = new_figure()
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], 5.6), dpi=100,
+                                          gridspec_kw={"height_ratios": (3, 2)})
+    shown = data["time"] <= WAKE_END_NS * NS
     settled = {}
-    for name, label in WAKE_NAMES.items():
+    traces = {upper: [], lower: []}
+    for index, (name, label) in enumerate(WAKE_NAMES.items()):
         if name not in data:
             raise MeasurementError(f"{folder / 'wake.txt'} holds no {name}")
         result = settling_time(data["time"], data[name], EN_STEP)
         settled[name] = result
-        axes.plot(data["time"] / NS, normalised(data[name], result.final), linewidth=1.2,
+        trace = normalised(data[name], result.final)
+        axes = lower if name in WAKE_APART else upper
+        axes.plot(data["time"] / NS, trace, color=f"C{index}", linewidth=1.2,
                   label=f"{label}: {result.time / NS:.1f} ns")
-    axes.axhspan(0.98, 1.02, color="tab:green", alpha=0.2, label="2 % band")
-    axes.axvline(EN_STEP / NS, color="0.3", linestyle="--", linewidth=0.8)
-    axes.text(EN_STEP / NS + 2, 0.1, "en rises", fontsize=8, color="0.3")
-    axes.set_xlim(0, 120)
-    axes.set_ylim(-0.1, 1.6)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("current / final value")
-    axes.set_title("Wake-up of the bias currents, settled after en rises", fontsize=10)
-    axes.legend(fontsize=7, loc="lower right")
+        traces[axes].append(trace[shown])
+
+    # mark the 2 % band and the enable on both panels
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+        axes.axhspan(0.98, 1.02, color="tab:green", alpha=0.2, label="2 % band")
+        axes.axvline(EN_STEP / NS, color="0.3", linestyle="--", linewidth=0.8)
+        axes.set_ylim(*span(traces[axes], -0.1, 1.2))
+        axes.set_ylabel("current / final value")
+        axes.legend(fontsize=7, loc="lower right")
+    upper.text(EN_STEP / NS - 1, 0.5, "en rises", fontsize=8, color="0.3", ha="right")
+    lower.set_xlim(0, WAKE_END_NS)
+    lower.set_xlabel("time (ns)")
+    upper.set_title("Wake-up of the bias currents, settled after en rises", fontsize=10)
     save(figure, out, "wake.png", "extracted core, tt, bench wake: LO and RF off, en steps at 20 ns")
     return settled
 
