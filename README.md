@@ -138,13 +138,126 @@ The macro is `dufband_mixer` in `spice/dufband_mixer.spice`. It includes `dufban
 
 Digital pins take 1.2 V CMOS levels. Pick the RF code with the largest current into the quad at your frequency and the IF code that centres the IF response on 8 GHz; `benches/trim.spice` shows how.
 
+## Instantiating the macro
+
+To put the macro in your own ngspice deck, include these netlists in this order, which is the order of the benches: the kit's models, the cells, then the subcircuits that wire them.
+
+| Order | File | Contents | Made by |
+|---|---|---|---|
+| 1 | `cornerMOSlv.lib` (section `mos_tt`), `cornerHBT.lib` (`hbt_typ`), `cornerRES.lib` (`res_typ`) and `cornerCAP.lib` (`cap_typ`) in `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/` | The kit's device models: MOS, HBT, resistors, and the MIM and wire capacitors | the kit |
+| 2 | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | The kit's standard cells, which the logic's gate netlist uses | the kit |
+| 3 | `build/xschem/dufband_gm.spice`, `_rfarray`, `_quad`, `_ifarray` and `_bias`, or their extracted views `build/extracted/dufband_gm.spice` and so on | The five drawn leaf cells | `make netlists`; for the extracted views `make layout`, then `signoff extract signoff/dufband_core.toml` |
+| 4 | `build/xschem/dufband_ifbuf.spice` | The IF buffer, which has no layout | `make netlists` |
+| 5 | `build/ctrl/dufband_ctrl.spice` | The control logic's gate netlist | `make ctrl` |
+| 6 | `spice/coils.spice` | The three coil models and their parameters | |
+| 7 | `spice/dufband_core.spice` | The core: the leaf cells and the logic, wired with the route estimates | |
+| 8 | `spice/dufband_mixer.spice` | The macro, `dufband_mixer`: the core and the three coils | |
+
+An extracted view has its schematic's subcircuit name and port order, so you swap it in by its include line alone. For another corner, take the same libraries' other sections, such as `mos_ss`, `hbt_wcs`, `res_wcs` and `cap_wcs`.
+
+This deck biases the macro for 28 GHz in the low range, with the codes that the trim picks at tt (rf_code 5, if_code 9), and prints the supply power and the voltage at `iref`. Its paths suit a deck two folders under the repository's root, such as `build/instance/instance.sp`:
+
+```
+* dufband_mixer in a receiver deck, operating point
+
+* kit device models at the typical corner
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+* kit standard cells, for the logic
+.include sg13g2_stdcell.spice
+
+* leaf cells: the drawn five from their schematics, and the IF buffer
+.include ../../build/xschem/dufband_gm.spice
+.include ../../build/xschem/dufband_rfarray.spice
+.include ../../build/xschem/dufband_quad.spice
+.include ../../build/xschem/dufband_ifarray.spice
+.include ../../build/xschem/dufband_bias.spice
+.include ../../build/xschem/dufband_ifbuf.spice
+
+* control logic, as gates
+.include ../../build/ctrl/dufband_ctrl.spice
+
+* coils, core and macro
+.include ../../spice/coils.spice
+.include ../../spice/dufband_core.spice
+.include ../../spice/dufband_mixer.spice
+
+* supply, 100 uA reference and pins: enabled, low range, rf_code 5, if_code 9
+vdd vdd 0 1.2
+iref vdd iref 100u
+ven en 0 1.2
+vrange range 0 0
+vrf0 rf_code0 0 1.2
+vrf1 rf_code1 0 0
+vrf2 rf_code2 0 1.2
+vrf3 rf_code3 0 0
+vif0 if_code0 0 1.2
+vif1 if_code1 0 0
+vif2 if_code2 0 0
+vif3 if_code3 0 1.2
+
+* terminate RF in 100 ohm differential, LO in 50 ohm a side, IF in 50 ohm
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
+rload if_out 0 50
+
+xmixer vdd 0 rf_p rf_n lo_p lo_n if_out iref en range
++ rf_code0 rf_code1 rf_code2 rf_code3 if_code0 if_code1 if_code2 if_code3 dufband_mixer
+
+.control
+op
+print -i(vdd)*1.2*1e3 v(iref)
+.endc
+.end
+```
+
+Run it in its folder, beside a copy of the kit's `.spiceinit`, which loads the kit's compiled MOS models and lets the deck name the kit's files without their folders:
+
+```
+make netlists ctrl
+mkdir -p build/instance
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/instance/
+cd build/instance && PDK=ihp-sg13g2 ngspice -b instance.sp
+```
+
+On commit ff59109, 2026-12-21, in ngspice 45, it printed a supply power of 19.53 mW with the LO off and 0.444 V at `iref`, and 19.52 mW with the extracted views of the five drawn cells:
+
+```
+-i(vdd)*1.2*1e3 = 1.953479e+01
+v(iref) = 4.439761e-01
+```
+
+If the operating point does not converge at a corner, start the bias block's reference node near its gate voltage, as the benches do: `.nodeset v(xmixer.xcore.xbias.reference)=0.5`. Without it the benches' operating point at ff and 85 C failed for one RF code.
+
 ## Building and testing
+
+Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-21, on commit ff59109, with the netlists, logic and layouts already built, `make sim` took 7 min 25 s of wall time and 7 min 21 s of CPU time, on an 8-core machine that other simulations loaded. It printed:
+
+```
+sim_summary: reading build/sim
+Conversion at 28 GHz, tt, 1.2 V, 27 C
+  conversion gain            +0.70 dB
+  supply power, LO excluded  19.37 mW
+  trim codes                 rf_code 5, if_code 9
+  quad tail current          4.30 mA with the LO off, 4.26 mA with it on
+Netlists
+  extracted layout (Magic):  dufband_bias, dufband_gm, dufband_rfarray, dufband_quad, dufband_ifarray
+  schematic:                 dufband_ctrl, dufband_ifbuf
+Run folder build/sim/spec/gain/tt_rf_ghz_28.0
+```
+
+Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the gain bench serves, each at the one point that ran, so rows gain_26 and gain_41 show the gain at 28 GHz there. Only `make test` judges each row at its own frequency and corners. `make test` runs the whole sign-off, which took 41 to 44 minutes on 8 cores in the CI runs above; it uses the Python packages that `make sim` installed.
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the leaf cells into `build/xschem/`, synthesises the logic into `build/ctrl/`, draws the core's blocks into `build/layout/` and builds the model with its typical parameters into `build/model/` |
 | `make layout` | Draws the five core blocks from their Magic scripts into `build/layout/` |
-| `make sim` | Runs the typical conversion at 28 GHz and prints it |
+| `make sim` | Installs the Python packages, runs the typical conversion at 28 GHz alone into `build/sim/` and prints its summary |
 | `make test` | The test command: the measurement tests, the logic's transistor check, `signoff run` on every configuration in `signoff/`, and `signoff/pending` |
 | `make ifbw-lo` | Repeats the IF bandwidth with LO-stepped transients at tt and records it in `doc/records/ifbw_lo_stepped.txt` |
 | `make gain-sweep` | Sweeps the conversion gain across both ranges at tt, records it in `doc/records/gain_sweep_tt.txt` and plots `doc/gain_tt.png` |
