@@ -18,8 +18,7 @@ set off_n      {1 0.13 1}      ;# Mreference_off Mgm_off Msense_off Mloop_gate_o
 set quad_off   {2 0.13 1}      ;# Mquad_off
 set switch_tg  {60 0.13 12}    ;# Mreference_switch_n, Mreference_switch_p
 set follower   {160 0.13 16}   ;# Mfollower
-set copy_unit  {10 2 1}        ;# one finger of Mreference, Mcopy_mirror, Mcopy_buffer, Mcopy_loop
-set copy_fol   {5 2 1}         ;# Mcopy_follower
+set copy_unit  {10 2 1}        ;# one finger of Mreference, Mcopy_mirror, Mcopy_buffer, Mcopy_loop, Mcopy_follower
 set off_p      {1 0.13 1}      ;# Mmirror_off Mloop_off
 set quad_on    {400 0.35 20}   ;# Mquad_on
 set mirror_big {200 1 10}      ;# half of Mmirror_gm
@@ -139,6 +138,11 @@ proc group {row x units offsets} {
 }
 set copies {}
 foreach d {reference mirror_gate ibuf loop_gate} { lappend copies [concat $copy_unit vss $d reference] }
+# Mcopy_follower runs at 100 uA, two units at the array's centre.
+# The follower drives the 800 um tail's gate, about 3.6 pF: at 25 uA its
+# output pole sat below the replica loop's crossover, and the loop rang for
+# about 17 ns after the LO started; at 100 uA it settles within 0.2 % in 5 ns.
+set copy_follower [concat $copy_unit vss vg_loop reference]
 group n 4.0 [list \
     [concat $off_n vss reference bias_en_n] [concat $off_n vss vb_gm bias_en_n] \
     [concat $quad_off vss vb_quad bias_en_n] [concat $off_n vss tail_sense bias_en_n] \
@@ -146,7 +150,7 @@ group n 4.0 [list \
     {reference 0.5 vb_gm 0.5 vb_quad 0.5 tail_sense 0.5 vg_loop 0.5 vg_tail 0.5}
 group n 17.0 [list [concat $switch_tg reference iref bias_en]] {iref 1.0 reference 2.4}
 group n 26.0 [list [concat $follower vg_loop vdd tail_sense]] {vg_loop 2.0 vdd 5.0}
-group n 37.0 [concat [list $dummy_n] $copies [list [concat $copy_fol vss vg_loop reference]] \
+group n 37.0 [concat [list $dummy_n] $copies [list $copy_follower $copy_follower] \
     [lreverse $copies] [list $dummy_n]] \
     {vg_loop 1.0 reference 2.2 mirror_gate 3.4 ibuf 4.6 loop_gate 5.8}
 group a 82.0 [list [concat $off_p vdd mirror_gate bias_en] [concat $off_p vdd loop_gate bias_en]] \
