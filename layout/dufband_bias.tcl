@@ -1,6 +1,7 @@
 # Bias generator layout
 #
-# Three transistor rows round a horizontal wiring channel. The NMOS row
+# Three transistor rows round a horizontal wiring channel, each 20 um
+# tall so that the DC devices take few, wide fingers. The NMOS row
 # lies below the channel (Activ hung from its top edge, gates on top, vss
 # tap below); PMOS row A lies above it (gates below, vdd tap above) and
 # PMOS row B, flipped, shares that vdd tap. Each group of units carries
@@ -16,8 +17,12 @@ set cell dufband_bias
 # unit: w l ng source drain gate; even strips carry the source, odd the drain
 set off_n      {1 0.13 1}      ;# Mreference_off Mgm_off Msense_off Mloop_gate_off Mtail_off
 set quad_off   {2 0.13 1}      ;# Mquad_off
-set switch_tg  {60 0.13 12}    ;# Mreference_switch_n, Mreference_switch_p
-set follower   {160 0.13 16}   ;# Mfollower
+# A switch carries no matched current, so its fingers are as tall as the row.
+# Its three fingers stand apart, so that its two nets find risers 0.8 apart.
+set switch_tg  {20 0.13 1}     ;# one of three fingers of Mreference_switch_n or Mreference_switch_p
+# The follower matches nothing either: its fingers are as tall as the row.
+set follower   {160 0.13 8}    ;# Mfollower
+# Every copy keeps the 10 um unit of Mreference, so each ratio stays a count of units.
 set copy_unit  {10 2 1}        ;# one finger of Mreference, Mcopy_mirror, Mcopy_buffer, Mcopy_loop, Mcopy_follower
 set off_p      {1 0.13 1}      ;# Mmirror_off Mloop_off
 set quad_on    {400 0.35 20}   ;# Mquad_on
@@ -36,7 +41,7 @@ set cloop      20              ;# Cloop side
 set unit_gap   0.7         ;# keeps PMOS pSD 0.34 apart
 set tap_h      0.6
 set y_ptap     0.5                         ;# NMOS row tap, lower edge
-set y_nmos     [expr {$y_ptap + $tap_h + 0.45 + 10}]  ;# NMOS Activ top
+set y_nmos     [expr {$y_ptap + $tap_h + 0.45 + 20}]  ;# NMOS Activ top
 set tracks {ibuf vg_tail vg_loop vb_gm tail_sense vss loop_gate reference iref
             mirror_gate bias_en bias_en_n vb_quad vdd gm_replica}
 set track_pitch 1.0
@@ -148,14 +153,14 @@ group n 4.0 [list \
     [concat $quad_off vss vb_quad bias_en_n] [concat $off_n vss tail_sense bias_en_n] \
     [concat $off_n vss vg_loop bias_en_n] [concat $off_n vss vg_tail bias_en_n]] \
     {reference 0.5 vb_gm 0.5 vb_quad 0.5 tail_sense 0.5 vg_loop 0.5 vg_tail 0.5}
-group n 17.0 [list [concat $switch_tg reference iref bias_en]] {iref 1.0 reference 2.4}
+group n 17.0 [lrepeat 3 [concat $switch_tg reference iref bias_en]] {iref 1.0 reference 2.4}
 group n 26.0 [list [concat $follower vg_loop vdd tail_sense]] {vg_loop 2.0 vdd 5.0}
 group n 37.0 [concat [list $dummy_n] $copies [list $copy_follower $copy_follower] \
     [lreverse $copies] [list $dummy_n]] \
     {vg_loop 1.0 reference 2.2 mirror_gate 3.4 ibuf 4.6 loop_gate 5.8}
 group a 82.0 [list [concat $off_p vdd mirror_gate bias_en] [concat $off_p vdd loop_gate bias_en]] \
     {mirror_gate 0.5 loop_gate 0.5}
-group a 10.0 [list [concat $switch_tg iref reference bias_en_n]] {iref 1.0 reference 2.4}
+group a 10.0 [lrepeat 3 [concat $switch_tg iref reference bias_en_n]] {iref 1.0 reference 2.4}
 group a 19.0 [list [concat $quad_on vdd vb_quad bias_en_n]] {vb_quad 2.0}
 set big [concat $mirror_big vdd gm_replica mirror_gate]
 set ref [concat $mirror_ref vdd mirror_gate mirror_gate]

@@ -20,9 +20,9 @@ N -1400 -500 -1340 -500 {}
 C {lab_pin.sym} -1340 -500 0 1 {name=l1 sig_type=std_logic lab=bias_en}
 N -1400 -440 -1340 -440 {}
 C {lab_pin.sym} -1340 -440 0 1 {name=l2 sig_type=std_logic lab=bias_en_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -200 0 0 {name=Mreference_switch_n l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -200 0 0 {name=Mreference_switch_n l=0.13u w=60u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.44e-11 ad=1.44e-11 ps=8.144e-05 pd=8.144e-05}
 T {passes iref when on; with its PMOS twin, under 0.06 V drop at ss -40 C} -1400 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 -200 0 0 {name=Mreference_switch_p l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -200 0 0 {name=Mreference_switch_p l=0.13u w=60u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.44e-11 ad=1.44e-11 ps=8.144e-05 pd=8.144e-05}
 T {PMOS half of the iref gate, for overdrive at ff} -900 -270 0 0 0.2 0.2 {}
 N -1400 -300 -1180 -300 {}
 N -1180 -300 -1180 -230 {}
@@ -254,7 +254,7 @@ N 2310 -120 2280 -120 {}
 N 2280 -400 2280 -180 {}
 N 2240 -150 2210 -150 {}
 C {lab_pin.sym} 2210 -150 0 0 {name=l20 sig_type=std_logic lab=bias_en_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=Mfollower l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=Mfollower l=0.13u w=160u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.64e-11 ad=3.04e-11 ps=0.00020364 pd=0.00016304}
 T {drives the tail gates from tail_sense less one low Vgs; weak inversion at 100 uA} 2440 -390 0 0 0.2 0.2 {}
 N 2340 -300 2380 -300 {}
 N 2420 -330 2420 -700 {}
