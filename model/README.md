@@ -32,18 +32,51 @@ Each block is a few lines of `dufband_mixer_analog`:
 
 ## Parameters
 
-The parameters of one corner are a generated file of `localparam` lines, which the model includes. `model/dufband_parameters_tt.svh` holds the typical corner and is the default. To use another corner, run `benches/model/model_bench.py` through `signoff` at that corner; it writes `dufband_parameters.svh` in its run folder. Point the model at it with `+define+DUFBAND_PARAMETERS=\"dufband_parameters.svh\"` and `+incdir+` its folder.
-
-Every parameter comes from block runs of the drawn core, extracted, at the corner. Nothing is fitted to the whole mixer's transient.
+The parameters of one corner are a generated file of `localparam` lines, which the model includes. `model/dufband_parameters_tt.svh` holds the typical corner and is the default. Every parameter comes from block runs of the drawn core, extracted, at the corner. Nothing is fitted to the whole mixer's transient.
 
 ## Building
 
+`make model` builds the model with its typical parameters into `build/model/`. It runs this command from the repository's root:
+
 ```
-make model
+verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module model_tb \
+    +incdir+model model/model_tb.sv model/dufband_mixer.sv rtl/dufband_ctrl.sv \
+    --Mdir build/model -o model_tb
+```
+
+The sources include the logic's RTL, `rtl/dufband_ctrl.sv`, because the model puts the control logic in front of its analog part. The include path `+incdir+model` lets the model find `dufband_parameters_tt.svh`. Then run the model's bench:
+
+```
 ./build/model/model_tb +rf_ghz=28 +trim=1
 ```
 
 `model/model_tb.sv` trims the model as the transistor benches trim the macro and prints its codes, gain and noise figure. `make model-sweep` runs the block runs at tt, rewrites the typical parameters and records every code across both ranges in `doc/records/model_sweep_tt.txt`.
+
+## Another corner
+
+The model bench of `signoff/dufband.toml` runs the block runs at a corner, writes that corner's parameters and builds the model with them. To run it at ss alone, with no mismatch samples, into a folder of its own:
+
+```
+signoff sim signoff/dufband.toml model --corner ss --samples 0 --out build/model_ss
+```
+
+It took about 9 minutes a corner in the CI runs that the main README names, and it runs up to four ngspice processes at once. It prints the model's noise figure and its gain error against the transistors, and leaves these files in its run folder, `build/model_ss/spec/model/ss/`:
+
+| File | Contents |
+| --- | --- |
+| `dufband_parameters.svh` | The parameters at ss |
+| `obj/model_tb` | The model and its bench, built with those parameters |
+| `blocks/`, `transistors/` | The block runs and the whole mixer's transient at 28 GHz |
+
+To build the model at that corner yourself, give Verilator the parameter file's name and folder in place of the typical ones:
+
+```
+verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module model_tb \
+    +incdir+build/model_ss/spec/model/ss +define+DUFBAND_PARAMETERS=\"dufband_parameters.svh\" \
+    model/model_tb.sv model/dufband_mixer.sv rtl/dufband_ctrl.sv \
+    --Mdir build/model_ss/obj -o model_tb
+./build/model_ss/obj/model_tb +rf_ghz=28 +trim=1
+```
 
 ## Accuracy
 
