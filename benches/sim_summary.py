@@ -50,6 +50,9 @@ def printed(log, name):
         text = log.read_text()
     except OSError:
         raise SummaryError(f"no {log}; did signoff sim finish?") from None
+    # A post script that stopped partway leaves a traceback and no figures to trust
+    if "Traceback" in text:
+        raise SummaryError(f"{log} ends in a Python error")
     match = re.search(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
     if match is None:
         raise SummaryError(f"{log} prints no {name}")
@@ -106,23 +109,34 @@ def netlists(deck):
 def summarise(run):
     """Return the figures of one run as a dict, or raise SummaryError."""
     run = Path(run)
+
+    # read the judged figures
     values_csv = run / "spec" / "values.csv"
     gain_db = row_value(values_csv, GAIN_ROW)
     power_mw = row_value(values_csv, POWER_ROW)
+
+    # read the corner and the cells from the deck
     folder = run_folder(run)
     deck = folder / "run.sp"
     where, rf_ghz = condition(deck)
+    views = netlists(deck)
+
+    # read the trim and the tail from the logs
+    codes = {name: printed(folder / "run.log", name) for name in ("rf_code", "if_code")}
+    for name, code in codes.items():
+        if code != int(code):
+            raise SummaryError(f"{folder / 'run.log'} prints {name} = {code:g}, which is no code")
     return {
         "folder": folder,
         "condition": where,
         "rf_ghz": rf_ghz,
         "gain_db": gain_db,
         "power_mw": power_mw,
-        "rf_code": int(printed(folder / "run.log", "rf_code")),
-        "if_code": int(printed(folder / "run.log", "if_code")),
+        "rf_code": int(codes["rf_code"]),
+        "if_code": int(codes["if_code"]),
         "tail_lo_off_ma": printed(folder / "run.log", "tail_lo_off_ma"),
         "tail_lo_on_ma": printed(folder / "post.log", "tail_lo_on_ma"),
-        "netlists": netlists(deck),
+        "netlists": views,
     }
 
 

@@ -52,12 +52,21 @@ def test_missing_file_fails(tmp_path, name):
     ("if_code = 9", "if_code = x", "if_code = x, which is no number"),
     ("rf_code = 5", "", "prints no rf_code"),
     ("tail_lo_off_ma = 4.29661", "tail_lo_off_ma = nan", "which is no number"),
+    ("rf_code = 5", "rf_code = 5.5", "which is no code"),
 ])
 def test_missing_or_garbled_figure_fails(tmp_path, old, new, message):
     shutil.copytree(CASES / "typical", tmp_path / "run")
     log = tmp_path / "run" / RUN / "run.log"
     log.write_text(log.read_text().replace(old, new))
     with pytest.raises(SummaryError, match=message):
+        summarise(tmp_path / "run")
+
+
+def test_post_script_error_fails(tmp_path):
+    shutil.copytree(CASES / "typical", tmp_path / "run")
+    log = tmp_path / "run" / RUN / "post.log"
+    log.write_text(log.read_text() + "Traceback (most recent call last):\n")
+    with pytest.raises(SummaryError, match="ends in a Python error"):
         summarise(tmp_path / "run")
 
 
