@@ -20,11 +20,11 @@
 set npn_nx     2       ;# Q1 to Q4
 set tail_w     800     ;# M1 total width, um
 set tail_l     0.5
-# The tail is a DC sink, matched to Mreplica by width alone, so it takes
-# 20 fingers of 40 um: half the model evaluations of 40 fingers of 20 um.
-set tail_ng    20
-# Mreplica stays one 20 um finger: the ratio stays 40 by width, and
-# narrow-width effects at 20 um are negligible.
+# The tail keeps Mreplica's 20 um finger. In the kit's model a 40 um finger
+# carries about 25 % more current per um than a 20 um one at the tail's gate
+# voltage (5.3 against 4.3 mA at tt), so the ratio of 40 holds only finger
+# for finger.
+set tail_ng    40
 set loop_w     20      ;# Mreplica width, um, one finger
 set replica_nx 1       ;# Qreplica_p Qreplica_n
 set sense_w    2       ;# Rreplica
@@ -81,8 +81,7 @@ set tail_y     [expr {$rep_y + 3.58 + 2.7}]
 set tail_x     [expr {$tail_east - $tail_span - 2 * ($unit_gap + $unit_span)}]
 set loop_x     [expr {$tail_x + $tail_span + $unit_gap}]
 set dummy_x    [expr {$loop_x + $unit_span + $unit_gap}]
-# The west edge stays where R3, R4 and the west ports were drawn.
-set left       -29.46
+set left       [expr {min($tail_x - 1.9, $feed_x - 3.8) - $ring_w}]
 set right      [expr {$if_x + $if_cap + 0.6 + 2.0}]
 set top        [expr {max($tail_y + $tail_fw + 1.2 + $ring_w, $if_p_y + $if_cap + 0.6 + 0.5 + $ring_w)}]
 
@@ -405,18 +404,14 @@ foreach {bars first} [list $bars_s 0 $bars_d 1] {
 }
 
 # tail, Mreplica and dummy: sources north on Metal1 to the ring
-# Each strip starts 0.5 inside its own finger's north end.
 set bus_y [expr {$tail_fw + 0.4}]
 set strips {}
 for {set k 0} {$k <= $tail_ng} {incr k 2} {
-    lappend strips [list [expr {$tail_x + 0.15 + $k * $tail_pitch}] $tail_fw]
+    lappend strips [expr {$tail_x + 0.15 + $k * $tail_pitch}]
 }
-foreach sx [list [expr {$loop_x + 0.15}] [expr {$dummy_x + 0.15}] [expr {$dummy_x + $unit_span - 0.15}]] {
-    lappend strips [list $sx $loop_w]
-}
-foreach strip $strips {
-    lassign $strip sx fw
-    row_box metal1 0.0 [expr {$sx - 0.145}] [expr {$fw - 0.5}] [expr {$sx + 0.145}] $bus_y
+lappend strips [expr {$loop_x + 0.15}] [expr {$dummy_x + 0.15}] [expr {$dummy_x + $unit_span - 0.15}]
+foreach sx $strips {
+    row_box metal1 0.0 [expr {$sx - 0.145}] [expr {$tail_fw - 0.5}] [expr {$sx + 0.145}] $bus_y
 }
 paint_box metal1 $tail_x [expr {$tail_y + $bus_y}] [expr {$dummy_x + $unit_span}] $top
 

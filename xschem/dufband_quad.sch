@@ -98,8 +98,8 @@ C {lab_pin.sym} -700 350 3 0 {name=l7 sig_type=std_logic lab=vss}
 N -500 210 -500 240 {}
 N -500 150 -500 120 {}
 C {lab_pin.sym} -500 120 1 0 {name=l8 sig_type=std_logic lab=vb_quad}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 320 0 0 {name=M1 w=800u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.64e-10 ad=1.52e-10 ps=0.0008882 pd=0.0008076}
-T {800u/0.5u in 20 fingers of 40 um: 40 times the width of Mreplica, about 4 mA} -440 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 320 0 0 {name=M1 w=800u l=0.5u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.58e-10 ad=1.52e-10 ps=0.0008558 pd=0.0008152}
+T {800u/0.5u in 20 um fingers: 40 copies of Mreplica, about 4 mA} -440 295 0 0 0.2 0.2 {}
 N 120 290 120 240 {}
 N 120 240 240 240 {}
 N 80 320 60 320 {}
@@ -115,8 +115,7 @@ T {the other half of the replica pair, 50 uA each} 1300 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 230 0 0 {name=Rreplica model=rppd spiceprefix=X m=1 b=0 w=2u l=4.8u body=vss}
 T {about 640 ohm: drops the Vbe that the replica saves at a tenth of the quad's current density, so Mreplica's drain sits on the tail's} 1120 195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 320 0 0 {name=Mreplica w=20u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05}
-T {one 20 um finger at the tail's own drain voltage: the bias loop sets its gate for 100 uA, so the tail copies it at every corner and LO level.
-The ratio stays 40 by width; narrow-width effects at 20 um are negligible.} 1160 300 0 0 0.2 0.2 {}
+T {one tail finger at the tail's own drain voltage: the bias loop sets its gate for 100 uA, so the tail copies it at every corner and LO level} 1160 300 0 0 0.2 0.2 {}
 N 1020 70 1020 20 {}
 N 1020 20 1180 20 {}
 N 1180 70 1180 20 {}
