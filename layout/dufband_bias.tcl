@@ -1,7 +1,7 @@
 # Bias generator layout
 #
-# Three transistor rows round a horizontal wiring channel, each 20 um
-# tall so that the DC devices take few, wide fingers. The NMOS row
+# Three transistor rows round a horizontal wiring channel, 20, 25 and
+# 32 um tall, so that the DC devices take few, wide fingers. The NMOS row
 # lies below the channel (Activ hung from its top edge, gates on top, vss
 # tap below); PMOS row A lies above it (gates below, vdd tap above) and
 # PMOS row B, flipped, shares that vdd tap. Each group of units carries
@@ -25,11 +25,14 @@ set follower   {160 0.13 8}    ;# Mfollower
 # Every copy keeps the 10 um unit of Mreference, so each ratio stays a count of units.
 set copy_unit  {10 2 1}        ;# one finger of Mreference, Mcopy_mirror, Mcopy_buffer, Mcopy_loop, Mcopy_follower
 set off_p      {1 0.13 1}      ;# Mmirror_off Mloop_off
-set quad_on    {400 0.35 20}   ;# Mquad_on
+# Mquad_on is a power-down switch, so its fingers are as tall as row A.
+set quad_on    {400 0.35 16}   ;# Mquad_on
 set mirror_big {200 1 10}      ;# half of Mmirror_gm
 set mirror_odd {15 1 1}        ;# middle finger of Mmirror_gm
 set mirror_ref {20 1 1}        ;# one finger of Mmirror_reference
-set loop_unit  {40 1 2}        ;# one eighth of Mloop_diode or Mloop_copy
+# The loop pair keeps its interdigitation, in ten units each as tall as row B.
+# Row B stops at 32 um: a PMOS point stays within 20 um of an NWell tie (LU.a).
+set loop_unit  {32 1 1}        ;# one tenth of Mloop_diode or Mloop_copy
 set npn_nx     1               ;# Qgm_replica1..4
 set rgm        {1 1.65}        ;# Rgm_filter w l
 set rtail      {2 2}           ;# Rtail_filter w l
@@ -47,9 +50,9 @@ set tracks {ibuf vg_tail vg_loop vb_gm tail_sense vss loop_gate reference iref
 set track_pitch 1.0
 set track_y0   [expr {$y_nmos + 2.0}]
 set y_rowa     [expr {$track_y0 + [llength $tracks] * $track_pitch + 2.8}] ;# row A Activ bottom
-set y_ntap     [expr {$y_rowa + 20 + 0.6}]
+set y_ntap     [expr {$y_rowa + 25 + 0.6}]
 set ntap_h     1.0
-set y_rowb     [expr {$y_ntap + $ntap_h + 0.6 + 20}]  ;# row B Activ top
+set y_rowb     [expr {$y_ntap + $ntap_h + 0.6 + 32}]  ;# row B Activ top
 set y_ptop     [expr {$y_rowb + 3.8}]      ;# ptap above row B
 set y_npn      [expr {$y_ptop + $tap_h + 3.8}] ;# npn origins
 set x_npn      8.0
@@ -136,6 +139,7 @@ proc unit_cell {type w l ng} {
 # Row n: Activ below y_nmos; row a: above y_rowa; row b: below y_rowb.
 set dummy_n [concat $copy_unit vss vss vss]
 set dummy_a [concat $mirror_ref vdd vdd vdd]
+set dummy_b [concat $loop_unit vdd vdd vdd]
 set groups {}
 proc group {row x units offsets} {
     global groups
@@ -161,16 +165,16 @@ group n 37.0 [concat [list $dummy_n] $copies [list $copy_follower $copy_follower
 group a 82.0 [list [concat $off_p vdd mirror_gate bias_en] [concat $off_p vdd loop_gate bias_en]] \
     {mirror_gate 0.5 loop_gate 0.5}
 group a 10.0 [lrepeat 3 [concat $switch_tg iref reference bias_en_n]] {iref 1.0 reference 2.4}
-group a 19.0 [list [concat $quad_on vdd vb_quad bias_en_n]] {vb_quad 2.0}
+group a 20.0 [list [concat $quad_on vdd vb_quad bias_en_n]] {vb_quad 2.0}
 set big [concat $mirror_big vdd gm_replica mirror_gate]
 set ref [concat $mirror_ref vdd mirror_gate mirror_gate]
 group a 37.0 [list $dummy_a $big $ref [concat $mirror_odd vdd gm_replica mirror_gate] $ref $big $dummy_a] \
     {gm_replica 2.0 mirror_gate 3.2}
 set loops {}
-for {set k 0} {$k < 8} {incr k} {
+for {set k 0} {$k < 10} {incr k} {
     lappend loops [concat $loop_unit vdd loop_gate loop_gate] [concat $loop_unit vdd tail_sense loop_gate]
 }
-group b 6.0 [concat [list $dummy_a] $loops [list $dummy_a]] {loop_gate 2.0 tail_sense 3.2}
+group b 5.0 [concat [list $dummy_b] $loops [list $dummy_b]] {loop_gate 2.0 tail_sense 3.2}
 
 # write each kit device into its own GDS
 set kit "$::env(KLAYOUT_PYTHON) ../../../layout/kit_pcell.py"

@@ -172,7 +172,7 @@ N 890 190 860 190 {}
 N 860 0 860 130 {}
 N 820 160 790 160 {}
 C {lab_pin.sym} 790 160 0 0 {name=l14 sig_type=std_logic lab=bias_en_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -550 2 1 {name=Mquad_on l=0.35u w=400u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.2e-11 ad=7.6e-11 ps=0.0004482 pd=0.0004076}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -550 2 1 {name=Mquad_on l=0.35u w=400u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.35e-11 ad=7.6e-11 ps=0.00045668 pd=0.00040608}
 T {18 ohm at ss 85 C; the 0.35 um length holds its leakage at ff 85 C to 0.14 uA} 1180 -600 0 0 0.2 0.2 {}
 N 1120 -580 1120 -700 {}
 N 1120 -550 1150 -550 {}
@@ -202,13 +202,13 @@ N 1720 -580 1720 -700 {}
 N 1720 -550 1750 -550 {}
 N 1750 -550 1750 -580 {}
 N 1750 -580 1720 -580 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 2 1 {name=Mloop_diode l=1u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.68e-11 ad=6.08e-11 ps=0.0003667 pd=0.0003261}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 2 1 {name=Mloop_diode l=1u w=320u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.04e-11 ad=6.08e-11 ps=0.0003884 pd=0.0003238}
 T {weak inversion, so that Mloop_copy stays saturated with 0.1 V at ss -40 C} 1700 -620 0 0 0.2 0.2 {}
 N 1920 -580 1920 -700 {}
 N 1920 -550 1950 -550 {}
 N 1950 -550 1950 -580 {}
 N 1950 -580 1920 -580 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -550 2 1 {name=Mloop_copy l=1u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.68e-11 ad=6.08e-11 ps=0.0003667 pd=0.0003261}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -550 2 1 {name=Mloop_copy l=1u w=320u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.04e-11 ad=6.08e-11 ps=0.0003884 pd=0.0003238}
 T {100 uA into the quad replica collectors} 2180 -620 0 0 0.2 0.2 {}
 N 2120 -580 2120 -700 {}
 N 2120 -550 2150 -550 {}
