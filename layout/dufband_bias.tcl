@@ -17,16 +17,17 @@ set cell dufband_bias
 # unit: w l ng source drain gate; even strips carry the source, odd the drain
 set off_n      {1 0.13 1}      ;# Mreference_off Mgm_off Msense_off Mloop_gate_off Mtail_off
 set quad_off   {2 0.13 1}      ;# Mquad_off
-# A switch carries no matched current, so its fingers are as tall as the row.
+# A switch carries no matched current, so its fingers are 20 um, as tall as the NMOS row.
 # Its three fingers stand apart, so that its two nets find risers 0.8 apart.
 set switch_tg  {20 0.13 1}     ;# one of three fingers of Mreference_switch_n or Mreference_switch_p
-# The follower matches nothing either: its fingers are as tall as the row.
+# The follower matches nothing either: its fingers are as tall as the NMOS row.
 set follower   {160 0.13 8}    ;# Mfollower
 # Every copy keeps the 10 um unit of Mreference, so each ratio stays a count of units.
 set copy_unit  {10 2 1}        ;# one finger of Mreference, Mcopy_mirror, Mcopy_buffer, Mcopy_loop, Mcopy_follower
 set off_p      {1 0.13 1}      ;# Mmirror_off Mloop_off
 # Mquad_on is a power-down switch, so its fingers are as tall as row A.
 set quad_on    {400 0.35 16}   ;# Mquad_on
+# The Gm mirror keeps its 20 um unit, since its ratio is a count of units.
 set mirror_big {200 1 10}      ;# half of Mmirror_gm
 set mirror_odd {15 1 1}        ;# middle finger of Mmirror_gm
 set mirror_ref {20 1 1}        ;# one finger of Mmirror_reference

@@ -78,7 +78,7 @@ N -380 -550 -350 -550 {}
 N -350 -550 -350 -580 {}
 N -350 -580 -380 -580 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -550 2 1 {name=Mmirror_reference l=1u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-11 ad=7.6e-12 ps=8.136e-05 pd=4.076e-05}
-T {100 uA in 8 fingers of 5/1 um} -300 -620 0 0 0.2 0.2 {}
+T {100 uA in 2 fingers of 20/1 um} -300 -620 0 0 0.2 0.2 {}
 N -180 -580 -180 -700 {}
 N -180 -550 -150 -550 {}
 N -150 -550 -150 -580 {}
