@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists ctrl layout model sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch \
-	crossings model-sweep image ctrl-tb ctrl-reset ctrl-flow netlist-compare datasheet-runs datasheet-plots
+	crossings model-sweep image step-study ctrl-tb ctrl-reset ctrl-flow netlist-compare datasheet-runs datasheet-plots
 
 all: netlists ctrl layout model
 
@@ -140,6 +140,26 @@ model-sweep: all
 image: all
 	signoff sim benches/image.toml image --corner tt --samples 0 -j 2 --at rf_ghz=26,41
 	$(PYTHON) benches/image_record.py
+
+# study the transient benches' step and length against settled runs, and record it
+# The four groups run side by side, each on two cores.
+STUDY := signoff sim benches/step_study.toml --samples 0 -j 2
+step-study: all
+	$(PYTHON) benches/step_study_decks.py
+	$(MAKE) --no-print-directory -j 4 build/step_study/gain_ss build/step_study/gain_ss_cold \
+		build/step_study/oip3_tt build/step_study/wake_ss
+	$(PYTHON) benches/step_study_record.py
+
+GAIN_VARIANTS := gain_reference gain_ci gain_ci_step_settled gain_coarse
+.PHONY: build/step_study/gain_ss build/step_study/gain_ss_cold build/step_study/oip3_tt build/step_study/wake_ss
+build/step_study/gain_ss:
+	$(STUDY) $(GAIN_VARIANTS) --corner ss --at rf_ghz=43.5,28 --out $@
+build/step_study/gain_ss_cold:
+	$(STUDY) $(GAIN_VARIANTS) --corner ss_cold --at rf_ghz=26,28 --out $@
+build/step_study/oip3_tt:
+	$(STUDY) oip3_reference oip3_ci --corner tt --at rf_ghz=28 --out $@
+build/step_study/wake_ss:
+	$(STUDY) wake_reference wake_ci wake_coarse --corner ss --out $@
 
 # compare the leaf netlists, device for device, with an earlier revision
 # The default is the last revision before the schematics were drawn with wires.

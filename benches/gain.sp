@@ -8,9 +8,22 @@ dufband-mixer conversion gain
 .include benches/fixture.spice
 .include benches/trim.spice
 
+* integrate with gear in the netlist
+* An option set in .control is dropped by the trim's reset.
+.options method=gear reltol=1e-4
+
+* scale the step to the RF period and end on one whole DFT window
+* The window is one period of a 0.5 GHz grid, or of a 0.25 GHz grid for an RF
+* on a quarter GHz (24.25 GHz). Before it the run settles for settle_ns after
+* the LO starts, which doc/records/step_study.txt sets against a settled run.
+.param step_phase=0.13 settle_ns=3
+.param window_ns={2*rf_ghz == floor(2*rf_ghz) ? 2 : 4}
+.csparam tran_step={step_phase/(6.2831853*rf_ghz*1e9)}
+.csparam tran_stop={(settle_ns+window_ns)*1e-9}
+.csparam window_s={window_ns*1e-9}
+
 * convert the RF tone at -30 dBm available against 0 dBm of LO
 .control
-option method=gear reltol=1e-4
 reset
 op
 let tail_off = (v(xdut.xrfcoil.sec_p_r)+v(xdut.xrfcoil.sec_n_r)-2*v(xdut.rf_tail))/rsec_half*1e3
@@ -19,15 +32,16 @@ let iref_ua = abs(i(viref))*1e6
 echo "iref_ua = $&iref_ua"
 alterparam rf_on=1
 reset
-tran 0.5p 7n 0 0.5p
+tran $&tran_step $&tran_stop 0 $&tran_step
 let isupply = -i(vsupply)
 let itail = (v(xdut.xrfcoil.sec_p_r)+v(xdut.xrfcoil.sec_n_r)-2*v(xdut.rf_tail))/rsec_half
 let vs = 0*time+vs_peak
 let vsup = 0*time+$&vdd_bench
+let window = 0*time+window_s
 let vcb1 = v(xdut.if_pri_p)-v(xdut.xcore.xquad.base_p)
 let vcb2 = v(xdut.if_pri_n)-v(xdut.xcore.xquad.base_n)
 let vcb3 = v(xdut.if_pri_p)-v(xdut.xcore.xquad.base_n)
 let vcb4 = v(xdut.if_pri_n)-v(xdut.xcore.xquad.base_p)
-wrdata gain.txt v(if_out) isupply itail vs vsup vcb1 vcb2 vcb3 vcb4
+wrdata gain.txt v(if_out) isupply itail vs vsup window vcb1 vcb2 vcb3 vcb4
 .endc
 .end

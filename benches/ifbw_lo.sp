@@ -9,9 +9,12 @@ dufband-mixer IF bandwidth by LO steps
 .include benches/fixture.spice
 .include benches/trim.spice
 
+* integrate with gear in the netlist
+* An option set in .control is dropped by the trim's reset.
+.options method=gear reltol=1e-4
+
 * convert at 26 GHz with the LO moved so that the IF lands on if_ghz
 .control
-option method=gear reltol=1e-4
 alterparam rf_on=1
 alterparam if_shift=$&lo_shift
 reset

@@ -8,14 +8,24 @@ dufband-mixer output intercept
 .include benches/fixture.spice
 .include benches/trim.spice
 
+* integrate with gear in the netlist
+* An option set in .control is dropped by the trim's reset.
+.options method=gear reltol=1e-4
+
+* scale the step to the RF period and end on one 10 ns window
+* The tones sit on a 100 MHz grid. Before the window the run settles for
+* settle_ns after the LO starts, as in benches/gain.sp.
+.param step_phase=0.13 settle_ns=3
+.csparam tran_step={step_phase/(6.2831853*rf_ghz*1e9)}
+.csparam tran_stop={(settle_ns+10)*1e-9}
+
 * convert two tones 100 MHz apart, each at -30 dBm available
 .control
-option method=gear reltol=1e-4
 alterparam rf_on=1
 alterparam rf2_on=1
 alterparam rf2_offset=0.1
 reset
-tran 0.5p 13n 0 0.5p
+tran $&tran_step $&tran_stop 0 $&tran_step
 wrdata oip3.txt v(if_out)
 .endc
 .end

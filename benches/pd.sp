@@ -8,11 +8,14 @@ dufband-mixer power-down current
 .include benches/fixture.spice
 .include benches/trim.spice
 
+* integrate with gear in the netlist
+* An option set in .control is dropped by the trim's reset.
+.options method=gear reltol=1e-4
+
 * hold en low with LO and RF off, and average the supply over the last 50 ns
 * An operating point can land in a wrong state without a word, so the current
 * is taken from the end of a transient.
 .control
-option method=gear reltol=1e-4
 alterparam en0=0
 alterparam en1=0
 alterparam lo_on=0

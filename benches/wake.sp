@@ -13,6 +13,11 @@ dufband-mixer wake-up
 * rang from step to step by up to 9 % at ff, as trapezoidal integration does.
 .options method=gear reltol=1e-4
 
+* take a step that resolves the wake time
+* doc/records/step_study.txt sets it against a run at half the step.
+.param step_ns=0.1
+.csparam wake_step={step_ns*1e-9}
+
 * step en with LO and RF off, then record every bias current
 .control
 alterparam en0=0
@@ -20,7 +25,7 @@ alterparam en1=1
 alterparam en_delay=20n
 alterparam lo_on=0
 reset
-tran 0.1n 320n 0 0.1n
+tran $&wake_step 320n 0 $&wake_step
 let i_gm = (2*v(vdd)-v(xdut.xrfcoil.pri_p_r)-v(xdut.xrfcoil.pri_n_r))/rpri_half
 let i_tail = (v(xdut.xrfcoil.sec_p_r)+v(xdut.xrfcoil.sec_n_r)-2*v(xdut.rf_tail))/rsec_half
 let i_quad = (2*v(vdd)-v(xdut.xifcoil.pri_p_r)-v(xdut.xifcoil.pri_n_r))/rif_half

@@ -45,13 +45,15 @@ xrfcoil rf_pri_p rf_pri_n vdd quad_emit_p quad_emit_n rf_tail xfmr_rf
 vtail rf_tail quad_tail 0
 xifcoil quad_coll_p quad_coll_n vdd if_sec_p if_sec_n 0 xfmr_if
 
+* integrate with gear in the netlist
+* The trapezoidal rule rings from point to point on i(vibuf).
+.options method=gear
+
 .control
 set num_threads=1
 
 * step the enable and record every bias current
-* Gear integration: the trapezoidal rule rings from point to point on i(vibuf).
 echo "bias_wake: transient to 405 ns, enable at 5 ns"
-option method=gear
 tran 50p 405n
 let i_tail = i(vtail)
 let i_gm = i(vgm)
