@@ -1,0 +1,124 @@
+"""Record the step and length study of the transient benches."""
+
+import sys
+from pathlib import Path
+
+from report import printed_or_none
+from step_study_decks import VARIANTS
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/step_study"
+RECORD = ROOT / "doc/records/step_study.txt"
+
+# bench, its run groups with the points they hold, and its data file
+POINTS = {
+    "gain": (("gain_ss", "ss_rf_ghz_43.5"), ("gain_ss", "ss_rf_ghz_28"),
+             ("gain_ss_cold", "ss_cold_rf_ghz_26"), ("gain_ss_cold", "ss_cold_rf_ghz_28")),
+    "oip3": (("oip3_tt", "tt_rf_ghz_28"),),
+    "wake": (("wake_ss", "ss"),),
+}
+DATA = {"gain": "gain.txt", "oip3": "oip3.txt", "wake": "wake.txt"}
+
+# figure, unit, tolerance against the reference, and whether it is relative
+FIGURES = {
+    "gain": (("gain_db", "dB", 0.05, False), ("p_mw", "mW", 0.005, True),
+             ("tail_lo_on_ma", "mA", 0.005, True), ("quad_vcb_min_v", "V", 0.005, False)),
+    "oip3": (("oip3_dbm", "dBm", 0.2, False),),
+    "wake": (("wake_ns", "ns", 1.0, False),),
+}
+
+
+def figure(folder, name):
+    """Return the figure that the run's post script or deck printed, or None."""
+    for log in ("post.log", "run.log"):
+        value = printed_or_none(folder / log, name)
+        if value is not None:
+            return value
+    return None
+
+
+def time_points(folder, bench):
+    """Return the number of time points that the run wrote, or None."""
+    path = folder / DATA[bench]
+    if not path.exists():
+        return None
+    return sum(1 for _ in path.open()) - 1
+
+
+def run_folder(group, bench, variant, point):
+    """Return the folder of one run, or None where it is missing."""
+    folder = RUNS / group / "spec" / f"{bench}_{variant}" / point
+    return folder if folder.is_dir() else None
+
+
+# Collect every figure of every run
+lines, missing, outside = [], [], []
+for bench, points in POINTS.items():
+    for group, point in points:
+        lines += ["", f"{bench} at {point.replace('_rf_ghz_', ', ')} GHz" if "rf_ghz" in point
+                  else f"{bench} at {point}"]
+        lines.append(f"  {'variant':16s} {'setting':22s} {'points':>7s}  "
+                     + "  ".join(f"{name:>24s}" for name, *_ in FIGURES[bench]))
+        reference = None
+        for variant, values in VARIANTS[bench]:
+            folder = run_folder(group, bench, variant, point)
+            if folder is None:
+                missing.append(f"{bench}_{variant} at {point}")
+                continue
+            figures = {name: figure(folder, name) for name, *_ in FIGURES[bench]}
+            count = time_points(folder, bench)
+            if count is None or None in figures.values():
+                missing.append(f"{bench}_{variant} at {point}")
+                continue
+            if variant == "reference":
+                reference = figures
+            setting = (f"2 pi f h {values[0]:g}, {values[1]:g} ns" if len(values) == 2
+                       else f"step {values[0]:g} ns")
+            cells = []
+            for name, unit, tolerance, relative in FIGURES[bench]:
+                value = figures[name]
+                if reference is None or variant == "reference":
+                    cells.append(f"{value:10.4f} {unit:3s}{'':11s}")
+                    continue
+                change = value - reference[name]
+                if relative:
+                    change /= abs(reference[name])
+                    within = abs(change) <= tolerance
+                    cells.append(f"{value:10.4f} {unit:3s} {change * 100:+6.2f} % "
+                                 + ("ok" if within else "!!"))
+                else:
+                    within = abs(change) <= tolerance
+                    cells.append(f"{value:10.4f} {unit:3s} {change:+7.4f} "
+                                 + ("ok" if within else "!!"))
+                if not within:
+                    outside.append(f"{bench}_{variant} at {point}: {name} moves {change:+.4g}"
+                                   + (" (relative)" if relative else f" {unit}"))
+            row = f"  {variant:16s} {setting:22s} {count:7d}  " + "  ".join(cells)
+            lines.append(row)
+            print(f"step study: {bench} {point} {row.strip()}", flush=True)
+        if reference is None:
+            missing.append(f"{bench}_reference at {point}")
+
+# Refuse a record with holes
+if missing:
+    sys.exit("step study: no figures for " + ", ".join(missing))
+
+# Write the record
+head = [
+    "Step and length study of the transient benches, extracted core",
+    "Written by benches/step_study_record.py from `make step-study`; do not edit by hand.",
+    "",
+    "Each variant is the bench's deck with its step and settling line replaced",
+    "(benches/step_study_decks.py). 2 pi f h is the phase step at the RF; the",
+    "settling time runs from the LO's start to the DFT window. The reference",
+    "halves the step and starts its window 15 ns after the LO, where every bias",
+    "loop has settled. Each figure is set against the reference: gain and the",
+    "quad's least collector-to-base voltage by difference, supply power and the",
+    "tail current relatively. ok is within the tolerance (gain 0.05 dB, OIP3",
+    "0.2 dB, currents 0.5 %, collector-to-base voltage 5 mV, wake time 1 ns),",
+    "!! is outside it. The cost of a run is its number of time points.",
+]
+tail = ["", "Outside the tolerance:"] + ([f"  {item}" for item in outside] or ["  none"])
+RECORD.write_text("\n".join(head + lines + tail) + "\n")
+print(f"step study: wrote {RECORD.relative_to(ROOT)}, {len(outside)} outside the tolerance",
+      flush=True)
