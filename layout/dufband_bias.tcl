@@ -20,8 +20,9 @@ set quad_off   {2 0.13 1}      ;# Mquad_off
 # A switch carries no matched current, so its fingers are 20 um, as tall as the NMOS row.
 # Its three fingers stand apart, so that its two nets find risers 0.8 apart.
 set switch_tg  {20 0.13 1}     ;# one of three fingers of Mreference_switch_n or Mreference_switch_p
-# The follower matches nothing either: its fingers are as tall as the NMOS row.
-set follower   {160 0.13 8}    ;# Mfollower
+# The follower keeps 10 um fingers: in the kit's model an NMOS's off leakage
+# per um grows with its finger width, and 20 um fingers added 0.19 uA at ff 85 C.
+set follower   {160 0.13 16}   ;# Mfollower
 # Every copy keeps the 10 um unit of Mreference, so each ratio stays a count of units.
 set copy_unit  {10 2 1}        ;# one finger of Mreference, Mcopy_mirror, Mcopy_buffer, Mcopy_loop, Mcopy_follower
 set off_p      {1 0.13 1}      ;# Mmirror_off Mloop_off

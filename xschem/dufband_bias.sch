@@ -254,7 +254,7 @@ N 2310 -120 2280 -120 {}
 N 2280 -400 2280 -180 {}
 N 2240 -150 2210 -150 {}
 C {lab_pin.sym} 2210 -150 0 0 {name=l20 sig_type=std_logic lab=bias_en_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=Mfollower l=0.13u w=160u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.64e-11 ad=3.04e-11 ps=0.00020364 pd=0.00016304}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=Mfollower l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661}
 T {drives the tail gates from tail_sense less one low Vgs; weak inversion at 100 uA} 2440 -390 0 0 0.2 0.2 {}
 N 2340 -300 2380 -300 {}
 N 2420 -330 2420 -700 {}
