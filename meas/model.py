@@ -67,6 +67,33 @@ def lo_phases(count):
     return 2 * np.pi * np.arange(count) / count
 
 
+def first_half_phases(count):
+    """Return the phase indices 0 to count/2, which are all a frozen run needs.
+
+    A frozen run forces the quad's bases by the cosine of its phase alone,
+    and cos(2 pi k / N) = cos(2 pi (N - k) / N), so phase N - k repeats
+    phase k. Raises MeasurementError unless count is even and at least 4.
+    """
+    lo_phases(count)
+    if count % 2:
+        raise MeasurementError(f"{count} LO phases are odd; the half period needs an even count")
+    return list(range(count // 2 + 1))
+
+
+def mirror_phases(values, count):
+    """Return count per-phase values from those of phases 0 to count/2.
+
+    The value of phase count - k is that of phase k (see first_half_phases).
+    Raises MeasurementError on a count that first_half_phases refuses or on
+    a list that does not hold count/2 + 1 values.
+    """
+    half = first_half_phases(count)
+    values = list(values)
+    if len(values) != len(half):
+        raise MeasurementError(f"{len(values)} values for {count} phases; expected {len(half)}")
+    return values + values[-2:0:-1]
+
+
 def commutation(transfer_by_phase):
     """Return the quad's conversion, IF current per volt of RF, from frozen LO phases.
 

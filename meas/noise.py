@@ -276,6 +276,27 @@ def phase_average(values, weights=None):
     return float(np.sum(weights * values) / np.sum(weights))
 
 
+def noise_transfer(vectors, point=0):
+    """Return the magnitude of the transfer from a .noise run's input source to its output.
+
+    A .noise run refers its output density to its input source through the
+    squared magnitude of that transfer, so the transfer is the square root of
+    onoise_spectrum over inoise_spectrum: ohms for a current source, V/V for
+    a voltage source whose AC magnitude is 1. This spares an AC run, and with
+    it an operating point, beside the .noise run. Raises MeasurementError
+    when either total is missing, not finite or not positive.
+    """
+    totals = []
+    for name in (OUTPUT_TOTAL, INPUT_TOTAL):
+        if name not in vectors:
+            raise MeasurementError(f"no {name} among the vectors")
+        value = _point(vectors, name, point)
+        if value <= 0:
+            raise MeasurementError(f"{name} is {value!r}, not positive")
+        totals.append(value)
+    return math.sqrt(totals[0] / totals[1])
+
+
 def refer_to_current(output_density, transimpedance):
     """Return the input current density in A^2/Hz that gives output_density in V^2/Hz.
 

@@ -10,6 +10,8 @@ from meas.model import (
     commutation,
     conductance_capacitance,
     endpoints,
+    first_half_phases,
+    mirror_phases,
     phase_mean,
 )
 
@@ -83,6 +85,40 @@ def test_commutation_refuses_too_few_or_garbled_phases():
         commutation([1.0, -1.0])
     with pytest.raises(MeasurementError):
         commutation([1.0, np.nan, -1.0, 0.0])
+
+
+def test_mirrored_half_period_gives_the_whole_commutation():
+    # a soft switch g (1 + cos(phase)) / 2 converts g/4; run on half a period
+    count = 16
+    half = first_half_phases(count)
+    assert half == list(range(9))
+    g = 8e-3
+    transfer = [g * (1 + np.cos(2 * np.pi * k / count)) / 2 for k in half]
+    whole = mirror_phases(transfer, count)
+    print(f"mirrored transfers: {whole}")
+    assert len(whole) == count
+    assert commutation(whole) == pytest.approx(g / 4, rel=1e-12)
+    # Check that phase N - k repeats phase k, in both orders of unequal values
+    assert mirror_phases([1.0, 2.0, 3.0], 4) == [1.0, 2.0, 3.0, 2.0]
+    assert mirror_phases([3.0, 2.0, 1.0], 4) == [3.0, 2.0, 1.0, 2.0]
+    # Check that complex transfers pass unchanged
+    assert mirror_phases([1j, 2.0, -1j], 4) == [1j, 2.0, -1j, 2.0]
+
+
+@pytest.mark.parametrize(
+    "values, count, message",
+    [
+        ([1.0, 2.0, 3.0], 2, "too few"),
+        ([1.0, 2.0, 3.0, 4.0], 7, "odd"),
+        ([1.0, 2.0, 3.0, 4.0], 5, "odd"),
+        ([1.0, 2.0], 4, "2 values for 4 phases"),
+        ([1.0, 2.0, 3.0, 4.0], 4, "4 values for 4 phases"),
+    ],
+)
+def test_mirror_phases_refuses_a_wrong_count(values, count, message):
+    print(f"{len(values)} values for {count} phases")
+    with pytest.raises(MeasurementError, match=message):
+        mirror_phases(values, count)
 
 
 def test_phase_mean_weights_phases_equally():

@@ -11,6 +11,7 @@ from meas.noise import (
     device_densities,
     group_densities,
     noise_factor,
+    noise_transfer,
     phase_average,
     read_noise_raw,
     refer_to_current,
@@ -201,3 +202,35 @@ def test_bad_densities_raise(vectors, message):
         return
     with pytest.raises(MeasurementError, match=message):
         device_densities(vectors)
+
+
+def test_noise_transfer_of_the_resistor_pair():
+    vectors = read_noise_raw(CASES / "resistor_pair.txt")
+    # Check 1 A into 1 kohm parallel to 3 kohm at both points
+    for point in (0, 1):
+        transfer = noise_transfer(vectors, point)
+        print(f"point {point}: transfer {transfer:.6g} ohm")
+        assert transfer == pytest.approx(750.0, rel=1e-5)
+
+
+@pytest.mark.parametrize(
+    "vectors, message",
+    [
+        ({"onoise_spectrum": np.array([4.0])}, "no inoise_spectrum"),
+        ({"inoise_spectrum": np.array([1.0])}, "no onoise_spectrum"),
+        ({"onoise_spectrum": np.array([4.0]), "inoise_spectrum": np.array([0.0])}, "not positive"),
+        ({"onoise_spectrum": np.array([-4.0]), "inoise_spectrum": np.array([1.0])}, "not positive"),
+        ({"onoise_spectrum": np.array([4.0]), "inoise_spectrum": np.array([np.nan])}, "NaN"),
+        ({"onoise_spectrum": np.array([4.0]), "inoise_spectrum": np.array([1.0])}, None),
+    ],
+)
+def test_bad_noise_transfer_raises(vectors, message):
+    print(f"vectors {vectors}")
+    if message is None:
+        # Check output over input, not the reverse, and a point out of range
+        assert noise_transfer(vectors) == pytest.approx(2.0)
+        with pytest.raises(MeasurementError, match="no point 1"):
+            noise_transfer(vectors, point=1)
+        return
+    with pytest.raises(MeasurementError, match=message):
+        noise_transfer(vectors)

@@ -49,6 +49,7 @@ An `sp` analysis names its results `S_i_j`, `Y_i_j` and `Z_i_j`, where
 | `noise` | `device_densities(vectors, point=0)` | (dict of device path to density, total), checked against `onoise_spectrum` |
 | `noise` | `group_densities(devices, groups, rest="others")` | dict of group to summed density |
 | `noise` | `phase_average(values, weights=None)` | float, weighted mean over LO phases |
+| `noise` | `noise_transfer(vectors, point=0)` | float, \|output / input source\|, sqrt(onoise / inoise) |
 | `noise` | `refer_to_current(output_density, transimpedance)` | float, A^2/Hz |
 | `noise` | `noise_factor(source_density, added_densities)` | float, linear |
 | `noise` | `thermal_ratio(density, resistance, temp_celsius)` | float, density over 4 k T R |
@@ -78,5 +79,7 @@ Frequencies are in Hz, times in seconds, voltages are peak values.
   so that it holds one vector a device in V^2/Hz. A device's path is its
   instance path in lower case (`xdut.xcore.xgm.xq1.qnpn13g2`), and a group
   prefix takes that instance and everything below it.
+  `noise_transfer` gives the run's own transfer from its input source, so
+  a transimpedance needs no AC run beside the `.noise` run.
 - **Stability.** Port order is input p, input n, output p, output n, all
   50 ohm. The sweep must cover the band.
