@@ -1,7 +1,8 @@
 # Bias generator layout
 #
-# Three transistor rows round a horizontal wiring channel, 20, 25 and
-# 32 um tall, so that the DC devices take few, wide fingers. The NMOS row
+# Three transistor rows round a horizontal wiring channel; the NMOS row
+# and PMOS row B are 20 um tall and row A 25 um, so that the switches
+# take few, wide fingers. The NMOS row
 # lies below the channel (Activ hung from its top edge, gates on top, vss
 # tap below); PMOS row A lies above it (gates below, vdd tap above) and
 # PMOS row B, flipped, shares that vdd tap. Each group of units carries
@@ -32,9 +33,9 @@ set quad_on    {400 0.35 16}   ;# Mquad_on
 set mirror_big {200 1 10}      ;# half of Mmirror_gm
 set mirror_odd {15 1 1}        ;# middle finger of Mmirror_gm
 set mirror_ref {20 1 1}        ;# one finger of Mmirror_reference
-# The loop pair keeps its interdigitation, in ten units each as tall as row B.
-# Row B stops at 32 um: a PMOS point stays within 20 um of an NWell tie (LU.a).
-set loop_unit  {32 1 1}        ;# one tenth of Mloop_diode or Mloop_copy
+# The loop pair keeps its 20 um fingers: in 32 um fingers the kit's model
+# moved the copy, and with it the tail, by 2.5 % at tt.
+set loop_unit  {40 1 2}        ;# one eighth of Mloop_diode or Mloop_copy
 set npn_nx     1               ;# Qgm_replica1..4
 set rgm        {1 1.65}        ;# Rgm_filter w l
 set rtail      {2 2}           ;# Rtail_filter w l
@@ -54,7 +55,7 @@ set track_y0   [expr {$y_nmos + 2.0}]
 set y_rowa     [expr {$track_y0 + [llength $tracks] * $track_pitch + 2.8}] ;# row A Activ bottom
 set y_ntap     [expr {$y_rowa + 25 + 0.6}]
 set ntap_h     1.0
-set y_rowb     [expr {$y_ntap + $ntap_h + 0.6 + 32}]  ;# row B Activ top
+set y_rowb     [expr {$y_ntap + $ntap_h + 0.6 + 20}]  ;# row B Activ top
 set y_ptop     [expr {$y_rowb + 3.8}]      ;# ptap above row B
 set y_npn      [expr {$y_ptop + $tap_h + 3.8}] ;# npn origins
 set x_npn      8.0
@@ -141,7 +142,6 @@ proc unit_cell {type w l ng} {
 # Row n: Activ below y_nmos; row a: above y_rowa; row b: below y_rowb.
 set dummy_n [concat $copy_unit vss vss vss]
 set dummy_a [concat $mirror_ref vdd vdd vdd]
-set dummy_b [concat $loop_unit vdd vdd vdd]
 set groups {}
 proc group {row x units offsets} {
     global groups
@@ -173,10 +173,10 @@ set ref [concat $mirror_ref vdd mirror_gate mirror_gate]
 group a 37.0 [list $dummy_a $big $ref [concat $mirror_odd vdd gm_replica mirror_gate] $ref $big $dummy_a] \
     {gm_replica 2.0 mirror_gate 3.2}
 set loops {}
-for {set k 0} {$k < 10} {incr k} {
+for {set k 0} {$k < 8} {incr k} {
     lappend loops [concat $loop_unit vdd loop_gate loop_gate] [concat $loop_unit vdd tail_sense loop_gate]
 }
-group b 5.0 [concat [list $dummy_b] $loops [list $dummy_b]] {loop_gate 2.0 tail_sense 3.2}
+group b 6.0 [concat [list $dummy_a] $loops [list $dummy_a]] {loop_gate 2.0 tail_sense 3.2}
 
 # write each kit device into its own GDS
 set kit "$::env(KLAYOUT_PYTHON) ../../../layout/kit_pcell.py"

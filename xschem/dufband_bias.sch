@@ -202,13 +202,13 @@ N 1720 -580 1720 -700 {}
 N 1720 -550 1750 -550 {}
 N 1750 -550 1750 -580 {}
 N 1750 -580 1720 -580 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 2 1 {name=Mloop_diode l=1u w=320u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.04e-11 ad=6.08e-11 ps=0.0003884 pd=0.0003238}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 2 1 {name=Mloop_diode l=1u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.68e-11 ad=6.08e-11 ps=0.0003667 pd=0.0003261}
 T {weak inversion, so that Mloop_copy stays saturated with 0.1 V at ss -40 C} 1700 -620 0 0 0.2 0.2 {}
 N 1920 -580 1920 -700 {}
 N 1920 -550 1950 -550 {}
 N 1950 -550 1950 -580 {}
 N 1950 -580 1920 -580 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -550 2 1 {name=Mloop_copy l=1u w=320u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.04e-11 ad=6.08e-11 ps=0.0003884 pd=0.0003238}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -550 2 1 {name=Mloop_copy l=1u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.68e-11 ad=6.08e-11 ps=0.0003667 pd=0.0003261}
 T {100 uA into the quad replica collectors} 2180 -620 0 0 0.2 0.2 {}
 N 2120 -580 2120 -700 {}
 N 2120 -550 2150 -550 {}
