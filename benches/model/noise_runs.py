@@ -5,15 +5,20 @@ one corner, from the corner's header and cell netlist:
 
 1. the kit's rppd and rhigh against an ideal resistor, each as its output
    noise density over 4 k T Re(Z);
-2. the front end at f_RF: the whole mixer with the LO at rest, driven by one
-   differential source through two 50 ohm resistors, the output across the
-   RF resonator's secondary, grouped into source, Gm stage and RF resonator;
-3. the quad and the IF chain at 8 GHz, at N frozen LO phases, the output at
-   if_out, each group referred to a differential current into the IF
-   primary through that phase's transimpedance and averaged over phases.
+2. the front end at f_RF: the whole mixer with the LO at rest, after the
+   trim, driven by one differential source through two 50 ohm resistors,
+   the output across the RF resonator's secondary, grouped into source, Gm
+   stage and RF resonator;
+3. the quad and the IF chain alone at 8 GHz, at the trimmed codes, at N
+   frozen LO phases, the output at if_out, each group referred to a
+   differential current into the IF primary through that phase's
+   transimpedance and averaged over phases. Phases N/2 + 1 to N - 1 repeat
+   earlier ones and are not run.
 
-Run from a signoff command bench, it takes the header, netlist, folder and
-vdd from the SIGNOFF_ variables and prints the parameters as name = value.
+A front end alone (--front-end-only) runs 1 and 2, with the RF half of the
+trim. Run from a signoff command bench, it takes the header, netlist,
+folder and vdd from the SIGNOFF_ variables and prints the parameters as
+name = value.
 """
 
 import argparse
@@ -30,13 +35,14 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.checks import MeasurementError  # noqa: E402
+from meas.model import first_half_phases, mirror_phases  # noqa: E402
 from meas.ngspice import read_wrdata  # noqa: E402
 from meas.noise import (  # noqa: E402
-    INPUT_TOTAL,
     ZERO_CELSIUS,
     device_densities,
     group_densities,
     noise_factor,
+    noise_transfer,
     phase_average,
     read_noise_raw,
     refer_to_current,
@@ -47,8 +53,22 @@ IF_HZ = 8e9
 STANDARD_KELVIN = 290.0
 RESISTOR_TEST_HZ = 1e9
 PHASES = 16
-NGSPICE_MINUTES = 10
 SPICEINIT = Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+
+# LO at the bench's 0 dBm, peak a side open-circuit, as benches/fixture.spice sets
+LO_VPK = 0.447
+
+# Split the shared trim where its IF half begins
+TRIM = ROOT / "benches/trim.spice"
+IF_TRIM_MARK = "* pick the IF code"
+RF_TRIM_ECHO = 'echo "rf_code = $rf_best"'
+RF_TRIM_CLOSE = """\
+* open the injection and return to the stimulus
+alterparam inj=0
+alterparam rinj=1e12
+alterparam rf_ac=0
+.endc
+"""
 
 # Bound the thermal noise ratio of a kit resistor
 THERMAL_LOW, THERMAL_HIGH = 0.9, 1.1
@@ -62,11 +82,18 @@ RF_GROUPS = (
     ("quad", ("xdut.xcore.xquad",)),
 )
 
-# Group the devices of the IF runs by instance path
+# Group the devices of the IF runs by instance path, in the whole mixer
 IF_GROUPS = (
     ("quad", ("xdut.xcore.xquad",)),
     ("ifres", ("xdut.xifcoil", "xdut.xcore.xifarray")),
     ("buffer", ("xdut.xcore.xifbuf",)),
+)
+
+# and in the quad and IF chain alone
+IF_BLOCK_GROUPS = (
+    ("quad", ("xquad",)),
+    ("ifres", ("xifcoil", "xifarray")),
+    ("buffer", ("xifbuf",)),
 )
 
 # Find an ngspice failure in a log
@@ -80,6 +107,7 @@ FAILURE = re.compile(
 RESISTOR_DECK = """\
 * kit resistor noise check
 .include {header}
+.options method=gear reltol=1e-4
 
 * drive each resistor from a 1 A AC current, its bulk at ground
 itest_rppd 0 node_rppd dc 0 ac 1
@@ -118,19 +146,19 @@ write resistor_ideal.raw
 .end
 """
 
-MIXER_DECK = """\
-* mixer block noise runs
+FRONT_END_DECK = """\
+* mixer front-end noise
 .include {header}
 .include {netlist}
 .include {root}/spice/coils.spice
 .include {root}/spice/dufband_core.spice
 .include {root}/spice/dufband_mixer.spice
+.options method=gear reltol=1e-4
 .param rf_ghz={rf_ghz}
 .param range_hi={{rf_ghz > 33 ? 1 : 0}}
 .include {root}/benches/reference.spice
 .include {root}/benches/fixture.spice
-.param source_r=1e12 noise_ac=0 phase_r=1e12 ztrans_ac=0
-.csparam lo_peak={{lo_vpk}}
+.param source_r=1e12 noise_ac=0
 
 * drive RF from one differential source through 50 ohm a side
 * The ideal balun keeps the fixture's two RF sources out of the .noise
@@ -141,26 +169,12 @@ esource_n source_n 0 balun 0 -0.5
 rsource_p source_p rf_p {{source_r}}
 rsource_n source_n rf_n {{source_r}}
 
-* freeze the quad's bases at DC through 1 H, open at the IF
-* The LO is AC-coupled inside the quad, so its pins cannot set the bases.
-vphase_p phase_src_p 0 dc 0
-vphase_n phase_src_n 0 dc 0
-rphase_p phase_src_p phase_mid_p {{phase_r}}
-rphase_n phase_src_n phase_mid_n {{phase_r}}
-lphase_p phase_mid_p xdut.xcore.xquad.base_p 1
-lphase_n phase_mid_n xdut.xcore.xquad.base_n 1
-
-* inject a differential current into the IF primary, into its p side
-iztrans xdut.if_pri_n xdut.if_pri_p dc 0 ac {{ztrans_ac}}
-
-.include {root}/benches/trim.spice
+{trim}
 
 .control
 set num_threads=1
 set sqrnoise
 set filetype=ascii
-set wr_singlescale
-set wr_vecnames
 
 * run the front end at RF with the LO at rest
 alterparam lo_on=0
@@ -171,12 +185,126 @@ alter rrf_p = 1e12
 alter rrf_n = 1e12
 noise v(xdut.rf_sec_p, xdut.rf_sec_n) vnoise_in lin 1 {rf_hz} {rf_hz} 1
 write rf_noise.raw
-destroy all
+.endc
+.end
+"""
 
+# The quad and IF chain alone, at the trimmed codes
+# The quad with its bias, the RF coil's secondary with the RF array (as in
+# benches/model/quad_convert.sp), the IF coil, the IF array and the IF buffer
+# into 50 ohm, with the route estimates of spice/dufband_core.spice.
+CHAIN_BLOCK_NETLIST = """\
+* quad and IF chain noise at frozen LO phases
+.include {header}
+.include {netlist}
+.include {root}/spice/coils.spice
+.options method=gear reltol=1e-4
+.param rail={{vdd}}
+.param wire_quad_emit_l=6p wire_quad_emit_c=3f
+.param wire_quad_tail_l=10p wire_quad_tail_c=3f
+.param bank_rf_pri_l=6p wire_rf_pri_c=2f bank_rf_sec_l=8p wire_rf_sec_c=3f
+.param wire_if_l=10p wire_if_c=4f
+
+* supply, enable and the trimmed codes
+vsupply vdd 0 {{rail}}
+ven bias_en 0 {{rail}}
+ven_n bias_en_n 0 0
+{code_sources}
+
+* bias from the bench reference, with the Gm pair's load on vb_gm
+.include {root}/benches/reference.spice
+viref iref_bench iref 0
+cpin_iref iref 0 100f
+xbias vdd 0 iref bias_en bias_en_n vb_gm vb_quad vg_tail vg_loop tail_sense ibuf dufband_bias
+xgm_load_p vdd vb_gm 0 0 npn13G2 Nx=2
+xgm_load_n vdd vb_gm 0 0 npn13G2 Nx=2
+.nodeset v(xbias.reference)=0.5
+
+* rest the LO pins on 50 ohm a side
+vlo_p lo_src_p 0 dc 0 ac 0
+vlo_n lo_src_n 0 dc 0 ac 0
+rlo_p lo_src_p lo_p 50
+rlo_n lo_src_n lo_n 50
+
+* place the quad
+xquad quad_emit_p quad_emit_n quad_tail lo_p lo_n quad_coll_p quad_coll_n vb_quad vg_tail
++ vg_loop tail_sense 0 dufband_quad
+
+* RF resonator with both banks, its primary fed from vdd alone
+xrfcoil rf_pri_p rf_pri_n vdd rf_sec_p rf_sec_n rf_tail xfmr_rf
+xrfarray bank_pri_p bank_pri_n bank_sec_p bank_sec_n rf_sw0 rf_sw1 rf_sw2 rf_sw3 0 dufband_rfarray
+lbank_pri_p rf_pri_p bank_pri_p {{bank_rf_pri_l}}
+lbank_pri_n rf_pri_n bank_pri_n {{bank_rf_pri_l}}
+lbank_sec_p rf_sec_p bank_sec_p {{bank_rf_sec_l}}
+lbank_sec_n rf_sec_n bank_sec_n {{bank_rf_sec_l}}
+cw_rf_pri_p rf_pri_p 0 {{wire_rf_pri_c}}
+cw_rf_pri_n rf_pri_n 0 {{wire_rf_pri_c}}
+cw_rf_sec_p rf_sec_p 0 {{wire_rf_sec_c}}
+cw_rf_sec_n rf_sec_n 0 {{wire_rf_sec_c}}
+lquad_emit_p rf_sec_p quad_emit_p {{wire_quad_emit_l}}
+lquad_emit_n rf_sec_n quad_emit_n {{wire_quad_emit_l}}
+cw_quad_emit_p quad_emit_p 0 {{wire_quad_emit_c}}
+cw_quad_emit_n quad_emit_n 0 {{wire_quad_emit_c}}
+lquad_tail rf_tail quad_tail {{wire_quad_tail_l}}
+cw_quad_tail quad_tail 0 {{wire_quad_tail_c}}
+
+* IF resonator with its array, into the buffer and 50 ohm
+lquad_coll_p quad_coll_p if_pri_p {{wire_if_l}}
+lquad_coll_n quad_coll_n if_pri_n {{wire_if_l}}
+cw_quad_coll_p quad_coll_p 0 {{wire_if_c}}
+cw_quad_coll_n quad_coll_n 0 {{wire_if_c}}
+xifcoil if_pri_p if_pri_n vdd if_sec_p if_sec_n vcs xfmr_if
+xifarray if_pri_p if_pri_n ifarray_sec_p ifarray_sec_n if_sw0 if_sw1 if_sw2 if_sw3 0 dufband_ifarray
+lifarray_sec_p if_sec_p ifarray_sec_p {{wire_if_l}}
+lifarray_sec_n if_sec_n ifarray_sec_n {{wire_if_l}}
+lifbuf_p if_sec_p ifbuf_in_p {{wire_if_l}}
+lifbuf_n if_sec_n ifbuf_in_n {{wire_if_l}}
+cw_ifbuf_p ifbuf_in_p 0 {{wire_if_c}}
+cw_ifbuf_n ifbuf_in_n 0 {{wire_if_c}}
+xifbuf vdd 0 ifbuf_in_p ifbuf_in_n if_out vcs ibuf bias_en bias_en_n dufband_ifbuf
+rload if_out 0 50
+"""
+
+# The whole mixer in its fixture, at the trimmed codes, for comparison
+CHAIN_MIXER_NETLIST = """\
+* mixer IF chain noise at frozen LO phases
+.include {header}
+.include {netlist}
+.include {root}/spice/coils.spice
+.include {root}/spice/dufband_core.spice
+.include {root}/spice/dufband_mixer.spice
+.options method=gear reltol=1e-4
+.param rf_ghz={rf_ghz}
+.param range_hi={{rf_ghz > 33 ? 1 : 0}}
+.include {root}/benches/reference.spice
+.include {root}/benches/fixture.spice
+"""
+
+# Freeze the bases, inject into the IF primary and run the phases
+# The forcing source joins its base only after the rest point and the LO
+# swing are taken. The LO is AC-coupled inside the quad, so its pins cannot
+# set the bases.
+CHAIN_RUNS = """
+* freeze the quad's bases at DC through 1 H, open at the IF
+vphase_p phase_src_p 0 dc 0
+vphase_n phase_src_n 0 dc 0
+rphase_p phase_src_p phase_mid_p 1e12
+rphase_n phase_src_n phase_mid_n 1e12
+lphase_p phase_mid_p {quad}.base_p 1
+lphase_n phase_mid_n {quad}.base_n 1
+
+* inject a differential current into the IF primary, into its p side
+iztrans {if_pri}_n {if_pri}_p dc 0 ac 0
+
+.control
+set num_threads=1
+set sqrnoise
+set filetype=ascii
+{setup}
 * take the quad's base voltages at rest
 op
-let rest_p = v(xdut.xcore.xquad.base_p)
-let rest_n = v(xdut.xcore.xquad.base_n)
+let rest_p = v({quad}.base_p)
+let rest_n = v({quad}.base_n)
 set base_rest_p = "$&rest_p"
 set base_rest_n = "$&rest_n"
 echo "base_rest_p_v = $base_rest_p"
@@ -184,25 +312,26 @@ echo "base_rest_n_v = $base_rest_n"
 destroy all
 
 * take the LO amplitude at the bases
-alter vlo_p acmag = $&lo_peak
-alter vlo_n acmag = $&lo_peak
+alter vlo_p acmag = {lo_vpk}
+alter vlo_n acmag = {lo_vpk}
 alter vlo_n acphase = 180
 ac lin 1 {lo_hz} {lo_hz}
-let swing_p = mag(v(xdut.xcore.xquad.base_p))
-let swing_n = mag(v(xdut.xcore.xquad.base_n))
+let swing_p = mag(v({quad}.base_p))
+let swing_n = mag(v({quad}.base_n))
 set base_swing_p = "$&swing_p"
 set base_swing_n = "$&swing_n"
 echo "base_swing_p_v = $base_swing_p"
 echo "base_swing_n_v = $base_swing_n"
 destroy all
+alter vlo_p acmag = 0
+alter vlo_n acmag = 0
 
-* run the IF chain at each frozen LO phase
-* Phases equally spaced in time over one LO period weigh the same.
-alterparam source_r=1e12
-alterparam noise_ac=0
-alterparam phase_r=1m
-alterparam ztrans_ac=1
-reset
+* run the IF chain at each frozen LO phase of the first half period
+* The .noise run's own transfer gives Z_T, so no AC run repeats its
+* operating point.
+alter rphase_p = 1m
+alter rphase_n = 1m
+alter iztrans acmag = 1
 foreach phase {phase_list}
   let cosine = cos(2*pi*$phase/{phases})
   let level_p = $base_rest_p + $base_swing_p*cosine
@@ -212,13 +341,19 @@ foreach phase {phase_list}
   noise v(if_out) iztrans lin 1 {if_hz} {if_hz} 1
   write if_noise_phase{{$phase}}.raw
   destroy all
-  ac lin 1 {if_hz} {if_hz}
-  wrdata if_ztrans_phase{{$phase}}.txt v(if_out)
-  destroy all
   echo "phase $phase done"
 end
 .endc
 .end
+"""
+
+# Open the fixture's IF injection and set the codes in the whole mixer
+CHAIN_MIXER_SETUP = """
+* set the trimmed codes and open the IF injection
+alterparam rf_code={rf_code}
+alterparam if_code={if_code}
+alterparam rinj=1e12
+reset
 """
 
 
@@ -245,19 +380,17 @@ def run_ngspice(folder, deck_name, text):
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     start = time.monotonic()
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder,
-            env=env,
-            stdout=log.open("w"),
-            stderr=subprocess.STDOUT,
-            timeout=NGSPICE_MINUTES * 60,
-            check=False,
-        )
+        with log.open("w") as stream:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name],
+                cwd=folder,
+                env=env,
+                stdout=stream,
+                stderr=subprocess.STDOUT,
+                check=False,
+            )
     except FileNotFoundError as error:
         raise RuntimeError("ngspice is not on the path") from error
-    except subprocess.TimeoutExpired as error:
-        raise RuntimeError(f"{deck}: ngspice ran over {NGSPICE_MINUTES} minutes") from error
     output = log.read_text()
     if result.returncode != 0:
         raise RuntimeError(f"{deck}: ngspice exited with {result.returncode}; see {log}")
@@ -266,6 +399,23 @@ def run_ngspice(folder, deck_name, text):
         raise RuntimeError(f"{deck}: ngspice reported {failures[0].strip()!r}; see {log}")
     progress(f"{deck_name} ran in {time.monotonic() - start:.1f} s")
     return output
+
+
+def rf_trim_text():
+    """Return the RF half of benches/trim.spice, closed as the whole trim closes.
+
+    A front end that needs no IF code skips the trim's IF half, 17 operating
+    points of the whole mixer. The half ends at the IF half's first comment,
+    which must stand once, after the RF code's echo.
+    """
+    text = TRIM.read_text()
+    head, mark, _ = text.partition(IF_TRIM_MARK)
+    if text.count(IF_TRIM_MARK) != 1 or RF_TRIM_ECHO not in head:
+        raise RuntimeError(
+            f"{TRIM}: no single line {IF_TRIM_MARK!r} after {RF_TRIM_ECHO!r}; "
+            "the RF half of the trim cannot be taken"
+        )
+    return f"* the RF half of {TRIM.relative_to(ROOT)}\n" + head + RF_TRIM_CLOSE
 
 
 def echoed(log_text, name, deck_name):
@@ -314,19 +464,89 @@ def resistor_check(folder, header, temp):
     return ratios
 
 
-def noise_parameters(folder, header, netlist, vdd, rf_ghz, phases=PHASES):
+def code_sources(rf_code, if_code):
+    """Return the DC sources that hold the RF and IF switches at two codes."""
+    lines = []
+    for kind, code in (("rf", rf_code), ("if", if_code)):
+        for bit in range(4):
+            level = (code >> bit) & 1
+            lines.append(f"v{kind}_sw{bit} {kind}_sw{bit} 0 {{rail*{level}}}")
+    return "\n".join(lines)
+
+
+def chain_deck(header, netlist, rf_ghz, rf_code, if_code, phases, whole_mixer):
+    """Return the deck of the quad and IF chain at the frozen phases of half a period."""
+    fields = dict(header=header, netlist=netlist, root=ROOT, rf_ghz=rf_ghz)
+    if whole_mixer:
+        netlist_text = CHAIN_MIXER_NETLIST.format(**fields)
+        quad, if_pri = "xdut.xcore.xquad", "xdut.if_pri"
+        setup = CHAIN_MIXER_SETUP.format(rf_code=rf_code, if_code=if_code)
+    else:
+        netlist_text = CHAIN_BLOCK_NETLIST.format(
+            **fields, code_sources=code_sources(rf_code, if_code)
+        )
+        quad, if_pri = "xquad", "if_pri"
+        setup = ""
+    runs = CHAIN_RUNS.format(
+        quad=quad,
+        if_pri=if_pri,
+        setup=setup,
+        lo_vpk=LO_VPK,
+        lo_hz=rf_ghz * 1e9 - IF_HZ,
+        if_hz=IF_HZ,
+        phases=phases,
+        phase_list=" ".join(str(phase) for phase in first_half_phases(phases)),
+    )
+    return netlist_text + runs
+
+
+def chain_parameters(folder, log, phases, whole_mixer):
+    """Refer each phase's IF noise to the IF primary and average over the period."""
+    groups = IF_GROUPS if whole_mixer else IF_BLOCK_GROUPS
+    per_phase = {name: [] for name, _ in groups}
+    per_phase["others"] = []
+    ztrans = []
+    for phase in first_half_phases(phases):
+        vectors = read_noise_raw(folder / f"if_noise_phase{phase}.raw")
+        z = noise_transfer(vectors)
+        ztrans.append(z)
+        devices, _ = device_densities(vectors)
+        for name, density in group_densities(devices, groups).items():
+            per_phase[name].append(refer_to_current(density, z))
+
+    # Fill the second half period from the first
+    per_phase = {name: mirror_phases(values, phases) for name, values in per_phase.items()}
+    ztrans = mirror_phases(ztrans, phases)
+    return {
+        "quad_noise_a2hz": phase_average(per_phase["quad"]),
+        "ifres_noise_a2hz": phase_average(per_phase["ifres"]),
+        "buffer_noise_a2hz": phase_average(per_phase["buffer"]),
+        "others_if_noise_a2hz": phase_average(per_phase["others"]),
+        "ztrans_ohm": phase_average(ztrans),
+        "ztrans_spread_ohm": max(ztrans) - min(ztrans),
+        "base_rest_v": echoed(log, "base_rest_p_v", "chain_noise.sp"),
+        "base_swing_v": echoed(log, "base_swing_p_v", "chain_noise.sp"),
+        "quad_noise_phase_a2hz": per_phase["quad"],
+    }
+
+
+def noise_parameters(folder, header, netlist, vdd, rf_ghz, phases=PHASES, if_chain=True,
+                     whole_mixer=False):
     """Run the block noise decks in folder and return the model's noise parameters.
 
     header and netlist are the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
-    vdd must be the value that the header sets. Raises on any ngspice error,
+    vdd must be the value that the header sets. With if_chain False, only the
+    resistor check and the front end run, and the IF code is not trimmed.
+    With whole_mixer True, the IF chain's phases run on the whole mixer in
+    place of the quad and IF chain alone. Raises on any ngspice error,
     missing vector or failed check.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(header).resolve()
     netlist = Path(netlist).resolve()
-    if phases < 4:
-        raise MeasurementError(f"{phases} phases are too few for one LO period")
+    if if_chain:
+        first_half_phases(phases)
 
     # Check the corner and copy the kit's ngspice start-up file
     header_vdd, temp = header_settings(header)
@@ -341,73 +561,57 @@ def noise_parameters(folder, header, netlist, vdd, rf_ghz, phases=PHASES):
     progress(f"resistor check at {temp:g} C")
     ratios = resistor_check(folder, header, temp)
 
-    # Run the front end and the IF chain
-    progress(f"mixer runs at {rf_ghz:g} GHz, {phases} LO phases")
+    # Trim and run the front end on the whole mixer
+    progress(f"front end at {rf_ghz:g} GHz" + ("" if if_chain else ", RF trim alone"))
     rf_hz = rf_ghz * 1e9
+    trim = f".include {ROOT}/benches/trim.spice" if if_chain else rf_trim_text()
     log = run_ngspice(
         folder,
-        "mixer_noise.sp",
-        MIXER_DECK.format(
-            header=header,
-            netlist=netlist,
-            root=ROOT,
-            rf_ghz=rf_ghz,
-            rf_hz=rf_hz,
-            lo_hz=rf_hz - IF_HZ,
-            if_hz=IF_HZ,
-            phases=phases,
-            phase_list=" ".join(str(phase) for phase in range(phases)),
+        "front_end_noise.sp",
+        FRONT_END_DECK.format(
+            header=header, netlist=netlist, root=ROOT, rf_ghz=rf_ghz, rf_hz=rf_hz, trim=trim
         ),
     )
-    rf_code = echoed(log, "rf_code", "mixer_noise.sp")
-    if_code = echoed(log, "if_code", "mixer_noise.sp")
+    rf_code = int(echoed(log, "rf_code", "front_end_noise.sp"))
 
     # Group the front end's noise at the secondary
     raw = read_noise_raw(folder / "rf_noise.raw")
-    devices, total = device_densities(raw)
+    devices, _ = device_densities(raw)
     rf = group_densities(devices, RF_GROUPS)
-    transfer = math.sqrt(total / one_value(raw, INPUT_TOTAL, "rf_noise.raw"))
-
-    # Refer each phase's IF noise to the IF primary
-    per_phase = {name: [] for name, _ in IF_GROUPS}
-    per_phase["others"] = []
-    ztrans = []
-    for phase in range(phases):
-        path = folder / f"if_ztrans_phase{phase}.txt"
-        z = one_value(read_wrdata(path), "v(if_out)", path)
-        ztrans.append(abs(z))
-        devices, _ = device_densities(read_noise_raw(folder / f"if_noise_phase{phase}.raw"))
-        for name, density in group_densities(devices, IF_GROUPS).items():
-            per_phase[name].append(refer_to_current(density, z))
 
     # Take the noise factor against the source at the corner and at 290 K
     gm_factor = noise_factor(rf["source"], (rf["gm"], rf["rfres"]))
     kelvin = temp + ZERO_CELSIUS
-    return {
+    parameters = {
         "gm_noise_factor": gm_factor,
         "gm_noise_factor_290k": 1.0 + (gm_factor - 1.0) * kelvin / STANDARD_KELVIN,
         "temp_c": temp,
         "f_rf_ghz": rf_ghz,
-        "rf_code": int(rf_code),
+        "rf_code": rf_code,
         "source_noise_v2hz": rf["source"],
         "gm_noise_v2hz": rf["gm"],
         "rfres_noise_v2hz": rf["rfres"],
         "quad_rest_rf_noise_v2hz": rf["quad"],
         "others_rf_noise_v2hz": rf["others"],
-        "rf_transfer_vv": transfer,
-        "quad_noise_a2hz": phase_average(per_phase["quad"]),
-        "ifres_noise_a2hz": phase_average(per_phase["ifres"]),
-        "buffer_noise_a2hz": phase_average(per_phase["buffer"]),
-        "others_if_noise_a2hz": phase_average(per_phase["others"]),
-        "if_code": int(if_code),
-        "ztrans_ohm": phase_average(ztrans),
-        "ztrans_spread_ohm": max(ztrans) - min(ztrans),
-        "base_rest_v": echoed(log, "base_rest_p_v", "mixer_noise.sp"),
-        "base_swing_v": echoed(log, "base_swing_p_v", "mixer_noise.sp"),
-        "quad_noise_phase_a2hz": per_phase["quad"],
+        "rf_transfer_vv": noise_transfer(raw),
         "rppd_noise_ratio": ratios["rppd"],
         "rhigh_noise_ratio": ratios["rhigh"],
     }
+    if not if_chain:
+        return parameters
+
+    # Run the quad and IF chain at the trimmed codes
+    if_code = int(echoed(log, "if_code", "front_end_noise.sp"))
+    where = "the whole mixer" if whole_mixer else "the quad and IF chain alone"
+    progress(f"{where} at {len(first_half_phases(phases))} of {phases} LO phases")
+    log = run_ngspice(
+        folder,
+        "chain_noise.sp",
+        chain_deck(header, netlist, rf_ghz, rf_code, if_code, phases, whole_mixer),
+    )
+    parameters["if_code"] = if_code
+    parameters.update(chain_parameters(folder, log, phases, whole_mixer))
+    return parameters
 
 
 def main():
@@ -415,6 +619,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--rf-ghz", type=float, default=os.environ.get("SIGNOFF_RF_GHZ"))
     parser.add_argument("--phases", type=int, default=PHASES)
+    parser.add_argument("--front-end-only", action="store_true",
+                        help="run the resistor check and the front end alone")
+    parser.add_argument("--whole-mixer", action="store_true",
+                        help="run the IF chain's phases on the whole mixer")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -430,7 +638,8 @@ def main():
     # Run and print
     start = time.monotonic()
     parameters = noise_parameters(
-        args.dir, args.header, args.netlist, args.vdd, args.rf_ghz, args.phases
+        args.dir, args.header, args.netlist, args.vdd, args.rf_ghz, args.phases,
+        if_chain=not args.front_end_only, whole_mixer=args.whole_mixer,
     )
     for name, value in parameters.items():
         if isinstance(value, list):
