@@ -38,6 +38,8 @@ from meas.model import (  # noqa: E402
     commutation,
     conductance_capacitance,
     endpoints,
+    first_half_phases,
+    mirror_phases,
     transient_conversion,
 )
 from meas.ngspice import read_wrdata  # noqa: E402
@@ -59,8 +61,13 @@ GRID_HZ = 0.5e9
 PERIODS = 2
 QUAD_DRIVE_A = 1e-3
 
-# block runs at once, besides the transistors' transient
-BLOCK_WORKERS = 3
+# step of the quad's transient: 2 pi f h at most this at its RF
+# Gear integration lowers a tank by about (2 pi f h)^2 / 3.
+STEP_PHASE = 0.13
+QUAD_STOP_NS = 7
+
+# ngspice runs at once, the transistors' transient among them
+MOST_RUNS = 4
 IF_POINTS_GHZ = (7.0, 9.0)
 
 # coil values that the model takes from spice/coils.spice
@@ -156,19 +163,27 @@ def coil_values():
     return result
 
 
+def quad_step(f_hz):
+    """Return the quad transient's step in ps, the longest that keeps 2 pi f h within bound."""
+    return math.floor(STEP_PHASE / (2 * math.pi * f_hz) * 1e14) / 100
+
+
 def port_runs(folder, common, hi):
     """Run the port admittances and the frozen LO phases of one range."""
     f_a, f_b = RF_POINTS_GHZ[hi]
     centre = (f_a + f_b) / 2
     fields = dict(common, RF_GHZ=centre, RANGE_HI=hi, RF_POINTS=3, RF_START=f_a * GHZ,
-                  RF_STOP=f_b * GHZ, LO_VPK=LO_VPK, LO_HZ=(centre - IF_GHZ) * GHZ)
-    say(f"range {hi}: port admittances")
+                  RF_STOP=f_b * GHZ, LO_VPK=LO_VPK, LO_HZ=(centre - IF_GHZ) * GHZ,
+                  IF_PORTS=int(hi == 0), IF_START=IF_POINTS_GHZ[0] * GHZ,
+                  IF_STOP=IF_POINTS_GHZ[1] * GHZ)
+    say(f"range {hi}: port admittances" + (", RF and IF" if hi == 0 else ", RF alone"))
     log = run_ngspice(folder, "ports", fill("benches/model/ports.sp", fields))
     rest = {name: printed_value(log, f"rest {name}") for name in ("base_p", "base_n", "vg_tail")}
     base = read_wrdata(folder / "lo_base.txt")["v_base"]
     base_v = float(abs(base[0])) / 2
 
-    say(f"range {hi}: quad at {PHASES} frozen LO phases, {base_v * 1e3:.1f} mV a side")
+    count = len(first_half_phases(PHASES))
+    say(f"range {hi}: quad at {count} of {PHASES} frozen LO phases, {base_v * 1e3:.1f} mV a side")
     fields = dict(common, RF_GHZ=centre, RANGE_HI=hi, RF_START=f_a * GHZ, RF_STOP=f_b * GHZ,
                   VB_P=rest["base_p"], VB_N=rest["base_n"], VG_TAIL=rest["vg_tail"],
                   A_BASE=base_v, PHASES=PHASES)
@@ -177,8 +192,10 @@ def port_runs(folder, common, hi):
     # The frozen phases miss the quad's switching dynamics, which cost up to
     # 3 dB with a 32 GHz LO; one transient of the quad block sets their scale.
     f_quad = QUAD_RF_GHZ[hi]
-    say(f"range {hi}: quad converting {f_quad:g} GHz under its LO, transient")
-    fields = dict(common, LO_VPK=LO_VPK, LO_HZ=(f_quad - IF_GHZ) * GHZ, RF_HZ=f_quad * GHZ)
+    step_ps = quad_step(f_quad * GHZ)
+    say(f"range {hi}: quad converting {f_quad:g} GHz under its LO, transient, {step_ps:g} ps step")
+    fields = dict(common, LO_VPK=LO_VPK, LO_HZ=(f_quad - IF_GHZ) * GHZ, RF_HZ=f_quad * GHZ,
+                  STEP=f"{step_ps:g}p", STOP=f"{QUAD_STOP_NS:g}n")
     run_ngspice(folder, "quad_convert", fill("benches/model/quad_convert.sp", fields))
     return base_v
 
@@ -201,13 +218,13 @@ def range_parameters(folder, hi, base_v):
         result[f"{port}_g_ms"] = g_points
         result[f"{port}_c_ff"] = c_points
 
-    # quad: conversion from the frozen phases
+    # quad: conversion from the frozen phases, the second half period mirrored
     transfer = {0: [], 1: []}
-    for step in range(PHASES):
+    for step in first_half_phases(PHASES):
         run = read_wrdata(folder / f"phase_{step}.txt")
         for point, value in enumerate(endpoints(run["frequency"], run["i_if"] / run["v_sec"], f_a, f_b)):
             transfer[point].append(value)
-    frozen = [commutation(transfer[p]) for p in (0, 1)]
+    frozen = [commutation(mirror_phases(transfer[p], PHASES)) for p in (0, 1)]
 
     # scale the frozen phases' conversion to the transient's
     f_quad = QUAD_RF_GHZ[hi] * GHZ
@@ -296,24 +313,28 @@ def range_run(folder, common, hi):
     return range_parameters(folder, hi, base_v)
 
 
-def block_parameters(folder, common, vdd):
-    """Run every block and gather the model's parameters.
+def run_slots():
+    """Return how many ngspice runs may go at once: four, and never more than the cores."""
+    return max(1, min(MOST_RUNS, len(os.sched_getaffinity(0))))
 
-    The runs are independent, so three go at once, each on one ngspice
-    thread in its own folder.
+
+def block_parameters(pool, folder, common, vdd):
+    """Run every block in the pool and gather the model's parameters.
+
+    The runs are independent, each one ngspice thread at a time in its own
+    folder. The longest go first.
     """
     parameters = {}
-    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
-        ranges = [pool.submit(range_run, folder / f"range_{hi}", common, hi) for hi in (0, 1)]
-        wake = pool.submit(wake_run, folder / "wake", common)
-        # The quad and IF chain do not depend on the RF range, so the high
-        # range's noise run takes the fewest phases that resolve one LO period.
-        low = pool.submit(noise_parameters, folder / "noise_low", common["HEADER"],
-                          common["NETLIST"], vdd, RF_GHZ)
-        high = pool.submit(noise_parameters, folder / "noise_high", common["HEADER"],
-                           common["NETLIST"], vdd, 41.0, phases=4)
-        ranges = [future.result() for future in ranges]
-        wake_ns, low, high = wake.result(), low.result(), high.result()
+    # The model takes the IF chain's noise from 28 GHz, and only the front
+    # end's noise factor from the high range.
+    low = pool.submit(noise_parameters, folder / "noise_low", common["HEADER"],
+                      common["NETLIST"], vdd, RF_GHZ)
+    ranges = [pool.submit(range_run, folder / f"range_{hi}", common, hi) for hi in (0, 1)]
+    high = pool.submit(noise_parameters, folder / "noise_high", common["HEADER"],
+                       common["NETLIST"], vdd, 41.0, if_chain=False)
+    wake = pool.submit(wake_run, folder / "wake", common)
+    ranges = [future.result() for future in ranges]
+    wake_ns, low, high = wake.result(), low.result(), high.result()
     parameters.update(if_parameters(folder / "range_0"))
     for name in ranges[0]:
         parameters[name] = [ranges[0][name], ranges[1][name]]
@@ -402,12 +423,14 @@ def main():
 
     # Run the transistors' transient beside the block runs: each is one
     # ngspice thread, and the transient is the longest single run.
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    slots = run_slots()
+    say(f"{slots} ngspice runs at once")
+    with ThreadPoolExecutor(max_workers=slots) as pool:
         transistors = None
         if not args.params_only:
             transistors = pool.submit(transistor_gain, folder / "transistors", common)
         try:
-            parameters = block_parameters(folder / "blocks", common, vdd)
+            parameters = block_parameters(pool, folder / "blocks", common, vdd)
         except (MeasurementError, RuntimeError) as error:
             sys.exit(f"model: a block run gave an unusable result: {error}")
         parameter_file = folder / "dufband_parameters.svh"

@@ -13,6 +13,8 @@ dufband-mixer model block runs: admittances at the coil terminals
 .include @ROOT@/benches/reference.spice
 .include @ROOT@/benches/fixture.spice
 
+.options method=gear reltol=1e-4
+
 * drive each coil port with a differential test current
 ipri xdut.rf_pri_n xdut.rf_pri_p dc 0 ac 0
 isec xdut.rf_sec_n xdut.rf_sec_p dc 0 ac 0
@@ -70,23 +72,29 @@ foreach code 0 1 2 4 8 15
   wrdata rf_ports_{$code}.txt z_pri z_sec
   destroy all
 
-  * measure both IF ports and the buffer's output
-  alter ipri acmag = 0
-  alter isec acmag = 0
-  alter iifpri acmag = 1
-  alter iifsec acmag = 1
-  ac lin 9 6e9 10e9
-  let z_if_pri = v(xdut.if_pri_p) - v(xdut.if_pri_n)
-  let z_if_sec = v(xdut.if_sec_p) - v(xdut.if_sec_n)
-  let v_out = v(if_out)
-  wrdata if_ports_{$code}.txt z_if_pri z_if_sec v_out
-  destroy all
+  * measure both IF ports and the buffer's output at the model's points
+  * The IF ports do not depend on the RF range, so one range measures them.
+  * ngspice drops the stop of a two-point linear sweep, so it takes three.
+  if @IF_PORTS@
+    alter ipri acmag = 0
+    alter isec acmag = 0
+    alter iifpri acmag = 1
+    alter iifsec acmag = 1
+    ac lin 3 @IF_START@ @IF_STOP@
+    let z_if_pri = v(xdut.if_pri_p) - v(xdut.if_pri_n)
+    let z_if_sec = v(xdut.if_sec_p) - v(xdut.if_sec_n)
+    let v_out = v(if_out)
+    wrdata if_ports_{$code}.txt z_if_pri z_if_sec v_out
+    destroy all
+    alter iifpri acmag = 0
+    alter iifsec acmag = 0
+  end
   echo "ports: code $code done"
 end
 
 * take the LO's swing at the quad's bases
-alter iifpri acmag = 0
-alter iifsec acmag = 0
+alter ipri acmag = 0
+alter isec acmag = 0
 alter @vlo_p[acmag] = @LO_VPK@
 alter @vlo_n[acmag] = @LO_VPK@
 alter @vlo_n[acphase] = 180

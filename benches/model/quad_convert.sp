@@ -10,6 +10,7 @@ dufband-mixer model block runs: the quad converting under its LO
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/coils.spice
+.options method=gear reltol=1e-4
 .param rail={vdd}
 .param lo_vpk=@LO_VPK@ lo_hz=@LO_HZ@ rf_hz=@RF_HZ@ drive=1m
 .param wire_quad_emit_l=6p wire_quad_emit_c=3f
@@ -75,7 +76,6 @@ cif_short if_short_middle quad_coll_n 100p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
 
 * take the rest admittance of the emitters with the LO off
 alter @vlo_p[acmag] = 0
@@ -86,8 +86,10 @@ wrdata quad_rest.txt v_rest
 destroy all
 alter irf acmag = 0
 
-* convert for 7 ns, as the gain bench does
-tran 0.5p 7n 0 0.5p
+* convert, the step scaled to the RF period
+* The tail's replica loop settles after the LO starts. At ss_cold and 27 GHz
+* the last 4 ns up to 7 ns give the conversion of a 25 ns run within 0.1 %.
+tran @STEP@ @STOP@ 0 @STEP@
 let v_sec = v(rf_sec_p) - v(rf_sec_n)
 let i_if = i(vif_sense)
 wrdata quad_convert.txt v_sec i_if

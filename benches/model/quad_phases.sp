@@ -5,6 +5,8 @@ dufband-mixer model block runs: the quad at frozen LO phases
 * frozen by forcing the base nets through 1 H chokes, which are shorts at DC
 * and open at RF. The tail's gate is held at its rest value the same way,
 * because the tail loop is far slower than the LO and holds its average.
+* The forcing follows the cosine of the phase, so phases past half a period
+* repeat earlier ones; the bench runs phases 0 to N/2 and mirrors them.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/coils.spice
@@ -15,6 +17,7 @@ dufband-mixer model block runs: the quad at frozen LO phases
 .param lo_on=0
 .include @ROOT@/benches/reference.spice
 .include @ROOT@/benches/fixture.spice
+.options method=gear reltol=1e-4
 
 * freeze the LO phase at the bases
 vfreeze_p freeze_p 0 dc @VB_P@
@@ -38,10 +41,10 @@ set wr_vecnames
 alterparam rinj=1e12
 reset
 
-* step the LO phase over one period
+* step the LO phase over half a period
 let phases = @PHASES@
 let step = 0
-while step < phases
+while step <= phases/2
   let angle = 2*pi*step/phases
   let drive = @A_BASE@*cos(angle)
   let level_p = @VB_P@ + drive
