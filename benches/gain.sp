@@ -13,28 +13,32 @@ dufband-mixer conversion gain
 .options method=gear reltol=1e-4
 
 * scale the step to the RF period and end on one whole DFT window
-* The window is one period of a 0.5 GHz grid, or of a 0.25 GHz grid for an RF
-* on a quarter GHz (24.25 GHz). Before it the run settles for settle_ns after
-* the LO starts, which doc/records/step_study.txt sets against a settled run.
+* The window is one period of the coarsest grid that holds the RF, the LO and
+* the IF: 1 GHz for a whole GHz, 0.5 GHz for a half (43.5 GHz), 0.25 GHz for a
+* quarter (24.25 GHz). Before it the run settles for settle_ns after the LO
+* starts, which doc/records/step_study.txt sets against a settled run.
 .param step_phase=0.13 settle_ns=3
-.param window_ns={2*rf_ghz == floor(2*rf_ghz) ? 2 : 4}
+.param window_ns={rf_ghz == floor(rf_ghz) ? 1 : (2*rf_ghz == floor(2*rf_ghz) ? 2 : 4)}
 .csparam tran_step={step_phase/(6.2831853*rf_ghz*1e9)}
 .csparam tran_stop={(settle_ns+window_ns)*1e-9}
 .csparam window_s={window_ns*1e-9}
 
 * convert the RF tone at -30 dBm available against 0 dBm of LO
+* Every source is a sine from zero, so the first point is the operating
+* point with the LO off.
 .control
-reset
-op
-let tail_off = (v(xdut.xrfcoil.sec_p_r)+v(xdut.xrfcoil.sec_n_r)-2*v(xdut.rf_tail))/rsec_half*1e3
-echo "tail_lo_off_ma = $&tail_off"
-let iref_ua = abs(i(viref))*1e6
-echo "iref_ua = $&iref_ua"
 alterparam rf_on=1
 reset
 tran $&tran_step $&tran_stop 0 $&tran_step
 let isupply = -i(vsupply)
 let itail = (v(xdut.xrfcoil.sec_p_r)+v(xdut.xrfcoil.sec_n_r)-2*v(xdut.rf_tail))/rsec_half
+
+* report the tail and the reference with the LO off
+let tail_off = itail[0]*1e3
+echo "tail_lo_off_ma = $&tail_off"
+let iref = i(viref)
+let iref_ua = abs(iref[0])*1e6
+echo "iref_ua = $&iref_ua"
 let vs = 0*time+vs_peak
 let vsup = 0*time+$&vdd_bench
 let window = 0*time+window_s
