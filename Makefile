@@ -142,24 +142,25 @@ image: all
 	$(PYTHON) benches/image_record.py
 
 # study the transient benches' step and length against settled runs, and record it
-# The four groups run side by side, each on two cores.
-STUDY := signoff sim benches/step_study.toml --samples 0 -j 2
+# The four groups run side by side, on ten cores in all.
+STUDY := signoff sim benches/step_study.toml --samples 0
 step-study: all
 	$(PYTHON) benches/step_study_decks.py
 	$(MAKE) --no-print-directory -j 4 build/step_study/gain_ss build/step_study/gain_ss_cold \
 		build/step_study/oip3_tt build/step_study/wake_ss
 	$(PYTHON) benches/step_study_record.py
 
-GAIN_VARIANTS := gain_reference gain_ci gain_ci_step_settled gain_coarse
+GAIN_VARIANTS := gain_reference gain_phase013_settle3 gain_phase013_settle12 gain_phase018_settle3 \
+	gain_phase018_settle12 gain_phase013_settle4
 .PHONY: build/step_study/gain_ss build/step_study/gain_ss_cold build/step_study/oip3_tt build/step_study/wake_ss
 build/step_study/gain_ss:
-	$(STUDY) $(GAIN_VARIANTS) --corner ss --at rf_ghz=43.5,28 --out $@
+	$(STUDY) -j 4 $(GAIN_VARIANTS) --corner ss --at rf_ghz=43.5,28 --out $@
 build/step_study/gain_ss_cold:
-	$(STUDY) $(GAIN_VARIANTS) --corner ss_cold --at rf_ghz=26,28 --out $@
+	$(STUDY) -j 3 $(GAIN_VARIANTS) --corner ss_cold --at rf_ghz=26,28 --out $@
 build/step_study/oip3_tt:
-	$(STUDY) oip3_reference oip3_ci --corner tt --at rf_ghz=28 --out $@
+	$(STUDY) -j 2 oip3_reference oip3_phase013_settle3 --corner tt --at rf_ghz=28 --out $@
 build/step_study/wake_ss:
-	$(STUDY) wake_reference wake_ci wake_coarse --corner ss --out $@
+	$(STUDY) -j 1 wake_reference wake_step01 wake_step02 --corner ss --out $@
 
 # compare the leaf netlists, device for device, with an earlier revision
 # The default is the last revision before the schematics were drawn with wires.

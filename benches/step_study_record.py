@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from report import printed_or_none
-from step_study_decks import VARIANTS
+from step_study_decks import VARIANTS, ci_setting
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/step_study"
@@ -46,10 +46,25 @@ def time_points(folder, bench):
 
 
 def run_folder(group, bench, variant, point):
-    """Return the folder of one run, or None where it is missing."""
-    folder = RUNS / group / "spec" / f"{bench}_{variant}" / point
-    return folder if folder.is_dir() else None
+    """Return the folder of one run, or None where it is missing.
 
+    A value given on signoff's command line names the folder with a decimal
+    point (tt_rf_ghz_28.0), so both spellings are tried.
+    """
+    for name in (point, point + ".0"):
+        folder = RUNS / group / "spec" / f"{bench}_{variant}" / name
+        if folder.is_dir():
+            return folder
+    return None
+
+
+# Find the setting that CI runs among each bench's variants
+ci = {}
+for bench in POINTS:
+    names = [name for name, values in VARIANTS[bench] if values == ci_setting(bench)]
+    if len(names) != 1:
+        sys.exit(f"step study: no variant of {bench} is the setting that CI runs, {ci_setting(bench)}")
+    ci[bench] = names[0]
 
 # Collect every figure of every run
 lines, missing, outside = [], [], []
@@ -57,7 +72,7 @@ for bench, points in POINTS.items():
     for group, point in points:
         lines += ["", f"{bench} at {point.replace('_rf_ghz_', ', ')} GHz" if "rf_ghz" in point
                   else f"{bench} at {point}"]
-        lines.append(f"  {'variant':16s} {'setting':22s} {'points':>7s}  "
+        lines.append(f"  {'variant':24s} {'setting':22s} {'points':>7s}  "
                      + "  ".join(f"{name:>24s}" for name, *_ in FIGURES[bench]))
         reference = None
         for variant, values in VARIANTS[bench]:
@@ -93,7 +108,8 @@ for bench, points in POINTS.items():
                 if not within:
                     outside.append(f"{bench}_{variant} at {point}: {name} moves {change:+.4g}"
                                    + (" (relative)" if relative else f" {unit}"))
-            row = f"  {variant:16s} {setting:22s} {count:7d}  " + "  ".join(cells)
+            label = variant + (" (CI)" if variant == ci[bench] else "")
+            row = f"  {label:24s} {setting:22s} {count:7d}  " + "  ".join(cells)
             lines.append(row)
             print(f"step study: {bench} {point} {row.strip()}", flush=True)
         if reference is None:
@@ -111,12 +127,13 @@ head = [
     "Each variant is the bench's deck with its step and settling line replaced",
     "(benches/step_study_decks.py). 2 pi f h is the phase step at the RF; the",
     "settling time runs from the LO's start to the DFT window. The reference",
-    "halves the step and starts its window 15 ns after the LO, where every bias",
+    "halves the step and starts its window 12 ns after the LO, where every bias",
     "loop has settled. Each figure is set against the reference: gain and the",
     "quad's least collector-to-base voltage by difference, supply power and the",
     "tail current relatively. ok is within the tolerance (gain 0.05 dB, OIP3",
     "0.2 dB, currents 0.5 %, collector-to-base voltage 5 mV, wake time 1 ns),",
-    "!! is outside it. The cost of a run is its number of time points.",
+    "!! is outside it. The cost of a run is its number of time points. (CI)",
+    "marks the setting that the committed deck runs in CI.",
 ]
 tail = ["", "Outside the tolerance:"] + ([f"  {item}" for item in outside] or ["  none"])
 RECORD.write_text("\n".join(head + lines + tail) + "\n")
