@@ -17,6 +17,6 @@ Cause
 Fix
    The wake deck sets ``.options method=gear reltol=1e-4`` in its netlist,
    and the fixture loads the iref pin with 100 fF of route capacitance. The
-   same run at ff then settles in 26 ns. The other benches keep their
-   ``.control`` option line, with which their figures were taken; none of
-   them reads the iref meter for settling.
+   same run at ff then settles in 26 ns. Every other deck now sets its
+   method and tolerance in its netlist the same way, and the step study
+   (``doc/records/step_study.txt``) took their steps with it.
