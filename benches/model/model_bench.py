@@ -178,7 +178,8 @@ def port_runs(folder, common, hi):
                   IF_STOP=IF_POINTS_GHZ[1] * GHZ)
     say(f"range {hi}: port admittances" + (", RF and IF" if hi == 0 else ", RF alone"))
     log = run_ngspice(folder, "ports", fill("benches/model/ports.sp", fields))
-    rest = {name: printed_value(log, f"rest {name}") for name in ("base_p", "base_n", "vg_tail")}
+    rest = {name: printed_value(log, f"rest {name}")
+            for name in ("base_p", "base_n", "vg_tail", "vg_loop")}
     base = read_wrdata(folder / "lo_base.txt")["v_base"]
     base_v = float(abs(base[0])) / 2
 
@@ -186,7 +187,7 @@ def port_runs(folder, common, hi):
     say(f"range {hi}: quad at {count} of {PHASES} frozen LO phases, {base_v * 1e3:.1f} mV a side")
     fields = dict(common, RF_GHZ=centre, RANGE_HI=hi, RF_START=f_a * GHZ, RF_STOP=f_b * GHZ,
                   VB_P=rest["base_p"], VB_N=rest["base_n"], VG_TAIL=rest["vg_tail"],
-                  A_BASE=base_v, PHASES=PHASES)
+                  VG_LOOP=rest["vg_loop"], A_BASE=base_v, PHASES=PHASES)
     run_ngspice(folder, "quad_phases", fill("benches/model/quad_phases.sp", fields))
 
     # The frozen phases miss the quad's switching dynamics, which cost up to
@@ -325,15 +326,15 @@ def block_parameters(pool, folder, common, vdd):
     folder. The longest go first.
     """
     parameters = {}
+    ranges = {hi: pool.submit(range_run, folder / f"range_{hi}", common, hi) for hi in (1, 0)}
     # The model takes the IF chain's noise from 28 GHz, and only the front
     # end's noise factor from the high range.
     low = pool.submit(noise_parameters, folder / "noise_low", common["HEADER"],
                       common["NETLIST"], vdd, RF_GHZ)
-    ranges = [pool.submit(range_run, folder / f"range_{hi}", common, hi) for hi in (0, 1)]
+    wake = pool.submit(wake_run, folder / "wake", common)
     high = pool.submit(noise_parameters, folder / "noise_high", common["HEADER"],
                        common["NETLIST"], vdd, 41.0, if_chain=False)
-    wake = pool.submit(wake_run, folder / "wake", common)
-    ranges = [future.result() for future in ranges]
+    ranges = [ranges[hi].result() for hi in (0, 1)]
     wake_ns, low, high = wake.result(), low.result(), high.result()
     parameters.update(if_parameters(folder / "range_0"))
     for name in ranges[0]:

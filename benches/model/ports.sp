@@ -41,9 +41,11 @@ op
 let base_p = v(xdut.xcore.xquad.base_p)
 let base_n = v(xdut.xcore.xquad.base_n)
 let vg_tail = v(xdut.xcore.vg_tail)
+let vg_loop = v(xdut.xcore.vg_loop)
 echo "rest base_p = $&base_p"
 echo "rest base_n = $&base_n"
 echo "rest vg_tail = $&vg_tail"
+echo "rest vg_loop = $&vg_loop"
 destroy all
 
 * sweep each code that sets one bit, and codes 0 and 15

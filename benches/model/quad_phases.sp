@@ -3,8 +3,11 @@ dufband-mixer model block runs: the quad at frozen LO phases
 * The model bench fills the fields written between at signs. The LO is AC-coupled inside the
 * quad, so a DC level at the LO pins never reaches the bases: each phase is
 * frozen by forcing the base nets through 1 H chokes, which are shorts at DC
-* and open at RF. The tail's gate is held at its rest value the same way,
-* because the tail loop is far slower than the LO and holds its average.
+* and open at RF. The tail's gate and the loop's output, which reaches that
+* gate through a resistor, are held at their rest values the same way,
+* because the tail loop is far slower than the LO and holds its average. With
+* the tail's gate alone held, the operating point of one phase failed to
+* converge at ss.
 * The forcing follows the cosine of the phase, so phases past half a period
 * repeat earlier ones; the bench runs phases 0 to N/2 and mirrors them.
 .include @HEADER@
@@ -26,6 +29,8 @@ vfreeze_n freeze_n 0 dc @VB_N@
 lfreeze_n freeze_n xdut.xcore.xquad.base_n 1
 vfreeze_tail freeze_tail 0 dc @VG_TAIL@
 lfreeze_tail freeze_tail xdut.xcore.vg_tail 1
+vfreeze_loop freeze_loop 0 dc @VG_LOOP@
+lfreeze_loop freeze_loop xdut.xcore.vg_loop 1
 
 * drive the quad's emitters from the secondary's terminals
 isec xdut.rf_sec_n xdut.rf_sec_p dc 0 ac 1
