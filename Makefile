@@ -142,17 +142,24 @@ image: all
 	$(PYTHON) benches/image_record.py
 
 # study the transient benches' step and length against settled runs, and record it
-# The four groups run side by side, on ten cores in all.
+# The eight groups run side by side, on thirty cores in all; on fewer, they share.
 STUDY := signoff sim benches/step_study.toml --samples 0
 step-study: all
 	$(PYTHON) benches/step_study_decks.py
-	$(MAKE) --no-print-directory -j 4 build/step_study/gain_ss build/step_study/gain_ss_cold \
-		build/step_study/oip3_tt build/step_study/wake_ss
+	$(MAKE) --no-print-directory -j 6 build/step_study/gain_ss build/step_study/gain_ss_cold \
+		build/step_study/oip3_tt build/step_study/wake_ss build/step_study/trap_ss \
+		build/step_study/trap_ss_cold build/step_study/window_ss build/step_study/window_ss_cold
 	$(PYTHON) benches/step_study_record.py
 
 GAIN_VARIANTS := gain_reference gain_phase013_settle3 gain_phase013_settle12 gain_phase018_settle3 \
 	gain_phase018_settle12 gain_phase013_settle4
-.PHONY: build/step_study/gain_ss build/step_study/gain_ss_cold build/step_study/oip3_tt build/step_study/wake_ss
+TRAP_VARIANTS := gain_trap_reference gain_trap_phase013_settle12 gain_trap_phase013_settle3 \
+	gain_trap_phase013_settle4
+WINDOW_VARIANTS := gain_trap_phase013_settle3_window2 gain_trap_phase020_settle3_window2 \
+	gain_trap_phase026_settle3_window2
+.PHONY: build/step_study/gain_ss build/step_study/gain_ss_cold build/step_study/oip3_tt \
+	build/step_study/wake_ss build/step_study/trap_ss build/step_study/trap_ss_cold \
+	build/step_study/window_ss build/step_study/window_ss_cold
 build/step_study/gain_ss:
 	$(STUDY) -j 4 $(GAIN_VARIANTS) --corner ss --at rf_ghz=43.5,28 --out $@
 build/step_study/gain_ss_cold:
@@ -161,6 +168,14 @@ build/step_study/oip3_tt:
 	$(STUDY) -j 2 oip3_reference oip3_phase013_settle3 --corner tt --at rf_ghz=28 --out $@
 build/step_study/wake_ss:
 	$(STUDY) -j 1 wake_reference wake_step01 wake_step02 --corner ss --out $@
+build/step_study/trap_ss:
+	$(STUDY) -j 4 $(TRAP_VARIANTS) --corner ss --at rf_ghz=43.5 --out $@
+build/step_study/trap_ss_cold:
+	$(STUDY) -j 4 $(TRAP_VARIANTS) --corner ss_cold --at rf_ghz=28 --out $@
+build/step_study/window_ss:
+	$(STUDY) -j 6 $(WINDOW_VARIANTS) --corner ss --at rf_ghz=43.5,28 --out $@
+build/step_study/window_ss_cold:
+	$(STUDY) -j 6 $(WINDOW_VARIANTS) --corner ss_cold --at rf_ghz=26,28 --out $@
 
 # compare the leaf netlists, device for device, with an earlier revision
 # The default is the last revision before the schematics were drawn with wires.

@@ -8,20 +8,24 @@ dufband-mixer conversion gain
 .include benches/fixture.spice
 .include benches/trim.spice
 
-* integrate with gear in the netlist
-* An option set in .control is dropped by the trim's reset.
-.options method=gear reltol=1e-4
+* integrate with the trapezoidal rule in the netlist
+* An option set in .control is dropped by the trim's reset. Gear damps the
+* quad's LO harmonics at this step: it read the tail 4 % and the gain 0.25 dB
+* low at 43.5 GHz, where the trapezoidal rule holds (doc/records/step_study.txt).
+.options method=trap reltol=1e-4
 
-* scale the step to the RF period and end on one whole DFT window
-* The window is one period of the coarsest grid that holds the RF, the LO and
-* the IF: 1 GHz for a whole GHz, 0.5 GHz for a half (43.5 GHz), 0.25 GHz for a
-* quarter (24.25 GHz). Before it the run settles for settle_ns after the LO
-* starts, which doc/records/step_study.txt sets against a settled run.
-.param step_phase=0.13 settle_ns=3
-.param window_ns={rf_ghz == floor(rf_ghz) ? 1 : (2*rf_ghz == floor(2*rf_ghz) ? 2 : 4)}
+* scale the step to the RF period and end on a whole DFT window
+* The window is at least window_ns long and holds whole periods of the
+* coarsest grid that holds the RF, the LO and the IF: 1 GHz for a whole GHz,
+* 0.5 GHz for a half (43.5 GHz), 0.25 GHz for a quarter (24.25 GHz). Before it
+* the run settles for settle_ns after the LO starts. The tail's loop still
+* crosses its final value between 3 and 5 ns, so the window spans that crossing.
+.param step_phase=0.13 settle_ns=3 window_ns=2
+.param grid_ghz={rf_ghz == floor(rf_ghz) ? 1 : (2*rf_ghz == floor(2*rf_ghz) ? 0.5 : 0.25)}
+.param window_span_ns={ceil(window_ns*grid_ghz - 1e-9)/grid_ghz}
 .csparam tran_step={step_phase/(6.2831853*rf_ghz*1e9)}
-.csparam tran_stop={(settle_ns+window_ns)*1e-9}
-.csparam window_s={window_ns*1e-9}
+.csparam tran_stop={(settle_ns+window_span_ns)*1e-9}
+.csparam window_s={window_span_ns*1e-9}
 
 * convert the RF tone at -30 dBm available against 0 dBm of LO
 * Every source is a sine from zero, so the first point is the operating

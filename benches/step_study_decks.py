@@ -13,45 +13,71 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/step_study/decks"
 
 # deck, the line that sets its step, and that line's form
-STEP_LINE = (r"^\.param step_phase=(\S+) settle_ns=(\S+)$", ".param step_phase={} settle_ns={}")
+STEP_LINE = (r"^\.param step_phase=(\S+) settle_ns=(\S+)( window_ns=(\S+))?$",
+             ".param step_phase={} settle_ns={} window_ns={}")
 DECKS = {
     "gain": ("benches/gain.sp",) + STEP_LINE,
     "oip3": ("benches/oip3.sp",) + STEP_LINE,
     "wake": ("benches/wake.sp", r"^\.param step_ns=(\S+)$", ".param step_ns={}"),
 }
 
-# variants of each deck: name and values
-# step_phase is 2 pi f h at the RF; the reference halves it and starts its
-# window 12 ns after the LO, where the bias loops have settled.
+# the line that sets each deck's method, and its form
+METHOD_LINE = (r"^\.options method=(\S+) reltol=1e-4$", ".options method={} reltol=1e-4")
+
+# variants of each deck: name, method and values
+# step_phase is 2 pi f h at the RF, settle_ns the time from the LO's start to
+# the DFT window and window_ns the window's least length (the gain deck
+# rounds it up to whole periods of its grid; the intercept's is 10 ns). The
+# reference halves the step and starts its window 12 ns after the LO, where
+# the bias loops have settled.
 VARIANTS = {
-    "gain": (("reference", (0.065, 12)), ("phase013_settle3", (0.13, 3)),
-             ("phase013_settle12", (0.13, 12)), ("phase018_settle3", (0.18, 3)),
-             ("phase018_settle12", (0.18, 12)), ("phase013_settle4", (0.13, 4))),
-    "oip3": (("reference", (0.065, 12)), ("phase013_settle3", (0.13, 3))),
-    "wake": (("reference", (0.05,)), ("step01", (0.1,)), ("step02", (0.2,))),
+    "gain": (("reference", "gear", (0.065, 12, 1)),
+             ("phase013_settle3", "gear", (0.13, 3, 1)),
+             ("phase013_settle12", "gear", (0.13, 12, 1)),
+             ("phase018_settle3", "gear", (0.18, 3, 1)),
+             ("phase018_settle12", "gear", (0.18, 12, 1)),
+             ("phase013_settle4", "gear", (0.13, 4, 1)),
+             ("trap_reference", "trap", (0.065, 12, 1)),
+             ("trap_phase013_settle12", "trap", (0.13, 12, 1)),
+             ("trap_phase013_settle3", "trap", (0.13, 3, 1)),
+             ("trap_phase013_settle4", "trap", (0.13, 4, 1)),
+             ("trap_phase013_settle3_window2", "trap", (0.13, 3, 2)),
+             ("trap_phase020_settle3_window2", "trap", (0.2, 3, 2)),
+             ("trap_phase026_settle3_window2", "trap", (0.26, 3, 2))),
+    "oip3": (("reference", "gear", (0.065, 12, 10)), ("phase013_settle3", "gear", (0.13, 3, 10))),
+    "wake": (("reference", "gear", (0.05,)), ("step01", "gear", (0.1,)),
+             ("step02", "gear", (0.2,))),
 }
 
 
 def ci_setting(bench):
-    """Return the values that the committed deck runs in CI, or stop."""
+    """Return the method and values that the committed deck runs in CI, or stop."""
     deck, pattern, _ = DECKS[bench]
-    found = re.findall(pattern, (ROOT / deck).read_text(), re.MULTILINE)
-    if len(found) != 1:
-        sys.exit(f"step study: {deck} does not set its step on one line")
+    text = (ROOT / deck).read_text()
+    found = re.findall(pattern, text, re.MULTILINE)
+    methods = re.findall(METHOD_LINE[0], text, re.MULTILINE)
+    if len(found) != 1 or len(methods) != 1:
+        sys.exit(f"step study: {deck} does not set its step and method on one line each")
     values = found[0] if isinstance(found[0], tuple) else (found[0],)
-    return tuple(float(value) for value in values)
+    if len(values) == 4:
+        values = values[:2] + ((values[3],) if values[3] else ("10",))
+    return methods[0], tuple(float(value) for value in values)
 
 
 def main():
-    """Write every variant deck, or stop if a deck no longer holds its CI line."""
+    """Write every variant deck, or stop if a deck no longer sets its step or method."""
     OUT.mkdir(parents=True, exist_ok=True)
     for bench, (deck, pattern, form) in DECKS.items():
         ci_setting(bench)
         text = (ROOT / deck).read_text()
-        for name, values in VARIANTS[bench]:
+        for name, method, values in VARIANTS[bench]:
+            varied = re.sub(pattern, form.format(*values), text, count=1, flags=re.MULTILINE)
+            varied = re.sub(METHOD_LINE[0], METHOD_LINE[1].format(method), varied, count=1,
+                            flags=re.MULTILINE)
             path = OUT / f"{bench}_{name}.sp"
-            path.write_text(re.sub(pattern, form.format(*values), text, count=1, flags=re.MULTILINE))
-            print(f"step study: {path.relative_to(ROOT)} with {form.format(*values)}", flush=True)
+            path.write_text(varied)
+            print(f"step study: {path.relative_to(ROOT)} with {method}, {form.format(*values)}",
+                  flush=True)
 
 
 if __name__ == "__main__":

@@ -10,13 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/step_study"
 RECORD = ROOT / "doc/records/step_study.txt"
 
-# bench, its run groups with the points they hold, and its data file
+# bench and the points it is studied at
 POINTS = {
-    "gain": (("gain_ss", "ss_rf_ghz_43.5"), ("gain_ss", "ss_rf_ghz_28"),
-             ("gain_ss_cold", "ss_cold_rf_ghz_26"), ("gain_ss_cold", "ss_cold_rf_ghz_28")),
-    "oip3": (("oip3_tt", "tt_rf_ghz_28"),),
-    "wake": (("wake_ss", "ss"),),
+    "gain": ("ss_rf_ghz_43.5", "ss_rf_ghz_28", "ss_cold_rf_ghz_26", "ss_cold_rf_ghz_28"),
+    "oip3": ("tt_rf_ghz_28",),
+    "wake": ("ss",),
 }
+TRAPEZOIDAL_POINTS = ("ss_rf_ghz_43.5", "ss_cold_rf_ghz_28")
+FIRST_TRAPEZOIDAL = ("trap_reference", "trap_phase013_settle12", "trap_phase013_settle3",
+                     "trap_phase013_settle4")
 DATA = {"gain": "gain.txt", "oip3": "oip3.txt", "wake": "wake.txt"}
 
 # figure, unit, tolerance against the reference, and whether it is relative
@@ -45,23 +47,24 @@ def time_points(folder, bench):
     return sum(1 for _ in path.open()) - 1
 
 
-def run_folder(group, bench, variant, point):
-    """Return the folder of one run, or None where it is missing.
+def run_folder(bench, variant, point):
+    """Return the folder of one run in any of the study's groups, or None where it is missing.
 
     A value given on signoff's command line names the folder with a decimal
     point (tt_rf_ghz_28.0), so both spellings are tried.
     """
     for name in (point, point + ".0"):
-        folder = RUNS / group / "spec" / f"{bench}_{variant}" / name
-        if folder.is_dir():
-            return folder
+        folders = sorted(RUNS.glob(f"*/spec/{bench}_{variant}/{name}"))
+        if folders:
+            return folders[0]
     return None
 
 
 # Find the setting that CI runs among each bench's variants
 ci = {}
 for bench in POINTS:
-    names = [name for name, values in VARIANTS[bench] if values == ci_setting(bench)]
+    names = [name for name, method, values in VARIANTS[bench]
+             if (method, values) == ci_setting(bench)]
     if len(names) != 1:
         sys.exit(f"step study: no variant of {bench} is the setting that CI runs, {ci_setting(bench)}")
     ci[bench] = names[0]
@@ -69,14 +72,16 @@ for bench in POINTS:
 # Collect every figure of every run
 lines, missing, outside = [], [], []
 for bench, points in POINTS.items():
-    for group, point in points:
+    for point in points:
         lines += ["", f"{bench} at {point.replace('_rf_ghz_', ', ')} GHz" if "rf_ghz" in point
                   else f"{bench} at {point}"]
-        lines.append(f"  {'variant':24s} {'setting':22s} {'points':>7s}  "
+        lines.append(f"  {'variant':30s} {'setting':22s} {'points':>7s}  "
                      + "  ".join(f"{name:>24s}" for name, *_ in FIGURES[bench]))
         reference = None
-        for variant, values in VARIANTS[bench]:
-            folder = run_folder(group, bench, variant, point)
+        runs = [(variant, values, method) for variant, method, values in VARIANTS[bench]
+                if point in TRAPEZOIDAL_POINTS or variant not in FIRST_TRAPEZOIDAL]
+        for variant, values, method in runs:
+            folder = run_folder(bench, variant, point)
             if folder is None:
                 missing.append(f"{bench}_{variant} at {point}")
                 continue
@@ -87,8 +92,8 @@ for bench, points in POINTS.items():
                 continue
             if variant == "reference":
                 reference = figures
-            setting = (f"2 pi f h {values[0]:g}, {values[1]:g} ns" if len(values) == 2
-                       else f"step {values[0]:g} ns")
+            setting = (f"{method} {values[0]:g}, {values[1]:g}+{values[2]:g} ns"
+                       if len(values) == 3 else f"{method} step {values[0]:g} ns")
             cells = []
             for name, unit, tolerance, relative in FIGURES[bench]:
                 value = figures[name]
@@ -109,7 +114,7 @@ for bench, points in POINTS.items():
                     outside.append(f"{bench}_{variant} at {point}: {name} moves {change:+.4g}"
                                    + (" (relative)" if relative else f" {unit}"))
             label = variant + (" (CI)" if variant == ci[bench] else "")
-            row = f"  {label:24s} {setting:22s} {count:7d}  " + "  ".join(cells)
+            row = f"  {label:30s} {setting:22s} {count:7d}  " + "  ".join(cells)
             lines.append(row)
             print(f"step study: {bench} {point} {row.strip()}", flush=True)
         if reference is None:
@@ -125,8 +130,11 @@ head = [
     "Written by benches/step_study_record.py from `make step-study`; do not edit by hand.",
     "",
     "Each variant is the bench's deck with its step and settling line replaced",
-    "(benches/step_study_decks.py). 2 pi f h is the phase step at the RF; the",
-    "settling time runs from the LO's start to the DFT window. The reference",
+    "(benches/step_study_decks.py): its integration method, 2 pi f h (the phase",
+    "step at the RF), and the settling time from the LO's start to the DFT",
+    "window plus the window's least length, written as 3+2 ns. The first four",
+    "trapezoidal variants were run at ss and 43.5 GHz and at ss_cold and 28 GHz",
+    "only. Every variant is set against the gear reference. The reference",
     "halves the step and starts its window 12 ns after the LO, where every bias",
     "loop has settled. Each figure is set against the reference: gain and the",
     "quad's least collector-to-base voltage by difference, supply power and the",

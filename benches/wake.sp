@@ -14,8 +14,8 @@ dufband-mixer wake-up
 .options method=gear reltol=1e-4
 
 * take a step that resolves the wake time
-* doc/records/step_study.txt sets it against a run at half the step.
-.param step_ns=0.1
+* doc/records/step_study.txt sets it against a run at a quarter of the step.
+.param step_ns=0.2
 .csparam wake_step={step_ns*1e-9}
 
 * step en with LO and RF off, then record every bias current

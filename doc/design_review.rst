@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan. Each row below is a fault that they showed with a
 failing case, the fix now in the design, and the test or run that covers it.
 R1 to R8 come from the first review, C1 to C4 from a second review of the plan
-and the specification, D1 to D5 from a review of the first landing, and L1 to
-L5 from a review of the plan for drawing the core. A run named here is one bench of ``signoff/dufband.toml``
+and the specification, D1 to D5 from a review of the first landing, L1 to L5
+from a review of the plan for drawing the core, and M1 to M3, M7, N3 and N4
+from a review of the model landing and of the plan that followed it. A run named here is one bench of ``signoff/dufband.toml``
 unless the row says otherwise.
 
 .. list-table::
@@ -216,3 +217,60 @@ unless the row says otherwise.
      - The crossings run from ``benches/crossings.toml``, which includes the
        main configuration, on the extracted design.
      - ``make crossings`` (``doc/records/crossings.txt``).
+   * - M1
+     - CI took 41 to 44 minutes on 8 cores and about 27,700 CPU-seconds; a
+       gain run on the extracted core cost 7 to 8 minutes of a core. On a
+       2-core machine the 120-minute cap cannot hold.
+     - high
+     - Each transient's step scales with its RF period and its window ends
+       2 ns after a 3 ns settling time, the trim searches the codes instead of
+       sweeping them, the bias block's switches and its Mquad_on are drawn in
+       fewer, wider fingers, and the model bench runs only what the model
+       reads. No row, corner, sample or fault is dropped.
+     - The whole ``.ci/run`` timed under ``/usr/bin/time`` and under
+       ``taskset -c 0,1``, in the README's section Verification cost, with
+       ``doc/records/verification_cost.txt``.
+   * - M2
+     - ``make sim`` started eight ngspice runs (the typical run and seven
+       mismatch samples), each 7 to 8 minutes of a core.
+     - medium
+     - ``make sim`` installs the Python packages, runs the typical conversion
+       at 28 GHz alone in one process and prints a short summary.
+     - ``make sim`` on a clean clone, timed in the README.
+   * - M3
+     - The gain, oip3, pd and LO-stepped IF decks set ``option method=gear``
+       in ``.control`` before ``reset``, which drops it.
+     - medium
+     - Every deck sets its method and tolerance with ``.options`` in its
+       netlist.
+     - ``doc/records/step_study.txt`` (``make step-study``).
+   * - M7
+     - The model bench stopped each block run after 10 minutes of wall time;
+       with other simulations on the machine the noise runs passed it and
+       model_agree and nf_28 gave no value. The clean-clone run of the landed
+       commit failed so at every corner, on a machine loaded by other runs.
+     - high
+     - No bench or script has a wall-clock limit; signoff's ``minutes`` is
+       the one time-out, at least three times the longest run measured on
+       two cores.
+     - ``.ci/run`` under ``taskset -c 0,1``.
+   * - N3
+     - The tail's replica loop rang for about 17 ns after the LO started, so
+       a window 3 to 7 ns after an operating point with the LO off was
+       settled only by chance, and a shorter run could not be checked.
+     - medium
+     - The loop's follower runs at 100 uA instead of 25 uA
+       (``doc/failures/tail_loop_ringing.rst``). The study's reference starts
+       its window 12 ns after the LO, and the gain bench's 2 ns window after
+       3 ns reads the tail within 0.15 % of it.
+     - ``doc/records/step_study.txt`` at ss_cold.
+   * - N4
+     - Gear integration lowers every tank by about (2 pi f h)^2 / 3 in the
+       transient but not in the AC trim, and the high range rides code 0's
+       skirt.
+     - medium
+     - The gain bench integrates with the trapezoidal rule at 2 pi f h = 0.13:
+       gear at that step read the tail 4 % and the gain 0.25 dB low at 43.5
+       GHz and ss. The intercept keeps gear at 0.13, within 0.02 dB of its
+       reference.
+     - ``doc/records/step_study.txt`` at ss and 43.5 GHz.
