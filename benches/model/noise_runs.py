@@ -404,9 +404,10 @@ def run_ngspice(folder, deck_name, text):
 def rf_trim_text():
     """Return the RF half of benches/trim.spice, closed as the whole trim closes.
 
-    A front end that needs no IF code skips the trim's IF half, 17 operating
-    points of the whole mixer. The half ends at the IF half's first comment,
-    which must stand once, after the RF code's echo.
+    A front end that needs no IF code skips the trim's IF half, its search
+    and its sweep, each an operating point of the whole mixer. The half ends
+    at the IF half's first comment, which must stand once, after the RF
+    code's echo.
     """
     text = TRIM.read_text()
     head, mark, _ = text.partition(IF_TRIM_MARK)
