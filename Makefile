@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists ctrl layout model sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch \
-	crossings model-sweep image step-study ctrl-tb ctrl-reset ctrl-flow netlist-compare datasheet-runs datasheet-plots
+	crossings model-sweep image step-study values-record ctrl-tb ctrl-reset ctrl-flow netlist-compare datasheet-runs datasheet-plots
 
 all: netlists ctrl layout model
 
@@ -176,6 +176,12 @@ build/step_study/window_ss:
 	$(STUDY) -j 6 $(WINDOW_VARIANTS) --corner ss --at rf_ghz=43.5,28 --out $@
 build/step_study/window_ss_cold:
 	$(STUDY) -j 6 $(WINDOW_VARIANTS) --corner ss_cold --at rf_ghz=26,28 --out $@
+
+# set two whole runs' figures side by side from their copies in doc/records/values
+VALUES_BEFORE ?= ff59109
+VALUES_AFTER ?= 0a36670
+values-record:
+	$(PYTHON) benches/values_record.py $(VALUES_BEFORE) $(VALUES_AFTER)
 
 # compare the leaf netlists, device for device, with an earlier revision
 # The default is the last revision before the schematics were drawn with wires.

@@ -120,6 +120,24 @@ for bench, points in POINTS.items():
         if reference is None:
             missing.append(f"{bench}_reference at {point}")
 
+        # Set the CI setting against the trapezoidal reference too, where it ran
+        second = run_folder(bench, "trap_reference", point)
+        chosen = run_folder(bench, ci[bench], point)
+        if second is not None and chosen is not None:
+            for name, unit, tolerance, relative in FIGURES[bench]:
+                base, value = figure(second, name), figure(chosen, name)
+                if base is None or value is None:
+                    missing.append(f"{bench}_trap_reference at {point}")
+                    break
+                change = (value - base) / abs(base) if relative else value - base
+                within = abs(change) <= tolerance
+                shown = f"{change * 100:+.2f} %" if relative else f"{change:+.4f} {unit}"
+                lines.append(f"  {ci[bench]} against trap_reference: {name} {shown} "
+                             + ("ok" if within else "!!"))
+                if not within:
+                    outside.append(f"{bench}_{ci[bench]} at {point} against trap_reference: "
+                                   f"{name} moves {shown}")
+
 # Refuse a record with holes
 if missing:
     sys.exit("step study: no figures for " + ", ".join(missing))
@@ -141,7 +159,10 @@ head = [
     "tail current relatively. ok is within the tolerance (gain 0.05 dB, OIP3",
     "0.2 dB, currents 0.5 %, collector-to-base voltage 5 mV, wake time 1 ns),",
     "!! is outside it. The cost of a run is its number of time points. (CI)",
-    "marks the setting that the committed deck runs in CI.",
+    "marks the setting that the committed deck runs in CI. Where the",
+    "trapezoidal reference ran too, the CI setting is also set against it: at",
+    "43.5 GHz the two references differ by about 0.09 dB, so the gear reference",
+    "is not converged there and the trapezoidal one is the nearer.",
 ]
 tail = ["", "Outside the tolerance:"] + ([f"  {item}" for item in outside] or ["  none"])
 RECORD.write_text("\n".join(head + lines + tail) + "\n")
