@@ -44,7 +44,9 @@ def moved(before, after, unit):
     tolerance, relative = TOLERANCES.get(unit, (0.0, False))
     change = after - before
     if relative:
-        share = change / abs(before) if before else float("inf")
+        if before == 0:
+            return f"{change:+8.4g}", change == 0
+        share = change / abs(before)
         return f"{share * 100:+8.2f} %", abs(share) <= tolerance
     return f"{change:+8.4f}", abs(change) <= tolerance
 

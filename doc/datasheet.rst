@@ -112,7 +112,7 @@ Results
 The model's rows: nf_28 is the SSB noise figure at 28 GHz from the model, an
 **estimate** from ``.noise`` runs, because ngspice has no periodic noise
 analysis: the quad's noise is the average of 16 frozen LO phases. It is
-18.1 dB at ss (85 C, 1.08 V), over the 16 dB limit, and met at the other
+18.2 dB at ss (85 C, 1.08 V), over the 16 dB limit, and met at the other
 three corners; ``doc/failures/quad_noise_at_if.rst`` gives the cause and
 three attempts. model_agree is the magnitude of the model's gain
 minus the transistors' at 28 GHz, at the codes of the transistors' trim.
@@ -213,12 +213,12 @@ What was not run
 
 - No periodic noise analysis: the noise figure is an estimate from ``.noise``
   at frozen LO phases, in the model only.
-- OIP3 is taken at tt and 28 GHz only, as the stretch row asks; it is -2.4 dBm
-  against the stretch goal of 0 dBm. No compression point was run.
+- OIP3 is taken at tt and 28 GHz only, as the stretch row asks; it is
+  +2.83 dBm against the stretch goal of 0 dBm. No compression point was run.
 - The case of 3 dB more LO than the 0 dBm of the specification was not run.
 - The crossings beyond the locked corners (ff at 85 C and 1.08 V, and slow
   transistors against fast passives and the reverse) run outside CI in
   ``make crossings``; ``doc/records/crossings.txt`` holds their last run.
-- The quad's tail current sits 11.6 % under its typical value at ss_cold with
+- The quad's tail current sits 12.7 % under its typical value at ss_cold with
   the LO on, where the design review asks for 10 %; ``signoff/pending``
   holds the case.

@@ -36,25 +36,25 @@ The figures come from one whole run of `.ci/run` in a clean clone (the run that 
 |---|---|---|---|---|
 | convert_tt: gain at 28 GHz, tt | at least -6 dB | +0.70 dB | tt | extracted core |
 | convert: gain at 28 GHz | at least -6 dB | -1.89 dB | ss | extracted core |
-| gain_26: gain at 26 GHz | at least -6 dB | -3.14 dB | ss | extracted core |
-| gain_41: gain at 41 GHz | at least -6 dB | -2.12 dB | ss | extracted core |
-| gain_26_mismatch: 8 samples | at least -6 dB | -0.85 dB | tt, sample 6 | extracted core |
-| gain_41_mismatch: 8 samples | at least -6 dB | -0.03 dB | tt, sample 6 | extracted core |
+| gain_26: gain at 26 GHz | at least -6 dB | -3.16 dB | ss | extracted core |
+| gain_41: gain at 41 GHz | at least -6 dB | -2.15 dB | ss | extracted core |
+| gain_26_mismatch: 8 samples | at least -6 dB | -0.87 dB | tt, sample 2 | extracted core |
+| gain_41_mismatch: 8 samples | at least -6 dB | +0.01 dB | tt, sample 2 | extracted core |
 | if_bw: IF 1 dB bandwidth, RF at 26 GHz | at least 0.8 GHz | 0.89 GHz | ss_cold | extracted core |
 | s11: worst across the selected range | at most -7 dB | -12.6 dB | ff, low range | extracted core |
-| nf_28: SSB noise figure at 28 GHz, an estimate from `.noise` | at most 16 dB | 18.1 dB, **missed** (15.7 at tt, 15.3 at ss_cold, 13.2 at ff) | ss | model |
-| wake: enable to every bias current within 2 % | at most 150 ns | 33.5 ns | ss | extracted core |
-| power_down: supply current, en low | at most 2 uA | 1.78 uA | ff, 85 C | extracted core |
+| nf_28: SSB noise figure at 28 GHz, an estimate from `.noise` | at most 16 dB | 18.2 dB, **missed** (15.7 at tt, 15.4 at ss_cold, 13.2 at ff) | ss | model |
+| wake: enable to every bias current within 2 % | at most 150 ns | 33.7 ns | ss | extracted core |
+| power_down: supply current, en low | at most 2 uA | 1.74 uA | ff, 85 C | extracted core |
 | power: supply power, LO excluded | at most 28 mW | 19.4 mW | tt | extracted core |
 | gm_stability: least Rollett K, 1 to 60 GHz | at least 1 | 1.41 | ff | extracted Gm stage |
-| model_agree: model against transistors, gain at 28 GHz | at most 1 dB | 0.22 dB | ff | model and extracted core |
+| model_agree: model against transistors, gain at 28 GHz | at most 1 dB | 0.24 dB | ff | model and extracted core |
 | ctrl_bench: failed checks of the logic's bench around the model | 0 | 0 | one run | logic, Verilator |
 | ctrl_reset: unknown outputs after reset | 0 | 0 | one run | RTL and gate netlist, Icarus |
 | ctrl_slack_slow: worst slack, slow corner, 5 % derate | at least 0 ns | 1.20 ns | slow Liberty | logic, OpenROAD flow |
 | ctrl_slack_fast: worst slack, fast corner, 5 % derate | at least 0 ns | 0.52 ns | fast Liberty | logic, OpenROAD flow |
 | ctrl_routed: violations after detailed routing | 0 | 0 | one run | logic, OpenROAD flow |
-| oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | -2.4 dBm, missed | tt | extracted core |
-| gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -4.08 dB | ss, 85 C | extracted core |
+| oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | +2.83 dBm | tt | extracted core |
+| gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -4.11 dB | ss, 85 C | extracted core |
 
 The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run, on each block's extracted netlist at the same four corners. Every block has zero DRC errors and an LVS match. The RF bank's rows are the architecture's figures; the IF bank's rows hold the drawn IF array at the tuning range and loss with which the whole macro meets if_bw, because the architecture asks the IF array only to centre the IF on 8 GHz.
 
@@ -65,20 +65,20 @@ The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run
 | rf_bank_ratio_sec: RF secondary bank, code 15 over code 0 at 30 GHz | at least 1.7 | 1.726 | ff |
 | rf_bank_q: least Q of both RF banks at code 15, 41 GHz | at least 10 | 10.16 | ss |
 | if_bank_ratio_pri: IF primary bank, code 15 over code 0 at 8 GHz | at least 4 | 4.50 | ff |
-| if_bank_ratio_sec: IF secondary bank, code 15 over code 0 at 8 GHz | at least 1.4 | 1.62 | ff |
+| if_bank_ratio_sec: IF secondary bank, code 15 over code 0 at 8 GHz | at least 1.4 | 1.617 | ff |
 | if_bank_q: least Q of the IF banks with the secondary's damping, 8 GHz | at least 6 | 6.15 | ss |
 | quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.159 V | ss_cold |
-| bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 34.0 ns | ss |
+| bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 34.2 ns | ss |
 
-The run was on commit 267da0f, on 2026-12-21, and took 2480 s (41 minutes) on 8 cores, of which the whole-macro rows took 1730 s and their planted faults 537 s. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss and the stretch row oip3, all five planted faults were caught, and all that failed stands in `signoff/pending`. The worst mismatch samples moved by 0.04 dB from the runs before the leaf schematics were drawn with wires. The IF buffer's netlist now lists the same devices in another order, which is the likely cause; it was not checked further. The model bench is the longest bench at each corner (about 9 minutes), and its planted fault runs it again at every corner, so CI takes 41 minutes against the 30 that it aims at. A repeat of `.ci/run` in a clean clone on commit 37812ad, which changed only documents, the datasheet's scripts and the model sweep's record since, gave the same figures and verdicts in 2599 s (43 minutes), and so did the last run, on commit f0da1e9, which shares two pieces of the model bench and one of the model, in 2642 s (44 minutes).
+The run was on commit 0a36670, on 2026-12-21, and took 3156 s (53 minutes) and 18,069 CPU-seconds on 8 cores, of which the whole-macro rows took 2040 s and their planted faults 765 s. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss, all five planted faults were caught, and all that failed stands in `signoff/pending`. The commits after it change only documents, records, a docstring, the pending list's reasons and the model bench's time-out (30 to 60 minutes). The section [Verification cost](#verification-cost) gives what the run cost and what changed since the landed commit, whose run failed on time-outs.
 
-Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`. The quad's tail carries 4.30 mA at tt with the LO off and 4.26 mA with it on, and 3.88 and 3.80 mA at ss_cold, 11.6 % under its typical value, which stands in `signoff/pending` as an open review case. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.7 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold).
+Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`. The quad's tail carries 4.27 mA at tt with the LO off and 4.20 mA with it on, and 3.81 and 3.73 mA at ss_cold, 12.7 % under its typical value, which stands in `signoff/pending` as an open review case; the tail loop's follower, now biased at 100 uA so that the loop settles after the LO starts, moved it from 11.6 %. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.4 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold). Stretch row oip3 is met at +2.83 dBm, its upper side, with +10.6 dBm from the lower; the landed commit's run, with the ringing tail loop and the trapezoidal rule at a fixed 0.5 ps, gave -2.4 and +0.2 dBm. The run now settles for 3 ns and takes its 10 ns window on gear at 2 pi f h = 0.13, within 0.02 dB of a reference at half the step (`doc/records/step_study.txt`); which of the two changes moved it was not run apart.
 
 ![Conversion gain across both ranges at tt](doc/gain_tt.png)
 
 The plot comes from `make gain-sweep` (extracted core, tt), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 14 serves 24.25 GHz and code 3 serves 29.5 GHz, and the high range runs on code 0, whose upper peak sits at 42 GHz. The datasheet's curves are in `doc/plots/`.
 
-These records come from make targets outside CI, each on the extracted core of this design or on the model built from it:
+These records come from make targets outside CI, each on the extracted core or on the model built from it. All but the last three were made before the tail loop's follower, the bias block's fingers, the trim's search and the gain bench's step and window changed, and were not run again, so their figures describe the earlier design:
 
 | Record | What it shows | Source |
 |---|---|---|
@@ -89,10 +89,49 @@ These records come from make targets outside CI, each on the extracted core of t
 | `doc/records/image_tt.txt` | the image rejection at tt, with the RF tone moved 16 GHz down after the trim: 26.9 dB at 26 GHz and 8.1 dB at 41 GHz, where code 0's lower peak at 32.5 GHz lies 7.5 GHz above the image; the LO at `if_out` at -88.5 and -97.5 dBm, the 2LO at -50.6 and -54.6 dBm | `make image` |
 | `doc/records/datasheet_tt.txt` | the datasheet's runs at tt: the IF 1 dB bandwidth 0.975 GHz, the worst S11 -17.4 dB (low range) and -21.7 dB (high range), and the wake-up within 2 % after 29.9 ns | `make datasheet-runs` |
 | `doc/records/model_sweep_tt.txt` | the model's gain and NF for every code across both ranges at tt, and the model against `doc/records/gain_sweep_tt.txt`: 0.03 to 0.45 dB low across the low range, 0.6 to 1.6 dB low across the high range | `make model-sweep` |
+| `doc/records/step_study.txt` | the transient benches' step, method and length against settled runs at half the step: the gain bench's trapezoidal step at 2 pi f h = 0.13 after 3 ns holds at ss (28 and 43.5 GHz) and ss_cold (26 and 28 GHz), but for 0.051 dB at 43.5 GHz against the trapezoidal reference; gear at that step read the gain 0.25 dB low there | `make step-study` |
+| `doc/records/values_before_after.txt` | every figure of both configurations' values.csv from the landed commit's run and from this revision's, side by side | `make values-record` |
+| `doc/records/verification_cost.txt` | each bench's runs and CPU time in this revision's CI run | `benches/cost_record.py` |
 
 ![Floorplan of the drawn core around the coil terminals](doc/layout/floorplan.png)
 
 The floorplan places the five blocks around the coil terminals; the route estimates in `spice/dufband_core.spice` follow it. Each block's picture is in `doc/layout/`, drawn by `doc/layout/plot_layout.py` from `make layout`.
+
+## Verification cost
+
+One whole `.ci/run` in a clean clone of commit 0a36670, with an empty HOME and `CI=true`, on this 8-core machine on 2026-12-21, took 52 min 36 s of wall time and 18,069 CPU-seconds (user plus system, from `/usr/bin/time -v`). The verification budget is 10,000 CPU-seconds and 25 minutes on 8 cores, so that a 2-core machine finishes within 100 minutes. That budget is **missed**: the run took 18,069 CPU-seconds and 53 minutes, and it stands in `signoff/pending`. The same run of the landed commit ff59109 took 27,781 CPU-seconds and 1 h 46 min, beside other simulations (load average 10 to 30), and failed: signoff's `minutes` ran out on one mismatch sample and two wake runs, and the model bench's own 10-minute limit on its noise runs at every corner.
+
+`doc/records/verification_cost.txt` gives each bench's runs and CPU time in that run, from `benches/cost_sample.py`, which reads every ngspice process's CPU time once a second, and `benches/cost_record.py`:
+
+| Bench | Runs | Slowest run (CPU-s) | At | Total (CPU-s) | Share |
+|---|---|---|---|---|---|
+| gain | 29 | 320 | ss_cold, 41 GHz | 7,267 | 40.2 % |
+| model | 4 | 1,201 | ss | 3,987 | 22.1 % |
+| model, under the planted fault ifbuf_stopper_swapped | 4 | 1,074 | ss | 3,533 | 19.6 % |
+| quad_vcb (drawn core) | 4 | 183 | ff | 684 | 3.8 % |
+| oip3 | 1 | 487 | tt, 28 GHz | 487 | 2.7 % |
+| s11 | 8 | 62 | ff, high range | 360 | 2.0 % |
+| wake | 4 | 107 | ff | 358 | 2.0 % |
+| pd, and pd under the planted fault ifbuf_enable_polarity | 2 | 107 | ff, 85 C | 208 | 1.2 % |
+| ifbw | 4 | 51 | ff | 180 | 1.0 % |
+| bias_wake (drawn core) | 4 | 42 | ss_cold | 166 | 0.9 % |
+| rollett, gm_rollett, rfarray_bank, ifarray_bank | 15 | 3 | | 25 | 0.1 % |
+| builds, DRC, LVS, extraction, logic, the model's Verilator builds and tests | | | | 813 | 4.5 % |
+
+These changes brought a gain run at tt and 28 GHz from 420 to about 200 CPU-seconds:
+
+| Change | What it saves | Where it is checked |
+|---|---|---|
+| The gain bench integrates with the trapezoidal rule at 2 pi f h = 0.13 of its RF, and ends its 2 ns DFT window 3 ns after the LO starts (7 ns at a fixed 0.5 ps before) | 6,800 time points at 28 GHz instead of 14,000 | `doc/records/step_study.txt` (`make step-study`) |
+| The tail loop's follower runs at 100 uA, so the loop settles after the LO starts (it rang for about 17 ns) | makes the 5 ns run hold against a settled one | `doc/failures/tail_loop_ringing.rst`, the step study |
+| The trim searches each code on the slope between two neighbours, 8 operating points where a sweep took 16 | 242 to 203 CPU-seconds for that run | the same codes as the sweep at tt and 28 GHz; the rows |
+| The bias block's reference switches and Mquad_on are drawn in fewer, wider fingers (138 to 117 MOS) | 284 to 242 CPU-seconds for that run, on a shared machine | DRC, LVS and the block rows; `doc/failures/finger_width_current.rst` |
+| The model bench runs only what the model reads: half of the frozen phases (the other half mirror them), the IF chain's phases on the quad and IF chain alone, the 41 GHz noise run on the front end alone | 802 to 600 CPU-seconds of block runs at tt | `benches/model/README.md`; nf_28 and model_agree |
+| Every deck sets its method in its netlist, and the wake bench steps at 0.2 ns | half the wake run | the step study |
+
+No row, corner, mismatch sample or planted fault was dropped, and no limit was touched. `doc/records/values_before_after.txt` (`make values-record`) sets every figure of both configurations' values.csv from the two runs side by side. It marks 30 figures. The 8 samples of gain_26_mismatch moved by up to 0.66 dB each, because the redrawn bias block changed the extracted device list onto which the fixed seeds draw their mismatch, so they are new draws; the worst moved from -0.85 to -0.87 dB. oip3 moved by +5.2 dBm (above), and power_down by -2.0 %, from the redrawn switches. The other 20 are figures that the landed commit's run never gave, because they timed out (gain_41_mismatch, wake, nf_28 and model_agree). Every other figure moved within its tolerance.
+
+The run under `taskset -c 0,1` was not made. At 18,069 CPU-seconds it needs at least 150 minutes on two cores, past the 100 of the budget and the 120 of CI's cap, so on a 2-core machine CI would not land. The model bench (42 %) and the gain bench's 29 transients (40 %) hold most of the cost. Each bench's `minutes` is at least three times its slowest run's CPU time in this run, which is about what that run takes sharing two cores with another: gain 20 (320 s), model 60 (1,201 s), oip3 40 (487 s), wake 15 (107 s), pd, s11, ifbw and rollett 10. Those figures are estimates from this 8-core run and were not measured on two cores.
 
 ## The model and the logic
 
@@ -236,22 +275,22 @@ If the operating point does not converge at a corner, start the bias block's ref
 
 ## Building and testing
 
-Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-21, on commit ff59109, with the netlists, logic and layouts already built, `make sim` took 7 min 25 s of wall time and 7 min 21 s of CPU time, on an 8-core machine that other simulations loaded. It printed:
+Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-21, on commit 0a36670, with the netlists, logic and layouts already built, `make sim` took 5 min 24 s of wall time and 237 s of CPU time, on an 8-core machine that a CI run loaded beside it (it took 7 min 21 s of CPU before the gain bench's step, window and trim search were changed). It printed:
 
 ```
 sim_summary: reading build/sim
 Conversion at 28 GHz, tt, 1.2 V, 27 C
   conversion gain            +0.70 dB
-  supply power, LO excluded  19.37 mW
+  supply power, LO excluded  19.41 mW
   trim codes                 rf_code 5, if_code 9
-  quad tail current          4.30 mA with the LO off, 4.26 mA with it on
+  quad tail current          4.27 mA with the LO off, 4.20 mA with it on
 Netlists
   extracted layout (Magic):  dufband_bias, dufband_gm, dufband_rfarray, dufband_quad, dufband_ifarray
   schematic:                 dufband_ctrl, dufband_ifbuf
 Run folder build/sim/spec/gain/tt_rf_ghz_28.0
 ```
 
-Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the gain bench serves, each at the one point that ran, so rows gain_26 and gain_41 show the gain at 28 GHz there. Only `make test` judges each row at its own frequency and corners. `make test` runs the whole sign-off, which took 41 to 44 minutes on 8 cores in the CI runs above; it uses the Python packages that `make sim` installed.
+Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the gain bench serves, each at the one point that ran, so rows gain_26 and gain_41 show the gain at 28 GHz there. Only `make test` judges each row at its own frequency and corners. `make test` runs the whole sign-off, which took 53 minutes on 8 cores in the CI run above; it uses the Python packages that `make sim` installed.
 
 | Command | What it does |
 |---|---|
@@ -268,6 +307,8 @@ Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the
 | `make datasheet-plots` | Plots the datasheet's figures into `doc/plots/` from `build/datasheet/` and from the model's sweep `build/model_sweep/sweep.csv` |
 | `make model-sweep` | Runs the model's block runs at tt, rewrites `model/dufband_parameters_tt.svh`, sweeps the model over every code in both ranges into `build/model_sweep/sweep.csv` and records it in `doc/records/model_sweep_tt.txt` |
 | `make image` | Converts the RF tone and its image 16 GHz below at 26 and 41 GHz at tt from `benches/image.toml`, and records the rejection and the LO leakage in `doc/records/image_tt.txt` |
+| `make step-study` | Runs the transient benches' step, method and length variants against settled references at ss, ss_cold and tt from `benches/step_study.toml`, and records them in `doc/records/step_study.txt` (about 45 minutes on 8 cores) |
+| `make values-record` | Sets the figures of two whole runs, copied into `doc/records/values/`, side by side in `doc/records/values_before_after.txt` |
 | `make ctrl-tb` | Runs the logic's Verilator bench around the model and prints `failures = N` |
 | `make ctrl-reset` | Runs the logic's reset test with unknown inputs on the RTL and the gate netlist, and prints `unknown_outputs = N` |
 | `make ctrl-flow` | Takes the logic through the OpenROAD flow into `build/flow`, and prints its slack at the slow and fast corners and its routing violations |
