@@ -12,7 +12,7 @@ dufband-mixer conversion gain
 * An option set in .control is dropped by the trim's reset. Gear damps the
 * quad's LO harmonics at this step: it read the tail 4 % and the gain 0.25 dB
 * low at 43.5 GHz, where the trapezoidal rule reads them within 0.15 % and
-* 0.05 dB of a run at half the step (doc/records/step_study.txt).
+* 0.04 to 0.051 dB of runs at half the step (doc/records/step_study.txt).
 .options method=trap reltol=1e-4
 
 * scale the step to the RF period and end on a whole DFT window

@@ -1,8 +1,8 @@
 """Step study decks.
 
 Writes build/step_study/decks/BENCH_VARIANT.sp for make step-study: each is
-the bench's own deck with its step and settling line replaced by the
-variant's values. It stops if a deck no longer holds that line once.
+the bench's own deck with its step line and its method line replaced by the
+variant's. It stops if a deck no longer sets either on one line.
 """
 
 import re
