@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from report import printed_or_none
+from report import run_figure
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/crossings"
@@ -20,15 +20,6 @@ CHECKS = (
 )
 
 
-def figure(folder, name):
-    """Return the figure that the run's post script or deck printed, or None."""
-    for log in ("post.log", "run.log"):
-        value = printed_or_none(folder / log, name)
-        if value is not None:
-            return value
-    return None
-
-
 # Collect every run of every crossing corner
 rows, misses, missing = [], [], []
 for bench, name, kind, limit, unit in CHECKS:
@@ -39,7 +30,7 @@ for bench, name, kind, limit, unit in CHECKS:
             continue
         for folder in folders:
             where = folder.name.replace(corner, "").strip("_") or "-"
-            value = figure(folder, name)
+            value = run_figure(folder, name)
             if value is None:
                 missing.append(f"{bench} at {folder.name}")
                 continue

@@ -43,6 +43,15 @@ def printed_or_none(log, name):
     return float(match.group(1)) if match else None
 
 
+def run_figure(folder, name):
+    """Return the figure that a run's post script or deck printed, or None."""
+    for log in ("post.log", "run.log"):
+        value = printed_or_none(folder / log, name)
+        if value is not None:
+            return value
+    return None
+
+
 def printed(log, name):
     """Return the number that a log printed as name = number, or stop with the log's path."""
     value = printed_or_none(log, name)

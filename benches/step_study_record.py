@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from report import printed_or_none
+from report import run_figure
 from step_study_decks import VARIANTS, ci_setting
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,15 +28,6 @@ FIGURES = {
     "oip3": (("oip3_dbm", "dBm", 0.2, False),),
     "wake": (("wake_ns", "ns", 1.0, False),),
 }
-
-
-def figure(folder, name):
-    """Return the figure that the run's post script or deck printed, or None."""
-    for log in ("post.log", "run.log"):
-        value = printed_or_none(folder / log, name)
-        if value is not None:
-            return value
-    return None
 
 
 def time_points(folder, bench):
@@ -78,6 +69,7 @@ for bench, points in POINTS.items():
         lines.append(f"  {'variant':30s} {'setting':22s} {'points':>7s}  "
                      + "  ".join(f"{name:>24s}" for name, *_ in FIGURES[bench]))
         reference = None
+        read = {}
         runs = [(variant, values, method) for variant, method, values in VARIANTS[bench]
                 if point in TRAPEZOIDAL_POINTS or variant not in FIRST_TRAPEZOIDAL]
         for variant, values, method in runs:
@@ -85,7 +77,8 @@ for bench, points in POINTS.items():
             if folder is None:
                 missing.append(f"{bench}_{variant} at {point}")
                 continue
-            figures = {name: figure(folder, name) for name, *_ in FIGURES[bench]}
+            figures = {name: run_figure(folder, name) for name, *_ in FIGURES[bench]}
+            read[variant] = figures
             count = time_points(folder, bench)
             if count is None or None in figures.values():
                 missing.append(f"{bench}_{variant} at {point}")
@@ -121,14 +114,10 @@ for bench, points in POINTS.items():
             missing.append(f"{bench}_reference at {point}")
 
         # Set the CI setting against the trapezoidal reference too, where it ran
-        second = run_folder(bench, "trap_reference", point)
-        chosen = run_folder(bench, ci[bench], point)
-        if second is not None and chosen is not None:
+        second, chosen = read.get("trap_reference"), read.get(ci[bench])
+        if second is not None and chosen is not None and None not in second.values():
             for name, unit, tolerance, relative in FIGURES[bench]:
-                base, value = figure(second, name), figure(chosen, name)
-                if base is None or value is None:
-                    missing.append(f"{bench}_trap_reference at {point}")
-                    break
+                base, value = second[name], chosen[name]
                 change = (value - base) / abs(base) if relative else value - base
                 within = abs(change) <= tolerance
                 shown = f"{change * 100:+.2f} %" if relative else f"{change:+.4f} {unit}"
