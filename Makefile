@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists ctrl layout model sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch \
-	crossings model-sweep image step-study values-record ctrl-tb ctrl-reset ctrl-flow netlist-compare datasheet-runs datasheet-plots
+	crossings model-sweep image code-search step-study values-record ctrl-tb ctrl-reset ctrl-flow netlist-compare datasheet-runs datasheet-plots
 
 all: netlists ctrl layout model
 
@@ -141,6 +141,22 @@ image: all
 	signoff sim benches/image.toml image --corner tt --samples 0 -j 2 --at rf_ghz=26,41
 	$(PYTHON) benches/image_record.py
 
+# compare the RF code search with a sweep of all codes at the range edges, and record it
+code-search: all
+	signoff sim benches/code_search.toml code_search --samples 0 -j 2 --corner tt,ff,ss,ss_cold \
+		--at rf_ghz=24.25,29.5,37,43.5 --out build/code_search
+	$(PYTHON) benches/code_search_record.py
+
+# read the intercept at tt and 28 GHz at three tone levels and with the tones off, and record it
+.PHONY: oip3-levels
+OIP3_LEVELS := build/oip3_levels
+oip3-levels: all
+	signoff sim benches/oip3_levels.toml oip3 --corner tt --samples 0 -j 3 --at rf_ghz=28 \
+		--at rf_dbm=-36,-30,-24 --out $(OIP3_LEVELS)/levels
+	signoff sim benches/oip3_levels.toml oip3_floor --corner tt --samples 0 --at rf_ghz=28 \
+		--at rf_on=0 --at rf2_on=0 --out $(OIP3_LEVELS)/floor
+	$(PYTHON) benches/oip3_levels_record.py
+
 # study the transient benches' step and length against settled runs, and record it
 # The eight groups run side by side, on thirty cores in all; on fewer, they share.
 STUDY := signoff sim benches/step_study.toml --samples 0
@@ -176,6 +192,15 @@ build/step_study/window_ss:
 	$(STUDY) -j 6 $(WINDOW_VARIANTS) --corner ss --at rf_ghz=43.5,28 --out $@
 build/step_study/window_ss_cold:
 	$(STUDY) -j 6 $(WINDOW_VARIANTS) --corner ss_cold --at rf_ghz=26,28 --out $@
+
+# break the tail loop at tail_sense, as the row does, and at vg_loop at every corner, and record both
+# A missed row or a run with no figure must not stop the target: the record
+# states them and then fails.
+.PHONY: tail-loop-crosscheck
+tail-loop-crosscheck: all
+	-signoff sim signoff/dufband.toml tail_loop --samples 0 -j 2 --corner tt,ss,ss_cold,ff \
+		--at break_at_sense=0,1 --out build/tail_loop_crosscheck
+	$(PYTHON) benches/tail_loop_crosscheck_record.py
 
 # set two whole runs' figures side by side from their copies in doc/records/values
 VALUES_BEFORE ?= ff59109

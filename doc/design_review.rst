@@ -227,9 +227,13 @@ unless the row says otherwise.
        sweeping them, the bias block's switches and its Mquad_on are drawn in
        fewer, wider fingers, and the model bench runs only what the model
        reads. No row, corner, sample or fault is dropped.
-     - The whole ``.ci/run`` timed under ``/usr/bin/time`` and under
-       ``taskset -c 0,1``, in the README's section Verification cost, with
-       ``doc/records/verification_cost.txt``.
+     - The whole ``.ci/run`` timed under ``/usr/bin/time`` on 8 cores, in the
+       README's section Verification cost, with
+       ``doc/records/verification_cost.txt``. No run under ``taskset -c 0,1``
+       has been made here. The design review, section Review of the
+       verification-cost landing, gives one of commit c8a34ae: 8,710
+       CPU-seconds and 75.4 minutes. The budget stays in ``signoff/pending``
+       as verification_cost.
    * - M2
      - ``make sim`` started eight ngspice runs (the typical run and seven
        mismatch samples), each 7 to 8 minutes of a core.
@@ -253,7 +257,12 @@ unless the row says otherwise.
      - No bench or script has a wall-clock limit; signoff's ``minutes`` is
        the one time-out, at least three times the longest run measured on
        two cores.
-     - ``.ci/run`` under ``taskset -c 0,1``.
+     - The clean-clone ``.ci/run`` on 8 cores, in which the model bench gives
+       nf_28 and model_agree at every corner. No run under
+       ``taskset -c 0,1`` has been made here; the one in the design review,
+       section Review of the verification-cost landing, exited 0 with the same
+       verdicts. The two-core budget stays in ``signoff/pending`` as
+       verification_cost.
    * - N3
      - The tail's replica loop rang for about 17 ns after the LO started, so
        a window 3 to 7 ns after an operating point with the LO off was

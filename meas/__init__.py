@@ -1,7 +1,7 @@
 """Mixer measurement package.
 
 The bench post scripts import the functions from the modules: ngspice,
-tone, gain, bandwidth, intercept, stability, settling, noise, model and datasheet.
+tone, gain, bandwidth, intercept, stability, loop, settling, noise, model and datasheet.
 """
 
 from meas.checks import MeasurementError

@@ -45,6 +45,9 @@ An `sp` analysis names its results `S_i_j`, `Y_i_j` and `Z_i_j`, where
 | `stability` | `read_sparameters(path, ports=4)` | (frequency, s) with s of shape (points, 4, 4) |
 | `stability` | `differential_sparameters(frequency, s)` | Sdd, shape (points, 2, 2), 100 ohm reference |
 | `stability` | `differential_stability(frequency, s, f_min=1e9, f_max=60e9)` | `Stability(k_min, k_frequency, mu_min, mu_frequency)` |
+| `loop` | `tian_loop_gain(voltage_series, current_series, voltage_shunt, current_shunt)` | complex array, the loop gain T from Tian's two runs |
+| `loop` | `loop_margin(frequency, loop_gain, least_gain_db=20.0)` | `LoopMargin(phase_margin_deg, crossover_hz, loop_gain_lf_db, loop_phase_lf_deg, crossings)`, the worst crossing |
+| `loop` | `read_tian_runs(series_path, shunt_path)` | (frequency, T) from the two wrdata files |
 | `noise` | `read_noise_raw(path)` | dict of name to float array from an ASCII raw file of the noise spectral densities |
 | `noise` | `device_densities(vectors, point=0)` | (dict of device path to density, total), checked against `onoise_spectrum` |
 | `noise` | `group_densities(devices, groups, rest="others")` | dict of group to summed density |
