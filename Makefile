@@ -173,6 +173,11 @@ TRAP_VARIANTS := gain_trap_reference gain_trap_phase013_settle12 gain_trap_phase
 	gain_trap_phase013_settle4
 WINDOW_VARIANTS := gain_trap_phase013_settle3_window2 gain_trap_phase020_settle3_window2 \
 	gain_trap_phase026_settle3_window2
+# The intercept's runs are listed longest first, and their CPU time is sampled
+# beside the group into build/step_study/oip3_tt_cost.csv for the record.
+OIP3_VARIANTS := oip3_trap_reference oip3_trap_phase013_settle35 oip3_reference \
+	oip3_trap_phase013_settle25 oip3_trap_phase013_settle20 oip3_trap_phase013_settle15 \
+	oip3_phase013_settle15 oip3_phase013_settle3
 .PHONY: build/step_study/gain_ss build/step_study/gain_ss_cold build/step_study/oip3_tt \
 	build/step_study/wake_ss build/step_study/trap_ss build/step_study/trap_ss_cold \
 	build/step_study/window_ss build/step_study/window_ss_cold
@@ -181,7 +186,8 @@ build/step_study/gain_ss:
 build/step_study/gain_ss_cold:
 	$(STUDY) -j 3 $(GAIN_VARIANTS) --corner ss_cold --at rf_ghz=26,28 --out $@
 build/step_study/oip3_tt:
-	$(STUDY) -j 2 oip3_reference oip3_phase013_settle3 --corner tt --at rf_ghz=28 --out $@
+	$(STUDY) -j 3 $(OIP3_VARIANTS) --corner tt --at rf_ghz=28 --out $@ & study=$$!; \
+		$(PYTHON) benches/cost_sample.py $@_cost.csv $$study; wait $$study
 build/step_study/wake_ss:
 	$(STUDY) -j 1 wake_reference wake_step01 wake_step02 --corner ss --out $@
 build/step_study/trap_ss:

@@ -29,7 +29,9 @@ METHOD_LINE = (r"^\.options method=(\S+) reltol=1e-4$", ".options method={} relt
 # the DFT window and window_ns the window's least length (the gain deck
 # rounds it up to whole periods of its grid; the intercept's is 10 ns). The
 # reference halves the step and starts its window 12 ns after the LO, where
-# the bias loops have settled.
+# the bias loops have settled. The intercept's products sit 64 dB under its
+# tones, where the loops' residual settling still shows at 20 ns, so its
+# variants are set against a trapezoidal reference that starts at 25 ns.
 VARIANTS = {
     "gain": (("reference", "gear", (0.065, 12, 1)),
              ("phase013_settle3", "gear", (0.13, 3, 1)),
@@ -44,7 +46,14 @@ VARIANTS = {
              ("trap_phase013_settle3_window2", "trap", (0.13, 3, 2)),
              ("trap_phase020_settle3_window2", "trap", (0.2, 3, 2)),
              ("trap_phase026_settle3_window2", "trap", (0.26, 3, 2))),
-    "oip3": (("reference", "gear", (0.065, 12, 10)), ("phase013_settle3", "gear", (0.13, 3, 10))),
+    "oip3": (("reference", "gear", (0.065, 12, 10)),
+             ("phase013_settle3", "gear", (0.13, 3, 10)),
+             ("phase013_settle15", "gear", (0.13, 15, 10)),
+             ("trap_reference", "trap", (0.065, 25, 10)),
+             ("trap_phase013_settle15", "trap", (0.13, 15, 10)),
+             ("trap_phase013_settle20", "trap", (0.13, 20, 10)),
+             ("trap_phase013_settle25", "trap", (0.13, 25, 10)),
+             ("trap_phase013_settle35", "trap", (0.13, 35, 10))),
     "wake": (("reference", "gear", (0.05,)), ("step01", "gear", (0.1,)),
              ("step02", "gear", (0.2,))),
 }

@@ -6,9 +6,11 @@ specification and the plan. Each row below is a fault that they showed with a
 failing case, the fix now in the design, and the test or run that covers it.
 R1 to R8 come from the first review, C1 to C4 from a second review of the plan
 and the specification, D1 to D5 from a review of the first landing, L1 to L5
-from a review of the plan for drawing the core, and M1 to M3, M7, N3 and N4
-from a review of the model landing and of the plan that followed it. A run named here is one bench of ``signoff/dufband.toml``
-unless the row says otherwise.
+from a review of the plan for drawing the core, M1 to M3, M7, N3 and N4
+from a review of the model landing and of the plan that followed it, and S1,
+S2, S4, S5, T1 and T5 from a review of the verification-cost landing and of
+the plan for the tail loop and the IF buffer. A run named here is one bench of
+``signoff/dufband.toml`` unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +282,84 @@ unless the row says otherwise.
      - medium
      - The gain bench integrates with the trapezoidal rule at 2 pi f h = 0.13:
        gear at that step read the tail 4 % and the gain 0.25 dB low at 43.5
-       GHz and ss. The intercept keeps gear at 0.13, within 0.02 dB of its
-       reference.
+       GHz and ss. The intercept integrates with the trapezoidal rule too
+       (row S2): gear at 0.13, read settled, put its sides 1.5 dB high and
+       0.9 dB low.
      - ``doc/records/step_study.txt`` at ss and 43.5 GHz.
+   * - S1
+     - The tail's replica loop is a feedback amplifier, and no run showed its
+       stability. When the LO starts, the tail steps 15 % (ff) and 19 %
+       (ss_cold) high and undershoots by about 1 % at 4 to 6 ns. The
+       follower at 100 uA also cost 1.8 % of tail current at ss_cold, and
+       the open tail case moved from 11.6 % to 12.7 %.
+     - medium
+     - Bench ``tail_loop`` gives the loop's phase margin from Tian's loop
+       gain with the LO off, and row tail_loop_margin holds it to 45 degrees
+       at every corner. The loop's PMOS copy ran at its knee at ss_cold, so
+       ``Mloop_cascode`` now holds the diode's drain at the copy's, and a
+       switch in the follower's drain pays for the cascode's gate leakage in
+       power-down. The tail at ss_cold with the LO on is within 4.2 % of
+       tt, and power-down falls to 1.2 uA.
+     - Row tail_loop_margin; ``doc/records/tail_step.txt``
+       (``make tail-step``) at ff and ss_cold;
+       ``doc/failures/tail_follows_lo.rst``; the tail figures of bench gain.
+   * - S2
+     - The intercept was read 3 ns after the LO started, and the 10 ns
+       window's product bins held the loops' residual settling: the lower
+       side read 7 dB high.
+     - medium
+     - The oip3 bench reads its window 25 ns after the LO starts, with the
+       trapezoidal rule at 2 pi f h = 0.13, and prints both sides. A window
+       from 20 ns still read each side 0.3 dB off one from 35 ns.
+     - Row oip3; ``doc/records/step_study.txt`` (the intercept's variants)
+       and ``doc/records/oip3_levels.txt`` (``make oip3-levels``): both
+       sides at three tone levels, the products' slopes and the floor with
+       the tones off.
+   * - S4
+     - Records and notes described runs that were not made or an earlier
+       design: the tail's mismatch sigma, the tail note's 11.6 %, rows M1
+       and M7 naming a two-core run, the lower OIP3 side, and the crossings
+       that the datasheet quotes.
+     - medium
+     - ``make mismatch`` and ``make crossings`` ran again on the design with
+       the loop's cascode, and their records name the commit. The tail note
+       gives the current figures, rows M1 and M7 say that no two-core run
+       was made here, and the intercept's record gives both sides.
+     - ``doc/records/mismatch_tt_26.txt``, ``doc/records/crossings.txt``,
+       ``doc/records/oip3_levels.txt`` and this table.
+   * - S5
+     - The trim's search halves the codes on the assumption of one best RF
+       code.
+     - low
+     - None needed. The search chose the same code as a sweep of all
+       sixteen at 24.25, 29.5, 37 and 43.5 GHz at every corner.
+     - ``doc/records/code_search.txt`` (``make code-search``).
+   * - T1
+     - A break at ``vg_tail`` measures no loop, and a post script that read
+       the phase at the closest approach would print a margin and pass.
+     - high
+     - The loop is broken at a pin of the quad. A break at ``vg_loop`` leaves
+       a second path closed: the tail's current moves the quad's base
+       current, the shared bases move the replica pair, and the pair moves
+       ``tail_sense``. That path feeds back positively with a gain of about
+       1.1 at ss, so there the loop gain at ``vg_loop`` sits at -180 degrees
+       at low frequency and its open loop has a right-half-plane pole. The
+       row's break is therefore at ``tail_sense``, where both paths open, and
+       ``vg_loop`` is the cross-check: within 0.6 degrees at tt, ss_cold and
+       ff, refused at ss. The post script fails on a loop gain that never
+       crosses 0 dB, a low-frequency gain under 20 dB or positive feedback
+       at low frequency.
+     - ``tests/test_meas_loop.py`` (a two-pole loop of known margin, one that
+       never crosses, a swapped sign);
+       ``doc/records/tail_loop_crosscheck.txt``
+       (``make tail-loop-crosscheck``).
+   * - T5
+     - A lower follower current would restore the tail's 1.8 % but slow the
+       loop to about 40 ns of settling.
+     - medium
+     - The follower keeps its 100 uA, and the tail is restored at the copy's
+       drain. With the cascode the tail stays within 0.1 % of its final
+       value from 7 ns at ff and 9 ns at ss_cold, and the gain bench's window
+       reads the gain within 0.02 dB of the settled gain at both.
+     - ``doc/records/tail_step.txt`` (``make tail-step``).
+

@@ -42,6 +42,10 @@ An `sp` analysis names its results `S_i_j`, `Y_i_j` and `Z_i_j`, where
 | `intercept` | `oip3_dbm(v_f1, v_f2, v_lower_im3, v_upper_im3, r_load=50.0)` | `Intercept(oip3_dbm, lower_dbm, upper_dbm)` |
 | `intercept` | `two_tone_oip3_dbm(t, v, f1, f2, grid_hz, periods, r_load=50.0)` | `Intercept` measured on a record |
 | `intercept` | `power_dbm(v_peak, r_load=50.0)` | float, dBm |
+| `intercept` | `two_tone_levels_dbm(t, v, f1, f2, grid_hz, periods, r_load=50.0)` | `ToneLevels(tone_lower_dbm, tone_upper_dbm, product_lower_dbm, product_upper_dbm)` in the intercept's bins |
+| `intercept` | `two_tone_phasors(t, v, f1, f2, grid_hz, periods)` | phasors at f1, f2, 2 f1 - f2 and 2 f2 - f1, resampled 16 times finer than the record |
+| `intercept` | `level_slope(input_dbm, output_dbm)` | float, least-squares slope in dB per dB |
+| `intercept` | `floor_margin_db(levels, floor)` | float, dB, the lesser margin of the two products over the floor in their bins |
 | `stability` | `read_sparameters(path, ports=4)` | (frequency, s) with s of shape (points, 4, 4) |
 | `stability` | `differential_sparameters(frequency, s)` | Sdd, shape (points, 2, 2), 100 ohm reference |
 | `stability` | `differential_stability(frequency, s, f_min=1e9, f_max=60e9)` | `Stability(k_min, k_frequency, mu_min, mu_frequency)` |
