@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists ctrl layout model sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch \
-	crossings model-sweep image step-study values-record ctrl-tb ctrl-reset ctrl-flow netlist-compare datasheet-runs datasheet-plots
+	crossings model-sweep image tail-step step-study values-record ctrl-tb ctrl-reset ctrl-flow netlist-compare datasheet-runs datasheet-plots
 
 all: netlists ctrl layout model
 
@@ -140,6 +140,14 @@ model-sweep: all
 image: all
 	signoff sim benches/image.toml image --corner tt --samples 0 -j 2 --at rf_ghz=26,41
 	$(PYTHON) benches/image_record.py
+
+# run the gain bench until 24 ns at ff and ss_cold, and record the tail's LO-on step
+TAIL_STEP := build/tail_step
+tail-step: all
+	$(PYTHON) benches/step_study_decks.py
+	signoff sim benches/tail_step.toml tail_step --corner ff,ss_cold --at rf_ghz=28 --samples 0 -j 2 \
+		--out $(TAIL_STEP)
+	$(PYTHON) benches/tail_step_record.py $(TAIL_STEP)
 
 # study the transient benches' step and length against settled runs, and record it
 # The eight groups run side by side, on thirty cores in all; on fewer, they share.

@@ -1,8 +1,9 @@
 """Step study decks.
 
-Writes build/step_study/decks/BENCH_VARIANT.sp for make step-study: each is
-the bench's own deck with its step line and its method line replaced by the
-variant's. It stops if a deck no longer sets either on one line.
+Writes build/step_study/decks/BENCH_VARIANT.sp for make step-study and make
+tail-step: each is the bench's own deck with its step line and its method
+line replaced by the variant's. It stops if a deck no longer sets either on
+one line.
 """
 
 import re
@@ -50,6 +51,12 @@ VARIANTS = {
 }
 
 
+# the tail's LO-on step: the CI setting of the gain deck, run until 24 ns
+# make tail-step runs it at 28 GHz, where the window is whole nanoseconds, so
+# the run ends at the settling time plus the window.
+TAIL_STEP = ("gain", "tail_step", 24)
+
+
 def ci_setting(bench):
     """Return the method and values that the committed deck runs in CI, or stop."""
     deck, pattern, _ = DECKS[bench]
@@ -64,13 +71,21 @@ def ci_setting(bench):
     return methods[0], tuple(float(value) for value in values)
 
 
+def tail_step_variant():
+    """Return the tail step's variant of the gain deck: name, method and values."""
+    bench, name, end_ns = TAIL_STEP
+    method, (phase, _, window) = ci_setting(bench)
+    return name, method, (phase, end_ns - window, window)
+
+
 def main():
     """Write every variant deck, or stop if a deck no longer sets its step or method."""
     OUT.mkdir(parents=True, exist_ok=True)
     for bench, (deck, pattern, form) in DECKS.items():
         ci_setting(bench)
         text = (ROOT / deck).read_text()
-        for name, method, values in VARIANTS[bench]:
+        variants = VARIANTS[bench] + ((tail_step_variant(),) if bench == TAIL_STEP[0] else ())
+        for name, method, values in variants:
             varied = re.sub(pattern, form.format(*values), text, count=1, flags=re.MULTILINE)
             varied = re.sub(METHOD_LINE[0], METHOD_LINE[1].format(method), varied, count=1,
                             flags=re.MULTILINE)

@@ -4,7 +4,16 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from meas.checks import MeasurementError, real_array, require_increasing, require_same_length
+from meas.checks import (
+    MeasurementError,
+    positive_number,
+    real_array,
+    require_increasing,
+    require_same_length,
+)
+
+# Allow for rounding in the simulator's last time point.
+LENGTH_TOLERANCE = 1e-6
 
 
 @dataclass(frozen=True)
@@ -63,3 +72,71 @@ def slowest(settlings):
         raise MeasurementError("no waveform to compare")
     name = max(settlings, key=lambda key: settlings[key].time)
     return name, settlings[name]
+
+
+@dataclass(frozen=True)
+class Excursion:
+    """One window mean against a final value: its start and its relative distance."""
+
+    start: float
+    fraction: float
+
+
+def window_means(t, x, start, width):
+    """Return the start times and means of x over consecutive windows of width seconds.
+
+    The windows run from start to the end of the record, and a part window
+    at the end is dropped. Each mean is the integral of the linear
+    interpolant over the window divided by its width. Raises
+    MeasurementError on garbled input, when no whole window fits, or when
+    a window holds fewer than two samples of the record.
+    """
+    t = real_array(t, "t")
+    x = real_array(x, "x")
+    require_same_length(t, x, "t", "x")
+    require_increasing(t, "t")
+    width = positive_number(width, "window width")
+    if not t[0] <= start < t[-1]:
+        raise MeasurementError(f"the first window's start {start!r} s lies outside the record")
+
+    # Count the whole windows
+    count = int(np.floor((t[-1] - start) / width + LENGTH_TOLERANCE))
+    if count < 1:
+        raise MeasurementError(f"no whole window of {width!r} s fits after {start!r} s")
+    edges = start + width * np.arange(count + 1)
+    edges[-1] = min(edges[-1], t[-1])
+
+    # Integrate each window with its ends interpolated
+    means = np.empty(count)
+    for k in range(count):
+        inside = (t > edges[k]) & (t < edges[k + 1])
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"the window at {edges[k]!r} s holds fewer than two samples")
+        tw = np.concatenate(([edges[k]], t[inside], [edges[k + 1]]))
+        xw = np.concatenate(([np.interp(edges[k], t, x)], x[inside], [np.interp(edges[k + 1], t, x)]))
+        means[k] = np.trapezoid(xw, tw) / (tw[-1] - tw[0])
+    return edges[:-1], means
+
+
+def extreme_windows(starts, means, final):
+    """Return the highest and the lowest window mean as Excursions from final.
+
+    Each fraction is (mean - final) / final, so the highest window's is
+    positive when it overshoots and the lowest's negative when it
+    undershoots. The first of equal windows counts. Raises
+    MeasurementError on garbled input or a zero final value.
+    """
+    starts = real_array(starts, "window starts")
+    means = real_array(means, "window means")
+    require_same_length(starts, means, "window starts", "window means")
+    require_increasing(starts, "window starts")
+    final = float(final)
+    if not np.isfinite(final) or final == 0:
+        raise MeasurementError(f"the final value must be finite and not zero, is {final!r}")
+
+    # Pick both extremes
+    fractions = (means - final) / final
+    high = int(np.argmax(fractions))
+    low = int(np.argmin(fractions))
+    return (Excursion(float(starts[high]), float(fractions[high])),
+            Excursion(float(starts[low]), float(fractions[low])))

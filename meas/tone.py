@@ -41,11 +41,12 @@ def window_span(grid_hz, periods):
     return whole_number(periods, "periods") / grid_hz
 
 
-def last_window(t, v, grid_hz, periods):
+def last_window(t, v, grid_hz, periods, end=None):
     """Return the samples of the last window of whole grid periods.
 
-    The window ends at the last time point; its first point is
-    interpolated at the window start. Returns (t_window, v_window).
+    The window ends at the last time point, or at end when it is given;
+    its first point, and a last point at end, are interpolated. Returns
+    (t_window, v_window).
     """
     # Check the record
     t = real_array(t, "time")
@@ -54,31 +55,40 @@ def last_window(t, v, grid_hz, periods):
     require_increasing(t, "time")
     span = window_span(grid_hz, periods)
 
-    # Place the window at the end
-    start = t[-1] - span
+    # Place the window's end inside the record
+    if end is None:
+        end = t[-1]
+    else:
+        end = positive_number(end, "window end")
+        if end > t[-1] + LENGTH_TOLERANCE * span:
+            raise MeasurementError(f"window end {end!r} s lies after the record's end {t[-1]!r} s")
+        end = min(end, t[-1])
+
+    # Place the window before its end
+    start = end - span
     if start < t[0] - LENGTH_TOLERANCE * span:
         raise MeasurementError(
-            f"record lasts {t[-1] - t[0]!r} s, shorter than the window of {span!r} s"
+            f"record lasts {end - t[0]!r} s up to the window's end, shorter than the window of {span!r} s"
         )
     start = max(start, t[0])
-    inside = t > start
-    t_window = np.concatenate(([start], t[inside]))
-    v_window = np.concatenate(([np.interp(start, t, v)], v[inside]))
+    inside = (t > start) & (t < end)
+    t_window = np.concatenate(([start], t[inside], [end]))
+    v_window = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]))
     return t_window, v_window
 
 
-def tone_phasor(t, v, f, grid_hz, periods, points_per_period=POINTS_PER_PERIOD):
+def tone_phasor(t, v, f, grid_hz, periods, points_per_period=POINTS_PER_PERIOD, end=None):
     """Return the complex peak amplitude of the tone at f in a record.
 
     The DFT runs over the last `periods` whole periods of the grid
-    (period 1 / grid_hz), on a uniform resampling of the record by linear
-    interpolation. The resampling takes `points_per_period` points per
+    (period 1 / grid_hz) before end, or before the record's end, on a
+    uniform resampling of the record by linear interpolation. The resampling takes `points_per_period` points per
     period of f, and never fewer points than the record has in the window.
     The phase is that of a cosine referred to t = 0: a record
     A cos(2 pi f t + phi) gives A exp(j phi).
     """
     harmonic = harmonic_index(f, grid_hz)
-    t_window, v_window = last_window(t, v, grid_hz, periods)
+    t_window, v_window = last_window(t, v, grid_hz, periods, end)
     span = window_span(grid_hz, periods)
 
     # Choose the number of uniform points

@@ -57,6 +57,30 @@ def test_last_window_ends():
     np.testing.assert_allclose(v_window, [4.0, 5.0, 8.0])
 
 
+def test_window_that_ends_inside_the_record():
+    t = uneven_time(12e-9, 1e-12)
+    # The tone halves at 5 ns; a window ending there sees the first amplitude
+    amplitude = np.where(t < 5e-9, 0.8, 0.4)
+    v = amplitude * np.cos(2 * np.pi * 8e9 * t + 0.3)
+    early = tone_phasor(t, v, 8e9, 0.5e9, 1, end=5e-9)
+    late = tone_phasor(t, v, 8e9, 0.5e9, 1)
+    print(f"8 GHz tone: {abs(early):.5f} V before 5 ns, {abs(late):.5f} V at the end")
+    assert abs(early) == pytest.approx(0.8, rel=1e-3)
+    assert abs(late) == pytest.approx(0.4, rel=1e-3)
+    t_window, v_window = last_window(np.array([0.0, 1.0, 2.5, 4.0]), np.array([0.0, 2.0, 5.0, 8.0]),
+                                     0.5, 1, end=3.0)
+    np.testing.assert_allclose(t_window, [1.0, 2.5, 3.0])
+    np.testing.assert_allclose(v_window, [2.0, 5.0, 6.0])
+
+
+@pytest.mark.parametrize("end, message", [(13e-9, "after the record"), (1e-9, "shorter than"),
+                                          (-1.0, "positive")])
+def test_window_end_outside_the_record_raises(end, message):
+    t = np.linspace(0, 12e-9, 12001)
+    with pytest.raises(MeasurementError, match=message):
+        tone_phasor(t, np.sin(2 * np.pi * 8e9 * t), 8e9, 0.5e9, 1, end=end)
+
+
 @pytest.mark.parametrize(
     "change, message",
     [

@@ -92,6 +92,7 @@ These records come from make targets outside CI, each on the extracted core or o
 | `doc/records/step_study.txt` | the transient benches' step, method and length against settled runs at half the step: the gain bench's trapezoidal step at 2 pi f h = 0.13 after 3 ns holds at ss (28 and 43.5 GHz) and ss_cold (26 and 28 GHz), but for 0.051 dB at 43.5 GHz against the trapezoidal reference; gear at that step read the gain 0.25 dB low there | `make step-study` |
 | `doc/records/values_before_after.txt` | every figure of both configurations' values.csv from the landed commit's run and from this revision's, side by side | `make values-record` |
 | `doc/records/verification_cost.txt` | each bench's runs and CPU time in this revision's CI run | `benches/cost_record.py` |
+| `doc/records/tail_step.txt` | the quad tail's step when the LO starts, at ff and ss_cold and 28 GHz, in 1 ns windows of a 24 ns gain run: its highest and lowest window, when it stays within 0.1 % of its final value, and the gain in the CI window against the settled one | `make tail-step` |
 
 ![Floorplan of the drawn core around the coil terminals](doc/layout/floorplan.png)
 

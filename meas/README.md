@@ -33,11 +33,15 @@ An `sp` analysis names its results `S_i_j`, `Y_i_j` and `Z_i_j`, where
 | module | function | returns |
 | --- | --- | --- |
 | `ngspice` | `read_wrdata(path)` | dict of name to array; float for the scale and real vectors, complex for complex ones |
-| `tone` | `tone_phasor(t, v, f, grid_hz, periods, points_per_period=64)` | complex peak amplitude at f, phase of a cosine at t = 0 |
-| `tone` | `last_window(t, v, grid_hz, periods)` | (t, v) of the last whole-period window |
+| `tone` | `tone_phasor(t, v, f, grid_hz, periods, points_per_period=64, end=None)` | complex peak amplitude at f, phase of a cosine at t = 0, over the window before end if given |
+| `tone` | `last_window(t, v, grid_hz, periods, end=None)` | (t, v) of the last whole-period window, before end if given |
 | `gain` | `conversion_gain_db(vout_peak, vs_peak, r_source=100.0, r_load=50.0)` | float, dB |
 | `gain` | `supply_power_mw(t, i_supply, vdd, grid_hz, periods)` | float, mW |
 | `gain` | `image_rejection_db(wanted_if_peak, image_if_peak)` | float, dB, positive when the image converts less |
+| `settling` | `settling_time(t, x, t_step, band=0.02, final_span=10e-9)` | `Settling(time, final)`: the time after t_step from which x stays within band of its final value |
+| `settling` | `slowest(settlings)` | (name, `Settling`) of the slowest in a dict |
+| `settling` | `window_means(t, x, start, width)` | (starts, means) of x over consecutive whole windows from start |
+| `settling` | `extreme_windows(starts, means, final)` | (highest, lowest) as `Excursion(start, fraction)`, fraction = (mean - final) / final |
 | `bandwidth` | `centred_bandwidth(f, mag_db, f_centre=8e9, drop_db=1.0)` | `Band(bandwidth, lower_edge, upper_edge, width, peak_db)` |
 | `intercept` | `oip3_dbm(v_f1, v_f2, v_lower_im3, v_upper_im3, r_load=50.0)` | `Intercept(oip3_dbm, lower_dbm, upper_dbm)` |
 | `intercept` | `two_tone_oip3_dbm(t, v, f1, f2, grid_hz, periods, r_load=50.0)` | `Intercept` measured on a record |
