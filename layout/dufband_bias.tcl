@@ -24,6 +24,9 @@ set switch_tg  {20 0.13 1}     ;# one of three fingers of Mreference_switch_n or
 # The follower keeps 10 um fingers: in the kit's model an NMOS's off leakage
 # per um grows with its finger width, and 20 um fingers added 0.19 uA at ff 85 C.
 set follower   {160 0.13 16}   ;# Mfollower
+# Mfollower_on stacks on the follower's drain, so that in power-down the
+# follower leaks a few nA instead of 0.59 uA at ff 85 C.
+set follower_on {20 0.35 2}    ;# Mfollower_on
 # Every copy keeps the 10 um unit of Mreference, so each ratio stays a count of units.
 set copy_unit  {10 2 1}        ;# one finger of Mreference, Mcopy_mirror, Mcopy_buffer, Mcopy_loop, Mcopy_follower
 set off_p      {1 0.13 1}      ;# Mmirror_off Mloop_off
@@ -36,6 +39,9 @@ set mirror_ref {20 1 1}        ;# one finger of Mmirror_reference
 # The loop pair keeps its 20 um fingers: in 32 um fingers the kit's model
 # moved the copy, and with it the tail, by 2.5 % at tt.
 set loop_unit  {40 1 2}        ;# one eighth of Mloop_diode or Mloop_copy
+# Mloop_cascode sets no ratio. The kit's PMOS carries more per um in 10 um
+# fingers than in 20 um, so 10 um fingers give it the lowest Vsg.
+set loop_cascode {320 0.2 32}  ;# Mloop_cascode
 set npn_nx     1               ;# Qgm_replica1..4
 set rgm        {1 1.65}        ;# Rgm_filter w l
 set rtail      {2 2}           ;# Rtail_filter w l
@@ -48,8 +54,8 @@ set unit_gap   0.7         ;# keeps PMOS pSD 0.34 apart
 set tap_h      0.6
 set y_ptap     0.5                         ;# NMOS row tap, lower edge
 set y_nmos     [expr {$y_ptap + $tap_h + 0.45 + 20}]  ;# NMOS Activ top
-set tracks {ibuf vg_tail vg_loop vb_gm tail_sense vss loop_gate reference iref
-            mirror_gate bias_en bias_en_n vb_quad vdd gm_replica}
+set tracks {ibuf vg_tail vg_loop vb_gm tail_sense vss loop_gate loop_drain reference iref
+            mirror_gate bias_en bias_en_n vb_quad vdd follower_drain gm_replica}
 set track_pitch 1.0
 set track_y0   [expr {$y_nmos + 2.0}]
 set y_rowa     [expr {$track_y0 + [llength $tracks] * $track_pitch + 2.8}] ;# row A Activ bottom
@@ -160,7 +166,7 @@ group n 4.0 [list \
     [concat $off_n vss vg_loop bias_en_n] [concat $off_n vss vg_tail bias_en_n]] \
     {reference 0.5 vb_gm 0.5 vb_quad 0.5 tail_sense 0.5 vg_loop 0.5 vg_tail 0.5}
 group n 17.0 [lrepeat 3 [concat $switch_tg reference iref bias_en]] {iref 1.0 reference 2.4}
-group n 26.0 [list [concat $follower vg_loop vdd tail_sense]] {vg_loop 2.0 vdd 5.0}
+group n 26.0 [list [concat $follower vg_loop follower_drain tail_sense]] {vg_loop 2.0 follower_drain 5.0}
 group n 37.0 [concat [list $dummy_n] $copies [list $copy_follower $copy_follower] \
     [lreverse $copies] [list $dummy_n]] \
     {vg_loop 1.0 reference 2.2 mirror_gate 3.4 ibuf 4.6 loop_gate 5.8}
@@ -168,15 +174,19 @@ group a 82.0 [list [concat $off_p vdd mirror_gate bias_en] [concat $off_p vdd lo
     {mirror_gate 0.5 loop_gate 0.5}
 group a 10.0 [lrepeat 3 [concat $switch_tg iref reference bias_en_n]] {iref 1.0 reference 2.4}
 group a 20.0 [list [concat $quad_on vdd vb_quad bias_en_n]] {vb_quad 2.0}
+# Mfollower_on stands apart from Mquad_on, so that its riser clears the follower's
+group a 86.5 [list [concat $follower_on vdd follower_drain bias_en_n]] {follower_drain 2.0}
 set big [concat $mirror_big vdd gm_replica mirror_gate]
 set ref [concat $mirror_ref vdd mirror_gate mirror_gate]
 group a 37.0 [list $dummy_a $big $ref [concat $mirror_odd vdd gm_replica mirror_gate] $ref $big $dummy_a] \
     {gm_replica 2.0 mirror_gate 3.2}
 set loops {}
 for {set k 0} {$k < 8} {incr k} {
-    lappend loops [concat $loop_unit vdd loop_gate loop_gate] [concat $loop_unit vdd tail_sense loop_gate]
+    lappend loops [concat $loop_unit vdd loop_drain loop_gate] [concat $loop_unit vdd tail_sense loop_gate]
 }
-group b 6.0 [concat [list $dummy_a] $loops [list $dummy_a]] {loop_gate 2.0 tail_sense 3.2}
+group b 6.0 [concat [list $dummy_a] $loops [list $dummy_a]] {loop_drain 2.0 tail_sense 3.2}
+# Mloop_cascode holds the diode's drain, loop_drain, near the copy's
+group b 72.5 [list [concat $loop_cascode loop_gate loop_drain reference]] {loop_gate 2.0 loop_drain 3.2}
 
 # write each kit device into its own GDS
 set kit "$::env(KLAYOUT_PYTHON) ../../../layout/kit_pcell.py"

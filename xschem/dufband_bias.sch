@@ -203,7 +203,7 @@ N 1720 -550 1750 -550 {}
 N 1750 -550 1750 -580 {}
 N 1750 -580 1720 -580 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 2 1 {name=Mloop_diode l=1u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.68e-11 ad=6.08e-11 ps=0.0003667 pd=0.0003261}
-T {weak inversion, so that Mloop_copy stays saturated with 0.1 V at ss -40 C} 1700 -620 0 0 0.2 0.2 {}
+T {weak inversion; its drain on loop_drain, held near Mloop_copy's by Mloop_cascode} 1700 -620 0 0 0.2 0.2 {}
 N 1920 -580 1920 -700 {}
 N 1920 -550 1950 -550 {}
 N 1950 -550 1950 -580 {}
@@ -224,7 +224,22 @@ N 1860 -480 1920 -480 {}
 N 1920 -480 2040 -480 {}
 N 2040 -480 2040 -550 {}
 N 2040 -550 2080 -550 {}
-N 1920 -520 1920 -480 {}
+N 1920 -520 1980 -520 {}
+C {lab_pin.sym} 1980 -520 0 1 {name=l26 sig_type=std_logic lab=loop_drain}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 2 1 {name=Mloop_cascode l=0.2u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.38e-11 ad=6.08e-11 ps=0.00035276 pd=0.00033216}
+T {holds Mloop_diode's drain one PMOS Vsg above reference, near tail_sense, the drain of Mloop_copy,
+which one follower Vgs lifts above vg_loop: at ss -40 C the pair then copies at equal drain voltages.
+Its gate is outside the loop; on vg_loop it latched the loop at ss -40 C. 32 fingers of 10 um for a
+low Vsg (the kit's PMOS carries more per um in 10 um fingers than in 20 um); it sets no ratio.
+In power-down its gate oxide passes 42 nA at ff 85 C, which Mfollower_on more than saves.} 1290 -200 0 0 0.2 0.2 {}
+N 1720 -330 1720 -360 {}
+C {lab_pin.sym} 1720 -360 0 1 {name=l27 sig_type=std_logic lab=loop_drain}
+N 1720 -300 1750 -300 {}
+C {lab_pin.sym} 1750 -300 0 1 {name=l28 sig_type=std_logic lab=vdd}
+N 1680 -300 1650 -300 {}
+C {lab_pin.sym} 1650 -300 0 0 {name=l29 sig_type=std_logic lab=reference}
+N 1720 -270 1720 -240 {}
+C {lab_pin.sym} 1720 -240 0 1 {name=l30 sig_type=std_logic lab=loop_gate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=Mcopy_loop l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
 T {100 uA into the tail loop mirror} 1700 380 0 0 0.2 0.2 {}
 N 1920 330 1920 500 {}
@@ -257,7 +272,17 @@ C {lab_pin.sym} 2210 -150 0 0 {name=l20 sig_type=std_logic lab=bias_en_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=Mfollower l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661}
 T {drives the tail gates from tail_sense less one low Vgs; weak inversion at 100 uA} 2440 -390 0 0 0.2 0.2 {}
 N 2340 -300 2380 -300 {}
-N 2420 -330 2420 -700 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 2 1 {name=Mfollower_on l=0.35u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
+T {cuts the follower's off leakage when off, 0.59 uA at ff 85 C, to a few nA;
+under 50 mV across it at 100 uA} 2470 -640 0 0 0.2 0.2 {}
+N 2420 -580 2420 -700 {}
+N 2420 -550 2450 -550 {}
+N 2450 -550 2450 -580 {}
+N 2450 -580 2420 -580 {}
+N 2380 -550 2350 -550 {}
+C {lab_pin.sym} 2350 -550 0 0 {name=l31 sig_type=std_logic lab=bias_en_n}
+N 2420 -520 2420 -330 {}
+C {lab_wire.sym} 2420 -450 0 1 {name=l32 sig_type=std_logic lab=follower_drain}
 N 2420 -300 2450 -300 {}
 C {lab_pin.sym} 2450 -300 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 2120 -400 0 0 {name=l22 sig_type=std_logic lab=tail_sense}

@@ -26,8 +26,11 @@ Fix
    0.2 % by 9 ns, with the gain within 0.013 dB of its settled value by 5 ns.
    The tail settles about 1.8 % lower, because the follower's larger
    gate-to-source voltage raises the replica's collectors and lowers the
-   loop's PMOS source current. The gain bench now takes one 2 ns window after
-   3 ns, which ``doc/records/step_study.txt`` sets against a settled run.
+   loop's PMOS source current; ``Mloop_cascode`` now holds the loop diode's
+   drain near the copy's and more than restores it
+   (``doc/failures/tail_follows_lo.rst``). The gain bench now takes one
+   2 ns window after 3 ns, which ``doc/records/step_study.txt`` sets against
+   a settled run.
 
    These two runs used the extracted core with its parallel MOS fingers
    merged by hand into single instances (electrically the same), a 1 ps

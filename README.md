@@ -70,7 +70,7 @@ The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run
 | quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.159 V | ss_cold |
 | bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 34.2 ns | ss |
 
-The run was on commit 0a36670, on 2026-12-21, and took 3156 s (53 minutes) and 18,069 CPU-seconds on 8 cores, of which the whole-macro rows took 2040 s and their planted faults 765 s. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss, all five planted faults were caught, and all that failed stands in `signoff/pending`. The commits after it change only documents, records, a docstring, the pending list's reasons and the model bench's time-out (30 to 60 minutes). The section [Verification cost](#verification-cost) gives what the run cost and what changed since the landed commit, whose run failed on time-outs.
+The run was on commit 0a36670, on 2026-12-21, and took 3156 s (53 minutes) and 18,069 CPU-seconds on 8 cores, of which the whole-macro rows took 2040 s and their planted faults 765 s. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss, all five planted faults were caught, and all that failed stands in `signoff/pending`. The commits after it change only documents, records, a docstring, the pending list's reasons and the model bench's time-out (30 to 60 minutes), until the bias block gained the tail loop's cascode and the follower's power-down switch, whose figures (`doc/failures/tail_follows_lo.rst`) no whole run has given yet. The section [Verification cost](#verification-cost) gives what the run cost and what changed since the landed commit, whose run failed on time-outs.
 
 Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`. The quad's tail carries 4.27 mA at tt with the LO off and 4.20 mA with it on, and 3.81 and 3.73 mA at ss_cold, 12.7 % under its typical value, which stands in `signoff/pending` as an open review case; the tail loop's follower, now biased at 100 uA so that the loop settles after the LO starts, moved it from 11.6 %. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.4 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold). Stretch row oip3 is met at +2.83 dBm, its upper side, with +10.6 dBm from the lower; the landed commit's run, with the ringing tail loop and the trapezoidal rule at a fixed 0.5 ps, gave -2.4 and +0.2 dBm. The run now settles for 3 ns and takes its 10 ns window on gear at 2 pi f h = 0.13, within 0.02 dB of a reference at half the step (`doc/records/step_study.txt`); which of the two changes moved it was not run apart.
 
@@ -78,7 +78,7 @@ Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise
 
 The plot comes from `make gain-sweep` (extracted core, tt), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 14 serves 24.25 GHz and code 3 serves 29.5 GHz, and the high range runs on code 0, whose upper peak sits at 42 GHz. The datasheet's curves are in `doc/plots/`.
 
-These records come from make targets outside CI, each on the extracted core or on the model built from it. All but the last three were made before the tail loop's follower, the bias block's fingers, the trim's search and the gain bench's step and window changed, and were not run again, so their figures describe the earlier design:
+These records come from make targets outside CI, each on the extracted core or on the model built from it. All but the last four were made before the tail loop's follower, the bias block's fingers, the trim's search and the gain bench's step and window changed, and all but the last one before the tail loop's cascode and the follower's power-down switch were added; none was run again, so their figures describe the earlier design:
 
 | Record | What it shows | Source |
 |---|---|---|
