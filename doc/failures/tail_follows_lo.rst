@@ -155,11 +155,12 @@ Attempts
      times 40 mV, which moves the copy by 1 to 2 % of the 7.5 %, with off
      leakage in proportion to the width.
 
-   An AC run of the loop broken at ``vg_loop`` at the quad's pin, with the
-   LO off, gave a phase margin of 69 to 77 degrees at the four corners with
-   attempt 5, against 70 to 76 degrees before, with the crossover at 91 to
-   152 MHz. It ran outside signoff on the extracted quad and bias block;
-   row tail_loop_margin waits for its own bench.
+   The loop gain bench of row tail_loop_margin (``benches/tail_loop.sp`` as
+   committed in d25b198, broken at ``tail_sense``, LO off) gives with
+   attempt 5 a phase margin of 68.6, 69.7, 76.4 and 69.0 degrees at tt, ss,
+   ss_cold and ff, with the crossover at 116, 91, 121 and 153 MHz, against
+   69.4, 70.7, 75.9 and 70.3 degrees and 119, 93, 122 and 156 MHz before.
+   Attempt 4 was not run in it.
 
 Status
    Met on the gain bench at every corner, with the LO on and off, by
