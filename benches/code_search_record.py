@@ -1,10 +1,8 @@
 """Record the RF code search against a full sweep at the range edges."""
 
-import subprocess
-from datetime import date
 from pathlib import Path
 
-from report import printed
+from report import printed, run_source
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/code_search/spec/code_search"
@@ -24,12 +22,6 @@ for corner in CORNERS:
         print(f"code_search: {corner:7s} {rf_ghz:5.2f} GHz, search {search:2d}, sweep {sweep:2d}, "
               f"loss {loss:.3f} dB", flush=True)
 
-# Name the commit that the runs simulated
-commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                         text=True, check=True)
-source = commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
-
 # Write the record
 differ = [row for row in rows if row[2] != row[3]]
 lines = [
@@ -41,7 +33,7 @@ lines = [
     "neighbours, then an AC run of every code at the test frequency. The loss is the",
     "secondary swing of the sweep's best code over that of the search's code. The",
     "five drawn blocks are extracted; the IF buffer and the logic are schematics.",
-    f"Run on commit {source}, {date.today().isoformat()}.",
+    f"Run on commit {run_source()}.",
     "",
     "corner   RF (GHz)  search code  sweep code  loss (dB)",
     *[f"{c:7s}  {f:8.2f}  {s:11d}  {w:10d}  {loss:9.3f}" for c, f, s, w, loss in rows],

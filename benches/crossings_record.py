@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from report import run_figure
+from report import run_figure, run_source
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/crossings"
@@ -49,6 +49,7 @@ lines = [
     "Shortest bench of each block at the crossings of the specification's ranges, extracted core",
     "Written by benches/crossings_record.py from `make crossings`; do not edit by hand.",
     "The slow cold crossing at low supply is the locked ss_cold corner, run by CI.",
+    f"Run on commit {run_source()}.",
     "",
     "bench    figure   corner                     at             value     unit limit",
     *rows,

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from report import printed
+from report import printed, run_source
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/mismatch/spec/gain"
@@ -33,6 +33,7 @@ mean, sigma = table.mean(axis=0), table.std(axis=0, ddof=1)
 lines = [
     f"Mismatch at tt, 26 GHz, {SAMPLES} fixed-seed samples, extracted core",
     "Written by benches/mismatch_record.py from `make mismatch`; do not edit by hand.",
+    f"Run on commit {run_source()}.",
     "",
     "sample  tail off (mA)  tail on (mA)  iref (uA)  power (mW)  gain (dB)",
     *[f"{s[0]:6d}  {s[1]:13.3f}  {s[2]:12.3f}  {s[3]:9.2f}  {s[4]:10.2f}  {s[5]:9.3f}" for s in samples],

@@ -2,7 +2,9 @@
 
 import os
 import re
+import subprocess
 import sys
+from datetime import date
 from pathlib import Path
 
 import numpy as np
@@ -58,6 +60,20 @@ def printed(log, name):
     if value is None:
         sys.exit(f"no {name} printed in {log}, or the log ends in a Python error")
     return value
+
+
+def run_source():
+    """Return the commit that a record's runs simulated and the date, for its header.
+
+    The commit is HEAD, marked where the work tree had uncommitted changes to
+    tracked files when the record was written.
+    """
+    root = Path(__file__).resolve().parent.parent
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                            check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                             capture_output=True, text=True, check=True).stdout.strip()
+    return f"{commit}{' with uncommitted changes' if changed else ''}, {date.today().isoformat()}"
 
 
 def trim_report(rf_ghz=None):
