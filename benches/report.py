@@ -66,12 +66,14 @@ def run_source():
     """Return the commit that a record's runs simulated and the date, for its header.
 
     The commit is HEAD, marked where the work tree had uncommitted changes to
-    tracked files when the record was written.
+    tracked files outside doc/ when the record was written. Documents and
+    records are left out, because no run reads them.
     """
     root = Path(__file__).resolve().parent.parent
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
                             check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                             cwd=root,
                              capture_output=True, text=True, check=True).stdout.strip()
     return f"{commit}{' with uncommitted changes' if changed else ''}, {date.today().isoformat()}"
 
