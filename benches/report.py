@@ -73,8 +73,7 @@ def run_source():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
                             check=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
-                             cwd=root,
-                             capture_output=True, text=True, check=True).stdout.strip()
+                             cwd=root, capture_output=True, text=True, check=True).stdout.strip()
     return f"{commit}{' with uncommitted changes' if changed else ''}, {date.today().isoformat()}"
 
 
