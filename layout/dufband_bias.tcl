@@ -40,7 +40,8 @@ set mirror_ref {20 1 1}        ;# one finger of Mmirror_reference
 # moved the copy, and with it the tail, by 2.5 % at tt.
 set loop_unit  {40 1 2}        ;# one eighth of Mloop_diode or Mloop_copy
 # Mloop_cascode sets no ratio. The kit's PMOS carries more per um in 10 um
-# fingers than in 20 um, so 10 um fingers give it the lowest Vsg.
+# fingers than in 20 um, so 10 um fingers give it the lowest Vsg. The tail at
+# ss -40 C hangs on that Vsg: in 16 fingers of 20 um it rose 17 %.
 set loop_cascode {320 0.2 32}  ;# Mloop_cascode
 set npn_nx     1               ;# Qgm_replica1..4
 set rgm        {1 1.65}        ;# Rgm_filter w l

@@ -230,7 +230,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 2 1 {name=Mloop_cascode l=0.2u w=320u n
 T {holds Mloop_diode's drain one PMOS Vsg above reference, near tail_sense, the drain of Mloop_copy,
 which one follower Vgs lifts above vg_loop: at ss -40 C the pair then copies at equal drain voltages.
 Its gate is outside the loop; on vg_loop it latched the loop at ss -40 C. 32 fingers of 10 um for a
-low Vsg (the kit's PMOS carries more per um in 10 um fingers than in 20 um); it sets no ratio.
+low Vsg (the kit's PMOS carries more per um in 10 um fingers than in 20 um); it sets no ratio,
+but keep its fingers: in 16 of 20 um the tail rose 17 % at ss -40 C, in 8 of 40 um 2.6 times.
 In power-down its gate oxide passes 42 nA at ff 85 C, which Mfollower_on more than saves.} 1290 -200 0 0 0.2 0.2 {}
 N 1720 -330 1720 -360 {}
 C {lab_pin.sym} 1720 -360 0 1 {name=l27 sig_type=std_logic lab=loop_drain}
