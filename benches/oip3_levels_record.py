@@ -1,13 +1,11 @@
 """Record the output intercept at three tone levels and its floor."""
 
 import re
-import subprocess
 import sys
 import textwrap
-from datetime import date
 from pathlib import Path
 
-from report import printed
+from report import printed, run_source
 from step_study_decks import METHOD_LINE, STEP_LINE
 
 from meas.intercept import ToneLevels, floor_margin_db, level_slope
@@ -115,19 +113,12 @@ slopes = {name: [level_slope(inputs, [getattr(bins, name) for _, bins, _ in rows
              for i in range(len(rows) - 1)]
           for name in BINS}
 
-# Name the commit that the runs simulated
-commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                        text=True, check=True).stdout.strip()
-changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                         capture_output=True, text=True, check=True).stdout.strip()
-source = commit + (" with uncommitted changes in the work tree" if changed else "")
-
 # Write the record
 lines = [
     "Written by benches/oip3_levels_record.py from `make oip3-levels`; do not edit by hand.",
     "Output intercept at three tone levels and its floor, tt, 28 GHz, extracted core",
     "",
-    *wrap(f"Run on commit {source}, {date.today().isoformat()}. Every figure comes from the "
+    *wrap(f"Run on commit {run_source()}. Every figure comes from the "
            f"whole macro with {', '.join(extracted)} extracted (capacitance only) and "
            f"{' and '.join(schematic)} on the schematic, as signoff/dufband.toml sets them."),
     "",

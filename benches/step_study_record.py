@@ -10,13 +10,11 @@ sections from their runs, and keeps the other sections and their lines under
 
 import csv
 import re
-import subprocess
 import sys
 import textwrap
-from datetime import date
 from pathlib import Path
 
-from report import run_figure
+from report import run_figure, run_source
 from step_study_decks import VARIANTS, ci_setting
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -209,16 +207,11 @@ if alone:
         sections[bench] = [line for block in own for line in ["", *block.split("\n")]]
         outside[bench] = [line.strip() for line in after.splitlines()
                           if line.strip().startswith(f"{bench}_")]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout.strip()
     note = ["", *textwrap.wrap(
         f"The {' and '.join(chosen_benches)} "
         + ("sections were" if sum(len(POINTS[bench]) for bench in chosen_benches) > 1
            else "section was") + " last written alone "
-        f"(`python3 benches/step_study_record.py {' '.join(chosen_benches)}`) on commit {commit}"
-        + (" with uncommitted changes" if changed else "") + f", {date.today().isoformat()}. "
+        f"(`python3 benches/step_study_record.py {' '.join(chosen_benches)}`) on commit {run_source()}. "
         "The other sections stand as the whole study last wrote them; they were not run again.",
         width=76)]
 lines = [line for bench in POINTS for line in sections[bench]]

@@ -1,11 +1,9 @@
 """Record the tail loop broken at vg_loop and at tail_sense."""
 
-import subprocess
 import sys
-from datetime import date
 from pathlib import Path
 
-from report import run_figure
+from report import run_figure, run_source
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/tail_loop_crosscheck/spec/tail_loop"
@@ -55,11 +53,6 @@ for corner in CORNERS:
     else:
         comparisons.append(f"{corner:8s} {'-':>10s}  not compared: a break gave no figure")
 
-# Name the commit that the runs simulated
-commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True)
-source = commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else ", work tree clean")
-
 # Write the record
 lines = [
     "Written by benches/tail_loop_crosscheck_record.py from `make tail-loop-crosscheck`; do not edit by hand.",
@@ -74,7 +67,7 @@ lines = [
     "vg_loop leaves closed the positive path through vg_tail and the quad's base",
     "current, so its low-frequency gain differs, and where that path's own gain",
     "exceeds one the post script refuses the run.",
-    f"Run on commit {source}, {date.today().isoformat()}.",
+    f"Run on commit {run_source()}.",
     "",
     "corner   break       margin (deg) crossover (MHz) gain at 1 kHz (dB)",
     *rows,

@@ -8,12 +8,10 @@ and the gain in the CI window against the run's last window.
     python3 benches/tail_step_record.py [RUNS [RECORD]]
 """
 
-import subprocess
 import sys
-from datetime import date
 from pathlib import Path
 
-from report import printed
+from report import printed, run_source
 from step_study_decks import ci_setting, tail_step_variant
 
 from meas.gain import conversion_gain_db
@@ -118,14 +116,6 @@ def main():
         summaries.append(summary)
         print(f"tail step: {summary}", flush=True)
 
-    # Name the commit that the run simulated
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True, check=True)
-    source = commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip()
-                                      else ", with no uncommitted changes")
-
     # Write the record
     head = [
         "LO-on step of the quad's tail at 28 GHz, extracted core",
@@ -140,7 +130,7 @@ def main():
         f"(itail of gain.txt) is averaged over {WIDTH_NS:g} ns windows and set against its final",
         f"value, its mean over the last {FINAL_NS:g} ns. The gain is read as the bench reads it,",
         f"over the CI window ({settle:g} to {ci_end_ns:g} ns) and over the run's last window.",
-        f"Run on commit {source}, recorded {date.today().isoformat()}.",
+        f"Run on commit {run_source()}.",
     ]
     text = "\n".join(head + body + ["", "Summary"] + [f"  {line}" for line in summaries]) + "\n"
     record.parent.mkdir(parents=True, exist_ok=True)

@@ -213,12 +213,17 @@ What was not run
 
 - No periodic noise analysis: the noise figure is an estimate from ``.noise``
   at frozen LO phases, in the model only.
-- OIP3 is taken at tt and 28 GHz only, as the stretch row asks; it is
-  +2.83 dBm against the stretch goal of 0 dBm. No compression point was run.
+- OIP3 is taken at tt and 28 GHz only, as the stretch row asks, from two
+  tones at -30 dBm read 25 ns after the LO starts, when the bias loops have
+  settled. ``doc/records/oip3_levels.txt`` (``make oip3-levels``) gives both
+  sides at -36, -30 and -24 dBm a tone, with the products' slopes and the
+  floor with the tones off. No compression point was run.
 - The case of 3 dB more LO than the 0 dBm of the specification was not run.
 - The crossings beyond the locked corners (ff at 85 C and 1.08 V, and slow
   transistors against fast passives and the reverse) run outside CI in
-  ``make crossings``; ``doc/records/crossings.txt`` holds their last run.
-- The quad's tail current sits 12.7 % under its typical value at ss_cold with
-  the LO on, where the design review asks for 10 %; ``signoff/pending``
-  holds the case.
+  ``make crossings``; ``doc/records/crossings.txt`` holds their last run,
+  which names its commit.
+- The curves above, the image and spurs, and the model's sweep come from
+  runs made before the tail loop's cascode and the follower's power-down
+  switch were added to the bias block, which moved the quad's tail by up to
+  +1.5 % at tt and +11.6 % at ss_cold, and were not run again.

@@ -101,12 +101,13 @@ the plan for the tail loop and the IF buffer. A run named here is one bench of
      - The quad's bases are fed from switched vdd, the quad uses Nx=2 devices,
        and the tail's gate comes from a replica loop: one tail finger runs at
        the quad's own emitter voltage, set by a replica pair on the quad's
-       bases, and the bias forces 100 uA through it. The LO now moves the
-       tail by 0 to 2 %, but at ss_cold with the LO on the tail is still
-       11.6 % under its typical value after three attempts
-       (``doc/failures/tail_follows_lo.rst``).
+       bases, and the bias forces 100 uA through it. The LO moves the tail
+       by 0 to 2 %. A cascode now holds the loop diode's drain at its copy's,
+       which at ss_cold ran at its knee, so the tail stays within 4.2 % of
+       its typical value there with the LO on, and within 6.2 % at every
+       corner (``doc/failures/tail_follows_lo.rst``, attempt 5).
      - Bench ``gain`` prints the tail current with the LO off and on at every
-       corner; the case stands in ``signoff/pending`` as ``quad_tail_lo``.
+       corner.
    * - C2
      - Code 0 with the plan's peak ratio leaves the upper peak short of
        43.5 GHz, worse at high MIM values and after extraction.
@@ -152,7 +153,8 @@ the plan for the tail loop and the IF buffer. A run named here is one bench of
        replica is four separately drawn units. The sigma budget is in
        ``doc/failures/bias_mismatch_spread.rst``.
      - The tail current printed with each mismatch sample; ``make mismatch``
-       (``doc/records/mismatch_tt_26.txt``).
+       (``doc/records/mismatch_tt_26.txt``, 24 samples at tt on the loop's
+       cascode: sigma 1.6 %).
    * - D3
      - The coil models left common mode undefined, so the quad's 2LO common
        mode could swing its collectors into saturation.

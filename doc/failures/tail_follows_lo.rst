@@ -164,6 +164,23 @@ Attempts
 
 Status
    Met on the gain bench at every corner, with the LO on and off, by
-   attempt 5; the entry in ``signoff/pending`` stands until a whole CI run
-   gives the figures. The remaining spread is the copy at ff, which runs at
-   0.62 V against the diode's 0.42 V while the cascode is in triode.
+   attempt 5, and the case has left ``signoff/pending``. Under mismatch
+   (``make mismatch``, 24 samples at tt and 26 GHz, on the cascode) the
+   tail's sigma is 1.6 % with the LO off and on
+   (``doc/records/mismatch_tt_26.txt``). The remaining spread is the copy at
+   ff, which runs at 0.62 V against the diode's 0.42 V while the cascode is
+   in triode.
+
+Known margin
+   At ss_cold the pair copies at its knee, so the tail there hangs on the
+   cascode's gate-to-source voltage. With the LO off (bench ``tail_loop``'s
+   operating point, on the schematic bias block) the tail at ss_cold is
+   4.26 mA with the cascode's 32 fingers of 10 um, 5.06 mA with 16 fingers
+   of 20 um and 11.2 mA with 8 fingers of 40 um, where the diode's drain
+   comes too close to vdd. The layout script and the schematic say so
+   beside the device. The skewed MOS corners at the same supply and
+   temperature keep it: 4.38 mA with fast NMOS and slow PMOS, 4.24 mA with
+   slow NMOS and fast PMOS, and 4.24 mA at ss_cold with the fast passives
+   and HBTs (the extracted core, from a scratch configuration of those three
+   corners that is not committed), against 4.11, 4.02 and 3.80 mA before
+   the cascode.

@@ -78,21 +78,32 @@ Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise
 
 The plot comes from `make gain-sweep` (extracted core, tt), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 14 serves 24.25 GHz and code 3 serves 29.5 GHz, and the high range runs on code 0, whose upper peak sits at 42 GHz. The datasheet's curves are in `doc/plots/`.
 
-These records come from make targets outside CI, each on the extracted core or on the model built from it. All but the last four were made before the tail loop's follower, the bias block's fingers, the trim's search and the gain bench's step and window changed, and all but the last one before the tail loop's cascode and the follower's power-down switch were added; none was run again, so their figures describe the earlier design:
+These records come from make targets outside CI, each on the extracted core or on the model built from it. The first table's records were made on this design, with the tail loop's cascode and the follower's power-down switch, and each names the commit it ran on:
 
 | Record | What it shows | Source |
 |---|---|---|
-| `doc/records/mismatch_tt_26.txt` | 24 samples at tt and 26 GHz: the tail's sigma is 2.0 % with the LO off and 1.9 % with it on, and the least gain -1.47 dB | `make mismatch` |
+| `doc/records/tail_step.txt` | the quad tail's step when the LO starts, at ff and ss_cold and 28 GHz, in 1 ns windows of a 24 ns gain run: +15.0 % and +18.1 % in the first nanosecond, an undershoot of 1.11 % and 0.72 %, within 0.1 % of its final value from 7 and 9 ns, and the gain in the CI window within 0.018 dB of the settled gain | `make tail-step` |
+| `doc/records/tail_loop_crosscheck.txt` | the tail loop broken at `tail_sense`, as row tail_loop_margin is, and at `vg_loop`: the margins agree within 0.6 degrees at tt, ss_cold and ff; at ss the break at `vg_loop` gives no margin, because a positive path through `vg_tail` and the quad's base current stays closed there | `make tail-loop-crosscheck` |
+| `doc/records/mismatch_tt_26.txt` | 24 samples at tt and 26 GHz: the tail's sigma is 1.6 % with the LO off and on, and the least gain -1.75 dB | `make mismatch` |
 | `doc/records/crossings.txt` | pd, wake, s11, rollett and gain at 24.25, 26, 41 and 43.5 GHz at the three crossings beyond the locked corners (ff at 85 C and 1.08 V, slow transistors with fast passives, and the reverse): all 27 figures met | `make crossings` |
+| `doc/records/code_search.txt` | the trim's RF code search against a sweep of all sixteen codes at 24.25, 29.5, 37 and 43.5 GHz at every corner: the same code at all 16 points | `make code-search` |
+| `doc/records/oip3_levels.txt` | both sides of the intercept at -36, -30 and -24 dBm a tone, the slopes of the tones and the products, and the floor in the product bins with the tones off | `make oip3-levels` |
+
+The records below were made on earlier designs and were not run again, so their figures describe those designs. All but the last two predate the tail loop's 100 uA follower, the bias block's wider switches, the trim's search and the gain bench's step and window, and all of them predate the tail loop's cascode. The intercept's section of the step study was run again on this design.
+
+| Record | What it shows | Source |
+|---|---|---|
 | `doc/records/gain_sweep_tt.txt` | the plot above | `make gain-sweep` |
 | `doc/records/ifbw_lo_stepped.txt` | the IF bandwidth at tt from LO-stepped transients, 0.994 GHz, against 0.975 GHz from the IF injection of bench ifbw | `make ifbw-lo` |
 | `doc/records/image_tt.txt` | the image rejection at tt, with the RF tone moved 16 GHz down after the trim: 26.9 dB at 26 GHz and 8.1 dB at 41 GHz, where code 0's lower peak at 32.5 GHz lies 7.5 GHz above the image; the LO at `if_out` at -88.5 and -97.5 dBm, the 2LO at -50.6 and -54.6 dBm | `make image` |
 | `doc/records/datasheet_tt.txt` | the datasheet's runs at tt: the IF 1 dB bandwidth 0.975 GHz, the worst S11 -17.4 dB (low range) and -21.7 dB (high range), and the wake-up within 2 % after 29.9 ns | `make datasheet-runs` |
 | `doc/records/model_sweep_tt.txt` | the model's gain and NF for every code across both ranges at tt, and the model against `doc/records/gain_sweep_tt.txt`: 0.03 to 0.45 dB low across the low range, 0.6 to 1.6 dB low across the high range | `make model-sweep` |
-| `doc/records/step_study.txt` | the transient benches' step, method and length against settled runs at half the step: the gain bench's trapezoidal step at 2 pi f h = 0.13 after 3 ns holds at ss (28 and 43.5 GHz) and ss_cold (26 and 28 GHz), but for 0.051 dB at 43.5 GHz against the trapezoidal reference; gear at that step read the gain 0.25 dB low there | `make step-study` |
-| `doc/records/values_before_after.txt` | every figure of both configurations' values.csv from the landed commit's run and from this revision's, side by side | `make values-record` |
-| `doc/records/verification_cost.txt` | each bench's runs and CPU time in this revision's CI run | `benches/cost_record.py` |
-| `doc/records/tail_step.txt` | the quad tail's step when the LO starts, at ff and ss_cold and 28 GHz, in 1 ns windows of a 24 ns gain run: its highest and lowest window, when it stays within 0.1 % of its final value, and the gain in the CI window against the settled one | `make tail-step` |
+| `doc/records/step_study.txt` | the transient benches' step, method and length against settled runs at half the step: the gain bench's trapezoidal step at 2 pi f h = 0.13 after 3 ns holds at ss (28 and 43.5 GHz) and ss_cold (26 and 28 GHz), but for 0.051 dB at 43.5 GHz against the trapezoidal reference; gear at that step read the gain 0.25 dB low there. Its intercept section sets the oip3 bench's setting | `make tail-step` | Runs the gain bench until 24 ns at ff and ss_cold and 28 GHz, and records the tail's LO-on step in 1 ns windows in `doc/records/tail_step.txt` |
+| `make tail-loop-crosscheck` | Breaks the tail loop at `tail_sense` and at `vg_loop` at every corner and records both margins in `doc/records/tail_loop_crosscheck.txt`; it fails while a break gives no margin, as `vg_loop` does at ss |
+| `make code-search` | Runs the trim's RF code search and a sweep of all sixteen codes at the range edges at every corner, and records them in `doc/records/code_search.txt` |
+| `make oip3-levels` | Runs the intercept at tt and 28 GHz at three tone levels and with the tones off, and records both sides, the slopes and the floor in `doc/records/oip3_levels.txt` |
+| `make step-study` |
+| `doc/records/values_before_after.txt` | every figure of both configurations' values.csv from two earlier whole runs, side by side | `make values-record` |
 
 ![Floorplan of the drawn core around the coil terminals](doc/layout/floorplan.png)
 
