@@ -68,25 +68,24 @@ def test_two_pole_loop_through_driver_and_load():
     loop_gain = tian_loop_gain(*runs)
     # Tian's formula returns A Zl / (Zl + Zo)
     np.testing.assert_allclose(loop_gain, driver * load / (load + OUTPUT_OHMS), rtol=1e-9)
-    result = loop_margin(FREQUENCY, loop_gain)
-    crossover, margin = expected_two_pole()
-    print(f"two-pole loop: margin {result.phase_margin_deg:.3f} deg against {margin:.3f}, "
-          f"crossover {result.crossover_hz / 1e6:.2f} MHz against {crossover / 1e6:.2f}")
-    assert result.phase_margin_deg == pytest.approx(margin, abs=0.05)
-    assert result.crossover_hz == pytest.approx(crossover, rel=1e-3)
-    assert result.loop_gain_lf_db == pytest.approx(60.0, abs=0.01)
-    assert len(result.crossings) == 1
+    assert_two_pole("two-pole loop", loop_margin(FREQUENCY, loop_gain))
 
 
 def test_ngspice_two_pole_loop():
     frequency, loop_gain = read_tian_runs(CASES / "two_pole_series.txt", CASES / "two_pole_shunt.txt")
-    result = loop_margin(frequency, loop_gain)
+    assert_two_pole("ngspice two-pole loop", loop_margin(frequency, loop_gain))
+
+
+def assert_two_pole(label, result):
+    """Check a measured margin against the two-pole loop's known answer."""
     crossover, margin = expected_two_pole()
-    print(f"ngspice two-pole loop: margin {result.phase_margin_deg:.3f} deg, "
-          f"crossover {result.crossover_hz / 1e6:.2f} MHz, {result.loop_gain_lf_db:.3f} dB")
+    print(f"{label}: margin {result.phase_margin_deg:.3f} deg against {margin:.3f}, "
+          f"crossover {result.crossover_hz / 1e6:.2f} MHz against {crossover / 1e6:.2f}, "
+          f"{result.loop_gain_lf_db:.3f} dB")
     assert result.phase_margin_deg == pytest.approx(margin, abs=0.05)
     assert result.crossover_hz == pytest.approx(crossover, rel=1e-3)
     assert result.loop_gain_lf_db == pytest.approx(60.0, abs=0.01)
+    assert len(result.crossings) == 1
 
 
 def test_loop_that_never_crosses_fails():
