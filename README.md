@@ -34,27 +34,28 @@ The figures come from one whole run of `.ci/run` in a clean clone (the run that 
 
 | Row | Limit | Result (worst corner) | Where | Source |
 |---|---|---|---|---|
-| convert_tt: gain at 28 GHz, tt | at least -6 dB | +0.70 dB | tt | extracted core |
-| convert: gain at 28 GHz | at least -6 dB | -1.89 dB | ss | extracted core |
-| gain_26: gain at 26 GHz | at least -6 dB | -3.16 dB | ss | extracted core |
-| gain_41: gain at 41 GHz | at least -6 dB | -2.15 dB | ss | extracted core |
-| gain_26_mismatch: 8 samples | at least -6 dB | -0.87 dB | tt, sample 2 | extracted core |
-| gain_41_mismatch: 8 samples | at least -6 dB | +0.01 dB | tt, sample 2 | extracted core |
+| convert_tt: gain at 28 GHz, tt | at least -6 dB | +0.71 dB | tt | extracted core |
+| convert: gain at 28 GHz | at least -6 dB | -1.86 dB | ss | extracted core |
+| gain_26: gain at 26 GHz | at least -6 dB | -3.11 dB | ss | extracted core |
+| gain_41: gain at 41 GHz | at least -6 dB | -2.07 dB | ss | extracted core |
+| gain_26_mismatch: 8 samples | at least -6 dB | -0.78 dB | tt, sample 8 | extracted core |
+| gain_41_mismatch: 8 samples | at least -6 dB | +0.08 dB | tt, sample 6 | extracted core |
 | if_bw: IF 1 dB bandwidth, RF at 26 GHz | at least 0.8 GHz | 0.89 GHz | ss_cold | extracted core |
 | s11: worst across the selected range | at most -7 dB | -12.6 dB | ff, low range | extracted core |
-| nf_28: SSB noise figure at 28 GHz, an estimate from `.noise` | at most 16 dB | 18.2 dB, **missed** (15.7 at tt, 15.4 at ss_cold, 13.2 at ff) | ss | model |
-| wake: enable to every bias current within 2 % | at most 150 ns | 33.7 ns | ss | extracted core |
-| power_down: supply current, en low | at most 2 uA | 1.74 uA | ff, 85 C | extracted core |
-| power: supply power, LO excluded | at most 28 mW | 19.4 mW | tt | extracted core |
+| nf_28: SSB noise figure at 28 GHz, an estimate from `.noise` | at most 16 dB | 18.2 dB, **missed** (15.8 at tt, 15.5 at ss_cold, 13.3 at ff) | ss | model |
+| wake: enable to every bias current within 2 % | at most 150 ns | 37.7 ns | ss | extracted core |
+| power_down: supply current, en low | at most 2 uA | 1.20 uA | ff, 85 C | extracted core |
+| power: supply power, LO excluded | at most 28 mW | 19.5 mW | tt | extracted core |
 | gm_stability: least Rollett K, 1 to 60 GHz | at least 1 | 1.41 | ff | extracted Gm stage |
+| tail_loop_margin: phase margin of the tail's replica loop, LO off | at least 45 deg | 68.6 deg | tt | extracted core |
 | model_agree: model against transistors, gain at 28 GHz | at most 1 dB | 0.24 dB | ff | model and extracted core |
 | ctrl_bench: failed checks of the logic's bench around the model | 0 | 0 | one run | logic, Verilator |
 | ctrl_reset: unknown outputs after reset | 0 | 0 | one run | RTL and gate netlist, Icarus |
 | ctrl_slack_slow: worst slack, slow corner, 5 % derate | at least 0 ns | 1.20 ns | slow Liberty | logic, OpenROAD flow |
 | ctrl_slack_fast: worst slack, fast corner, 5 % derate | at least 0 ns | 0.52 ns | fast Liberty | logic, OpenROAD flow |
 | ctrl_routed: violations after detailed routing | 0 | 0 | one run | logic, OpenROAD flow |
-| oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | +2.83 dBm | tt | extracted core |
-| gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -4.11 dB | ss, 85 C | extracted core |
+| oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | +2.73 dBm | tt | extracted core |
+| gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -4.01 dB | ss, 85 C | extracted core |
 
 The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run, on each block's extracted netlist at the same four corners. Every block has zero DRC errors and an LVS match. The RF bank's rows are the architecture's figures; the IF bank's rows hold the drawn IF array at the tuning range and loss with which the whole macro meets if_bw, because the architecture asks the IF array only to centre the IF on 8 GHz.
 
@@ -67,12 +68,16 @@ The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run
 | if_bank_ratio_pri: IF primary bank, code 15 over code 0 at 8 GHz | at least 4 | 4.50 | ff |
 | if_bank_ratio_sec: IF secondary bank, code 15 over code 0 at 8 GHz | at least 1.4 | 1.617 | ff |
 | if_bank_q: least Q of the IF banks with the secondary's damping, 8 GHz | at least 6 | 6.15 | ss |
-| quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.159 V | ss_cold |
-| bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 34.2 ns | ss |
+| quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.158 V | ss_cold |
+| bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 38.1 ns | ss |
 
-The run was on commit 0a36670, on 2026-12-21, and took 3156 s (53 minutes) and 18,069 CPU-seconds on 8 cores, of which the whole-macro rows took 2040 s and their planted faults 765 s. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss, all five planted faults were caught, and all that failed stands in `signoff/pending`. The commits after it change only documents, records, a docstring, the pending list's reasons and the model bench's time-out (30 to 60 minutes), until the bias block gained the tail loop's cascode and the follower's power-down switch, whose figures (`doc/failures/tail_follows_lo.rst`) no whole run has given yet. The section [Verification cost](#verification-cost) gives what the run cost and what changed since the landed commit, whose run failed on time-outs.
+The run was on commit 98402d6, on 2026-12-21, on this 8-core machine with nothing else running, and took 28 min 21 s and 9,356 CPU-seconds, of which the whole-macro rows took 1256 s and their planted faults 291 s. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss, all five planted faults were caught, and all that failed stands in `signoff/pending`. The commits after it change only documents, records and the pending list's reasons. The section [Verification cost](#verification-cost) gives what the run cost.
 
-Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`. The quad's tail carries 4.27 mA at tt with the LO off and 4.20 mA with it on, and 3.81 and 3.73 mA at ss_cold, 12.7 % under its typical value, which stands in `signoff/pending` as an open review case; the tail loop's follower, now biased at 100 uA so that the loop settles after the LO starts, moved it from 11.6 %. The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.4 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold). Stretch row oip3 is met at +2.83 dBm, its upper side, with +10.6 dBm from the lower; the landed commit's run, with the ringing tail loop and the trapezoidal rule at a fixed 0.5 ps, gave -2.4 and +0.2 dBm. The run now settles for 3 ns and takes its 10 ns window on gear at 2 pi f h = 0.13, within 0.02 dB of a reference at half the step (`doc/records/step_study.txt`); which of the two changes moved it was not run apart.
+Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`.
+
+The quad's tail carries 4.34 mA at tt with the LO off and 4.27 mA with it on (28 GHz), and at worst 4.16 mA at ss_cold (41 GHz, 4.2 % under its typical value) and 4.61 mA at ff (6.2 % over), within the 10 % that the design review asks. A cascode in the bias block now holds the tail loop's PMOS diode at its copy's drain voltage, which at ss_cold sat at the copy's knee and left the tail 12.7 % low; a switch in the loop follower's drain pays for the cascode's gate leakage in power-down, and power-down fell from 1.74 to 1.20 uA (`doc/failures/tail_follows_lo.rst`). The loop keeps 68.6 to 76.4 degrees of phase margin, broken at `tail_sense`, where both of its feedback paths open (`benches/tail_loop.sp`). The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.3 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold).
+
+Stretch row oip3 is met at +2.73 dBm, its upper side, with +3.07 dBm from the lower. The bench reads its 10 ns window 25 ns after the LO starts, with the trapezoidal rule at 2 pi f h = 0.13, within 0.01 dB of a run at half the step on both sides and within 0.05 dB of one read after 35 ns (`doc/records/step_study.txt`); read after 3 ns, the earlier setting put the lower side 10 dB high.
 
 ![Conversion gain across both ranges at tt](doc/gain_tt.png)
 
@@ -87,7 +92,7 @@ These records come from make targets outside CI, each on the extracted core or o
 | `doc/records/mismatch_tt_26.txt` | 24 samples at tt and 26 GHz: the tail's sigma is 1.6 % with the LO off and on, and the least gain -1.75 dB | `make mismatch` |
 | `doc/records/crossings.txt` | pd, wake, s11, rollett and gain at 24.25, 26, 41 and 43.5 GHz at the three crossings beyond the locked corners (ff at 85 C and 1.08 V, slow transistors with fast passives, and the reverse): all 27 figures met | `make crossings` |
 | `doc/records/code_search.txt` | the trim's RF code search against a sweep of all sixteen codes at 24.25, 29.5, 37 and 43.5 GHz at every corner: the same code at all 16 points | `make code-search` |
-| `doc/records/oip3_levels.txt` | both sides of the intercept at -36, -30 and -24 dBm a tone, the slopes of the tones and the products, and the floor in the product bins with the tones off | `make oip3-levels` |
+| `doc/records/oip3_levels.txt` | both sides of the intercept at -36, -30 and -24 dBm a tone: +3.07 and +2.73 dBm at -30 dBm, rising to +3.68 and +3.38 dBm at -24 dBm as the products fall from 3.0 to 2.8 dB per dB; the floor with the tones off sits at least 77 dB under the products | `make oip3-levels` |
 
 The records below were made on earlier designs and were not run again, so their figures describe those designs. All but the last two predate the tail loop's 100 uA follower, the bias block's wider switches, the trim's search and the gain bench's step and window, and all of them predate the tail loop's cascode. The intercept's section of the step study was run again on this design.
 
@@ -98,11 +103,7 @@ The records below were made on earlier designs and were not run again, so their 
 | `doc/records/image_tt.txt` | the image rejection at tt, with the RF tone moved 16 GHz down after the trim: 26.9 dB at 26 GHz and 8.1 dB at 41 GHz, where code 0's lower peak at 32.5 GHz lies 7.5 GHz above the image; the LO at `if_out` at -88.5 and -97.5 dBm, the 2LO at -50.6 and -54.6 dBm | `make image` |
 | `doc/records/datasheet_tt.txt` | the datasheet's runs at tt: the IF 1 dB bandwidth 0.975 GHz, the worst S11 -17.4 dB (low range) and -21.7 dB (high range), and the wake-up within 2 % after 29.9 ns | `make datasheet-runs` |
 | `doc/records/model_sweep_tt.txt` | the model's gain and NF for every code across both ranges at tt, and the model against `doc/records/gain_sweep_tt.txt`: 0.03 to 0.45 dB low across the low range, 0.6 to 1.6 dB low across the high range | `make model-sweep` |
-| `doc/records/step_study.txt` | the transient benches' step, method and length against settled runs at half the step: the gain bench's trapezoidal step at 2 pi f h = 0.13 after 3 ns holds at ss (28 and 43.5 GHz) and ss_cold (26 and 28 GHz), but for 0.051 dB at 43.5 GHz against the trapezoidal reference; gear at that step read the gain 0.25 dB low there. Its intercept section sets the oip3 bench's setting | `make tail-step` | Runs the gain bench until 24 ns at ff and ss_cold and 28 GHz, and records the tail's LO-on step in 1 ns windows in `doc/records/tail_step.txt` |
-| `make tail-loop-crosscheck` | Breaks the tail loop at `tail_sense` and at `vg_loop` at every corner and records both margins in `doc/records/tail_loop_crosscheck.txt`; it fails while a break gives no margin, as `vg_loop` does at ss |
-| `make code-search` | Runs the trim's RF code search and a sweep of all sixteen codes at the range edges at every corner, and records them in `doc/records/code_search.txt` |
-| `make oip3-levels` | Runs the intercept at tt and 28 GHz at three tone levels and with the tones off, and records both sides, the slopes and the floor in `doc/records/oip3_levels.txt` |
-| `make step-study` |
+| `doc/records/step_study.txt` | the transient benches' step, method and length against settled runs at half the step: the gain bench's trapezoidal step at 2 pi f h = 0.13 after 3 ns holds at ss (28 and 43.5 GHz) and ss_cold (26 and 28 GHz), but for 0.051 dB at 43.5 GHz against the trapezoidal reference; gear at that step read the gain 0.25 dB low there. Its intercept section sets the oip3 bench's setting | `make step-study` |
 | `doc/records/values_before_after.txt` | every figure of both configurations' values.csv from two earlier whole runs, side by side | `make values-record` |
 
 ![Floorplan of the drawn core around the coil terminals](doc/layout/floorplan.png)
@@ -111,26 +112,29 @@ The floorplan places the five blocks around the coil terminals; the route estima
 
 ## Verification cost
 
-One whole `.ci/run` in a clean clone of commit 0a36670, with an empty HOME and `CI=true`, on this 8-core machine on 2026-12-21, took 52 min 36 s of wall time and 18,069 CPU-seconds (user plus system, from `/usr/bin/time -v`). The verification budget is 10,000 CPU-seconds and 25 minutes on 8 cores, so that a 2-core machine finishes within 100 minutes. That budget is **missed**: the run took 18,069 CPU-seconds and 53 minutes, and it stands in `signoff/pending`. The same run of the landed commit ff59109 took 27,781 CPU-seconds and 1 h 46 min, beside other simulations (load average 10 to 30), and failed: signoff's `minutes` ran out on one mismatch sample and two wake runs, and the model bench's own 10-minute limit on its noise runs at every corner.
+One whole `.ci/run` in a clean clone of commit 98402d6, with an empty HOME and `CI=true`, on this 8-core machine on 2026-12-21 with nothing else running, took 28 min 21 s of wall time and 9,356 CPU-seconds (user plus system, from `/usr/bin/time -v`). `make sim`, run on the same machine right after it, took 73 CPU-seconds and 1 min 13 s. A CPU-second differs between machines and with load, so compare these two figures with each other: under other simulations a gain run here took about twice its idle CPU time. The verification budget is 10,000 CPU-seconds and 25 minutes on 8 cores, so that a 2-core machine finishes within 100 minutes. The CPU time is within it, the wall time on 8 cores is not, and no run under `taskset -c 0,1` has been made here, so the budget stands in `signoff/pending`.
 
 `doc/records/verification_cost.txt` gives each bench's runs and CPU time in that run, from `benches/cost_sample.py`, which reads every ngspice process's CPU time once a second, and `benches/cost_record.py`:
 
 | Bench | Runs | Slowest run (CPU-s) | At | Total (CPU-s) | Share |
 |---|---|---|---|---|---|
-| gain | 29 | 320 | ss_cold, 41 GHz | 7,267 | 40.2 % |
-| model | 4 | 1,201 | ss | 3,987 | 22.1 % |
-| model, under the planted fault ifbuf_stopper_swapped | 4 | 1,074 | ss | 3,533 | 19.6 % |
-| quad_vcb (drawn core) | 4 | 183 | ff | 684 | 3.8 % |
-| oip3 | 1 | 487 | tt, 28 GHz | 487 | 2.7 % |
-| s11 | 8 | 62 | ff, high range | 360 | 2.0 % |
-| wake | 4 | 107 | ff | 358 | 2.0 % |
-| pd, and pd under the planted fault ifbuf_enable_polarity | 2 | 107 | ff, 85 C | 208 | 1.2 % |
-| ifbw | 4 | 51 | ff | 180 | 1.0 % |
-| bias_wake (drawn core) | 4 | 42 | ss_cold | 166 | 0.9 % |
-| rollett, gm_rollett, rfarray_bank, ifarray_bank | 15 | 3 | | 25 | 0.1 % |
-| builds, DRC, LVS, extraction, logic, the model's Verilator builds and tests | | | | 813 | 4.5 % |
+| gain | 29 | 173 | tt, 41 GHz, sample 2 | 3,906 | 41.8 % |
+| model | 4 | 605 | ss | 2,051 | 21.9 % |
+| model, under the planted fault ifbuf_stopper_swapped | 4 | 409 | ss | 1,461 | 15.6 % |
+| oip3 | 1 | 485 | tt, 28 GHz | 485 | 5.2 % |
+| s11 | 8 | 43 | ss, high range | 266 | 2.8 % |
+| quad_vcb (drawn core) | 4 | 67 | ff | 247 | 2.6 % |
+| wake | 4 | 57 | ff | 208 | 2.2 % |
+| ifbw | 4 | 42 | ss | 117 | 1.2 % |
+| pd, and pd under the planted fault ifbuf_enable_polarity | 2 | 57 | ff, 85 C | 107 | 1.1 % |
+| bias_wake (drawn core) | 4 | 18 | ff | 69 | 0.7 % |
+| tail_loop | 4 | 4 | ss_cold | 12 | 0.1 % |
+| rollett, gm_rollett, rfarray_bank, ifarray_bank | 14 | 2 | | 10 | 0.1 % |
+| builds, DRC, LVS, extraction, logic, the model's Verilator builds and tests | | | | 415 | 4.4 % |
 
-These changes brought a gain run at tt and 28 GHz from 420 to about 200 CPU-seconds:
+Since the review's run of commit c8a34ae (9,671 CPU-seconds and 27.5 minutes on an idle machine, 75.4 minutes under `taskset -c 0,1`), the intercept reads 22 ns more of transient (its run took 222 CPU-seconds with the old setting and 483 with the new one in the same batch of the study), the loop's cascode and the follower's switch add 34 extracted MOS to the bias block, which made a gain run at tt and 28 GHz about 7 % slower (124 against 134 CPU-seconds, side by side on a loaded machine), and the tail loop's bench adds 12 CPU-seconds. The two machines' CPU-seconds are not comparable without a `make sim` figure from the review's machine beside them.
+
+The landing before this one brought a gain run at tt and 28 GHz from 420 to about 200 CPU-seconds, on a shared machine, with these changes:
 
 | Change | What it saves | Where it is checked |
 |---|---|---|
@@ -141,9 +145,9 @@ These changes brought a gain run at tt and 28 GHz from 420 to about 200 CPU-seco
 | The model bench runs only what the model reads: half of the frozen phases (the other half mirror them), the IF chain's phases on the quad and IF chain alone, the 41 GHz noise run on the front end alone | 802 to 600 CPU-seconds of block runs at tt | `benches/model/README.md`; nf_28 and model_agree |
 | Every deck sets its method in its netlist, and the wake bench steps at 0.2 ns | half the wake run | the step study |
 
-No row, corner, mismatch sample or planted fault was dropped, and no limit was touched. `doc/records/values_before_after.txt` (`make values-record`) sets every figure of both configurations' values.csv from the two runs side by side. It marks 30 figures. The 8 samples of gain_26_mismatch moved by up to 0.66 dB each, because the redrawn bias block changed the extracted device list onto which the fixed seeds draw their mismatch, so they are new draws; the worst moved from -0.85 to -0.87 dB. oip3 moved by +5.2 dBm (above), and power_down by -2.0 %, from the redrawn switches. The other 20 are figures that the landed commit's run never gave, because they timed out (gain_41_mismatch, wake, nf_28 and model_agree). Every other figure moved within its tolerance.
+No row, corner, mismatch sample or planted fault was dropped, and no limit was touched. `doc/records/values_before_after.txt` (`make values-record`) sets every figure of both configurations' values.csv from that landing's two runs (commits ff59109 and 0a36670) side by side. It marks 30 figures. The 8 samples of gain_26_mismatch moved by up to 0.66 dB each, because the redrawn bias block changed the extracted device list onto which the fixed seeds draw their mismatch, so they are new draws; the worst moved from -0.85 to -0.87 dB. oip3 moved by +5.2 dBm (above), and power_down by -2.0 %, from the redrawn switches. The other 20 are figures that the landed commit's run never gave, because they timed out (gain_41_mismatch, wake, nf_28 and model_agree). Every other figure moved within its tolerance.
 
-The run under `taskset -c 0,1` was not made. At 18,069 CPU-seconds it needs at least 150 minutes on two cores, past the 100 of the budget and the 120 of CI's cap, so on a 2-core machine CI would not land. The model bench (42 %) and the gain bench's 29 transients (40 %) hold most of the cost. Each bench's `minutes` is at least three times its slowest run's CPU time in this run, which is about what that run takes sharing two cores with another: gain 20 (320 s), model 60 (1,201 s), oip3 40 (487 s), wake 15 (107 s), pd, s11, ifbw and rollett 10. Those figures are estimates from this 8-core run and were not measured on two cores.
+Each bench's `minutes` is at least three times its slowest run's CPU time in the run above: gain 20 (173 s), model 60 (605 s), oip3 55 (485 s), wake 15 (57 s), and pd, s11, ifbw, rollett and tail_loop 10. No bench was timed on two cores.
 
 ## The model and the logic
 
@@ -287,22 +291,22 @@ If the operating point does not converge at a corner, start the bias block's ref
 
 ## Building and testing
 
-Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-21, on commit 0a36670, with the netlists, logic and layouts already built, `make sim` took 5 min 24 s of wall time and 237 s of CPU time, on an 8-core machine that a CI run loaded beside it (it took 7 min 21 s of CPU before the gain bench's step, window and trim search were changed). It printed:
+Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-21, on commit 98402d6, with the netlists, logic and layouts already built, `make sim` took 1 min 13 s of wall time and 73 s of CPU time on an 8-core machine with nothing else running. It printed:
 
 ```
 sim_summary: reading build/sim
 Conversion at 28 GHz, tt, 1.2 V, 27 C
-  conversion gain            +0.70 dB
-  supply power, LO excluded  19.41 mW
+  conversion gain            +0.71 dB
+  supply power, LO excluded  19.48 mW
   trim codes                 rf_code 5, if_code 9
-  quad tail current          4.27 mA with the LO off, 4.20 mA with it on
+  quad tail current          4.34 mA with the LO off, 4.27 mA with it on
 Netlists
   extracted layout (Magic):  dufband_bias, dufband_gm, dufband_rfarray, dufband_quad, dufband_ifarray
   schematic:                 dufband_ctrl, dufband_ifbuf
 Run folder build/sim/spec/gain/tt_rf_ghz_28.0
 ```
 
-Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the gain bench serves, each at the one point that ran, so rows gain_26 and gain_41 show the gain at 28 GHz there. Only `make test` judges each row at its own frequency and corners. `make test` runs the whole sign-off, which took 53 minutes on 8 cores in the CI run above; it uses the Python packages that `make sim` installed.
+Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the gain bench serves, each at the one point that ran, so rows gain_26 and gain_41 show the gain at 28 GHz there. Only `make test` judges each row at its own frequency and corners. `make test` runs the whole sign-off, which took 28 minutes on 8 cores in the CI run above; it uses the Python packages that `make sim` installed.
 
 | Command | What it does |
 |---|---|
@@ -319,6 +323,10 @@ Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the
 | `make datasheet-plots` | Plots the datasheet's figures into `doc/plots/` from `build/datasheet/` and from the model's sweep `build/model_sweep/sweep.csv` |
 | `make model-sweep` | Runs the model's block runs at tt, rewrites `model/dufband_parameters_tt.svh`, sweeps the model over every code in both ranges into `build/model_sweep/sweep.csv` and records it in `doc/records/model_sweep_tt.txt` |
 | `make image` | Converts the RF tone and its image 16 GHz below at 26 and 41 GHz at tt from `benches/image.toml`, and records the rejection and the LO leakage in `doc/records/image_tt.txt` |
+| `make tail-step` | Runs the gain bench until 24 ns at ff and ss_cold and 28 GHz, and records the tail's LO-on step in 1 ns windows in `doc/records/tail_step.txt` |
+| `make tail-loop-crosscheck` | Breaks the tail loop at `tail_sense` and at `vg_loop` at every corner and records both margins in `doc/records/tail_loop_crosscheck.txt`; it fails while a break gives no margin, as `vg_loop` does at ss |
+| `make code-search` | Runs the trim's RF code search and a sweep of all sixteen codes at the range edges at every corner, and records them in `doc/records/code_search.txt` |
+| `make oip3-levels` | Runs the intercept at tt and 28 GHz at three tone levels and with the tones off, and records both sides, the slopes and the floor in `doc/records/oip3_levels.txt` |
 | `make step-study` | Runs the transient benches' step, method and length variants against settled references at ss, ss_cold and tt from `benches/step_study.toml`, and records them in `doc/records/step_study.txt` (about 45 minutes on 8 cores) |
 | `make values-record` | Sets the figures of two whole runs, copied into `doc/records/values/`, side by side in `doc/records/values_before_after.txt` |
 | `make ctrl-tb` | Runs the logic's Verilator bench around the model and prints `failures = N` |
