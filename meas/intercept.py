@@ -50,6 +50,29 @@ def power_dbm(v_peak, r_load=50.0):
     return float(10.0 * np.log10(v_peak**2 / (2.0 * r_load) / 1e-3))
 
 
+def tone_levels_dbm(v_f1, v_f2, v_lower_im3, v_upper_im3, r_load=50.0):
+    """Return the ToneLevels of two tones and their third-order products.
+
+    All are peak voltages across r_load, real or complex, at f1 < f2,
+    2 f1 - f2 and 2 f2 - f1. Raises MeasurementError on a zero or negative
+    amplitude, naming the bin.
+    """
+    amplitudes = {
+        "tone f1": v_f1,
+        "tone f2": v_f2,
+        "lower product": v_lower_im3,
+        "upper product": v_upper_im3,
+    }
+    # Convert each amplitude to dBm
+    levels = []
+    for name, value in amplitudes.items():
+        try:
+            levels.append(power_dbm(value, r_load))
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {error}") from error
+    return ToneLevels(*levels)
+
+
 def oip3_dbm(v_f1, v_f2, v_lower_im3, v_upper_im3, r_load=50.0):
     """Return the Intercept from two tones and their third-order products.
 
@@ -59,23 +82,11 @@ def oip3_dbm(v_f1, v_f2, v_lower_im3, v_upper_im3, r_load=50.0):
     OIP3 = P_tone + (P_tone - P_product) / 2. The result is the lower of
     the two sides. Raises MeasurementError on a zero or negative amplitude.
     """
-    amplitudes = {
-        "tone f1": v_f1,
-        "tone f2": v_f2,
-        "lower product": v_lower_im3,
-        "upper product": v_upper_im3,
-    }
-    # Convert each amplitude to dBm
-    powers = {}
-    for name, value in amplitudes.items():
-        try:
-            powers[name] = power_dbm(value, r_load)
-        except MeasurementError as error:
-            raise MeasurementError(f"{name}: {error}") from error
+    levels = tone_levels_dbm(v_f1, v_f2, v_lower_im3, v_upper_im3, r_load)
 
     # Extrapolate each side
-    lower = powers["tone f1"] + (powers["tone f1"] - powers["lower product"]) / 2.0
-    upper = powers["tone f2"] + (powers["tone f2"] - powers["upper product"]) / 2.0
+    lower = levels.tone_lower_dbm + (levels.tone_lower_dbm - levels.product_lower_dbm) / 2.0
+    upper = levels.tone_upper_dbm + (levels.tone_upper_dbm - levels.product_upper_dbm) / 2.0
     return Intercept(min(lower, upper), lower, upper)
 
 
@@ -122,15 +133,7 @@ def two_tone_levels_dbm(t, v, f1, f2, grid_hz, periods, r_load=50.0):
     same call reads the floor in their bins. Raises MeasurementError where a
     bin holds exactly nothing.
     """
-    phasors = two_tone_phasors(t, v, f1, f2, grid_hz, periods)
-    names = ("tone f1", "tone f2", "lower product", "upper product")
-    levels = []
-    for name, phasor in zip(names, phasors):
-        try:
-            levels.append(power_dbm(phasor, r_load))
-        except MeasurementError as error:
-            raise MeasurementError(f"{name}: {error}") from error
-    return ToneLevels(*levels)
+    return tone_levels_dbm(*two_tone_phasors(t, v, f1, f2, grid_hz, periods), r_load=r_load)
 
 
 def level_slope(input_dbm, output_dbm):

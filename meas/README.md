@@ -43,6 +43,7 @@ An `sp` analysis names its results `S_i_j`, `Y_i_j` and `Z_i_j`, where
 | `settling` | `window_means(t, x, start, width)` | (starts, means) of x over consecutive whole windows from start |
 | `settling` | `extreme_windows(starts, means, final)` | (highest, lowest) as `Excursion(start, fraction)`, fraction = (mean - final) / final |
 | `bandwidth` | `centred_bandwidth(f, mag_db, f_centre=8e9, drop_db=1.0)` | `Band(bandwidth, lower_edge, upper_edge, width, peak_db)` |
+| `intercept` | `tone_levels_dbm(v_f1, v_f2, v_lower_im3, v_upper_im3, r_load=50.0)` | `ToneLevels` of the four bins' peak voltages |
 | `intercept` | `oip3_dbm(v_f1, v_f2, v_lower_im3, v_upper_im3, r_load=50.0)` | `Intercept(oip3_dbm, lower_dbm, upper_dbm)` |
 | `intercept` | `two_tone_oip3_dbm(t, v, f1, f2, grid_hz, periods, r_load=50.0)` | `Intercept` measured on a record |
 | `intercept` | `power_dbm(v_peak, r_load=50.0)` | float, dBm |
