@@ -123,7 +123,7 @@ mismatch: all
 # run each block's shortest bench at the crossings and record it
 # A missed row must not stop the target: the record keeps misses, and it
 # refuses a run that printed no figure.
-CROSSINGS := ff_hot_low,slow_active_fast_passive,fast_active_slow_passive
+CROSSINGS := ff_hot_low,slow_active_fast_passive,fast_active_slow_passive,fast_cold_slow_passive
 crossings: all
 	-signoff sim benches/crossings.toml pd wake s11 rollett --samples 0 --out build/crossings/short \
 		--corner $(CROSSINGS)

@@ -1,6 +1,7 @@
 """Record the shortest benches at the crossings of the specification's ranges."""
 
 import sys
+import tomllib
 from pathlib import Path
 
 from report import run_figure, run_source
@@ -8,7 +9,10 @@ from report import run_figure, run_source
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/crossings"
 RECORD = ROOT / "doc/records/crossings.txt"
-CORNERS = ("ff_hot_low", "slow_active_fast_passive", "fast_active_slow_passive")
+
+# Take the crossings from the configuration that make crossings runs
+with open(ROOT / "benches/crossings.toml", "rb") as handle:
+    CORNERS = tuple(corner["name"] for corner in tomllib.load(handle)["corner"])
 
 # bench, figure, limit kind, limit, unit
 CHECKS = (
