@@ -9,8 +9,9 @@ and the specification, D1 to D5 from a review of the first landing, L1 to L5
 from a review of the plan for drawing the core, M1 to M3, M7, N3 and N4
 from a review of the model landing and of the plan that followed it, and S1,
 S2, S4, S5, T1 and T5 from a review of the verification-cost landing and of
-the plan for the tail loop and the IF buffer. A run named here is one bench of
-``signoff/dufband.toml`` unless the row says otherwise.
+the plan for the tail loop and the IF buffer. G1 was found in a crossing
+run. A run named here is one bench of ``signoff/dufband.toml`` unless the
+row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -364,4 +365,10 @@ the plan for the tail loop and the IF buffer. A run named here is one bench of
        value from 7 ns at ff and 9 ns at ss_cold, and the gain bench's window
        reads the gain within 0.02 dB of the settled gain at both.
      - ``doc/records/tail_step.txt`` (``make tail-step``).
+   * - G1
+     - With the core's Gm routes, K fell to 0.864 at ff, slow passives,
+       1.32 V, -40 C.
+     - medium
+     - C5 and C6 cancel Cbc's current into the inductive base.
+     - Bench ``rollett``, routes included; ``make crossings``.
 

@@ -18,6 +18,8 @@ set hold_w     0.5     ;# R1 R2
 set hold_l     20
 set load_w     1       ;# R3
 set load_l     8
+set neut_w     1.3     ;# C5 C6, MIM width
+set neut_l     2.0     ;# C5 C6, MIM length
 
 # npn13G2 Nx=2 geometry from its PCell, relative to the cell origin
 # A different Nx moves these: read the PCell printout and update them.
@@ -51,6 +53,10 @@ set low_y      [expr {$row_y + 1.0}]
 set sw_x       -21.2
 set sw_y       27.0
 set load_y     30.3
+set neut_x     -3.1    ;# C5 MIM left edge
+set neut_y     31.9    ;# C5 C6 MIM bottom edge
+set riser_x1   -1.7    ;# C5's Metal4 riser beside the axis
+set riser_x2   -1.25
 set stack_y1   31.6
 set stack_y2   34.0
 set height     36.0
@@ -67,11 +73,12 @@ device cmim gm_clow.gds dufband_gm_clow w=${clow_size}u l=${clow_size}u
 device nmos gm_switch.gds dufband_gm_switch w=${sw_w}u l=${sw_l}u ng=$sw_ng
 device rppd gm_hold.gds dufband_gm_hold w=${hold_w}u l=${hold_l}u b=0
 device rppd gm_load.gds dufband_gm_load w=${load_w}u l=${load_l}u b=0
+device cmim gm_neut.gds dufband_gm_neut w=${neut_w}u l=${neut_l}u
 
 # read the devices with their own layers
 gds readonly true
 gds rescale false
-foreach file {gm_npn gm_cin gm_clow gm_switch gm_hold gm_load} {
+foreach file {gm_npn gm_cin gm_clow gm_switch gm_hold gm_load gm_neut} {
     gds read $file.gds
 }
 load dufband_gm -silent
@@ -126,6 +133,7 @@ place_pair dufband_gm_clow $low_x1 $low_y C3 C4
 place_pair dufband_gm_npn $npn_x $npn_y Q1 Q2
 place_pair dufband_gm_switch $sw_x $sw_y M1 M2
 place_pair dufband_gm_hold $hold_x $hold_y R1 R2
+place_pair dufband_gm_neut $neut_x $neut_y C5 C6
 # turn R3 to lie across the axis
 box 0 0 0 0
 getcell dufband_gm_load child 0 0 parent [expr {-$load_l / 2.0}]um [expr {$load_y + $load_w}]um 90
@@ -213,6 +221,46 @@ both metal6 $coll_x1 $stack_y1 $coll_x2 $stack_y2
 both via5 [expr {$coll_x1 + 0.32}] [expr {$stack_y1 + 0.32}] [expr {$coll_x2 - 0.32}] [expr {$stack_y2 - 0.32}]
 both via6 $coll_x1 $stack_y1 $coll_x2 $stack_y2
 both metal7 $coll_x1 $stack_y1 $coll_x2 $height
+
+# join C5's TopMetal1 plate to the collector stack
+# The kit's plate is only 1.26 square, under TopMetal1's least width of
+# 1.64, so the bridge covers it whole and stays inside the MIM above and
+# below.
+both metal6 [expr {$coll_x2 - 0.25}] [expr {$neut_y + 0.18}] [expr {$neut_x + $neut_w - 0.02}] [expr {$neut_y + 1.82}]
+
+# take C5's Metal5 plate down beside the axis to the other base
+# Each cross-coupling run crosses the axis on Metal3 below the npn row,
+# C5's to base_n 0.42 below C6's to base_p, so the two runs cross only
+# where a Metal4 riser passes over the other's Metal3.
+set cross_low_y1 $base_y1
+set cross_low_y2 [expr {$base_y1 + 0.4}]
+set cross_high_y1 [expr {$base_y2 - 0.42}]
+set cross_high_y2 [expr {$base_y2 - 0.02}]
+set strap_x1 [expr {$bx2 - 1.0}]
+set strap_x2 $bx2
+proc cross_run {side y1 y2} {
+    global riser_x1 riser_x2 neut_y strap_x1 strap_x2
+    # mirror the x coordinates on the n half
+    set s [expr {$side eq "p" ? 1 : -1}]
+    set r1 [expr {$s * $riser_x1}]
+    set r2 [expr {$s * $riser_x2}]
+    set rx1 [expr {min($r1, $r2)}]
+    set rx2 [expr {max($r1, $r2)}]
+    set t1 [expr {-$s * $strap_x1}]
+    set t2 [expr {-$s * $strap_x2}]
+    set tx1 [expr {min($t1, $t2)}]
+    set tx2 [expr {max($t1, $t2)}]
+    # drop from the Metal5 plate to Metal4
+    paint_box via4 [expr {$rx1 + 0.05}] [expr {$neut_y + 0.3}] [expr {$rx2 - 0.05}] [expr {$neut_y + 1.7}]
+    paint_box metal4 $rx1 $y1 $rx2 [expr {$neut_y + 1.85}]
+    # cross the axis on Metal3
+    paint_box via3 [expr {$rx1 + 0.05}] [expr {$y1 + 0.05}] [expr {$rx2 - 0.05}] [expr {$y2 - 0.05}]
+    paint_box metal3 [expr {min($rx1, $tx1)}] $y1 [expr {max($rx2, $tx2)}] $y2
+    # land on the other half's base strap
+    paint_box via2 [expr {$tx1 + 0.125}] [expr {$y1 + 0.05}] [expr {$tx2 - 0.125}] [expr {$y2 - 0.05}]
+}
+cross_run p $cross_low_y1 $cross_low_y2
+cross_run n $cross_high_y1 $cross_high_y2
 
 # bring the input onto the C1 top plate
 set in_mid [expr {$in_x1 + $cin_size / 2.0}]

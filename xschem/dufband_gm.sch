@@ -84,9 +84,20 @@ N 340 400 300 400 {}
 N 300 400 240 400 {}
 N 240 400 0 400 {}
 C {sg13g2_pr/rppd.sym} 0 -100 3 0 {name=R3 model=rppd spiceprefix=X m=1 b=0 w=1u l=8u body=vss}
-T {2.2 k: output loss that holds Rollett K above 1, the fast-HBT slow-passive crossing included} -290 -160 0 0 0.2 0.2 {}
+T {2.2 k: output loss; without it Rollett K falls below 1 near 15 GHz} -290 -160 0 0 0.2 0.2 {}
 N -380 290 -560 290 {}
 N 380 290 440 290 {}
 C {lab_pin.sym} 440 290 0 1 {name=l3 sig_type=std_logic lab=band_low}
 N 0 0 0 400 {}
 N 0 400 0 460 {}
+C {sg13g2_pr/cap_cmim.sym} -150 -260 0 0 {name=C5 model=cap_cmim spiceprefix=X m=1 w=1.3u l=2u}
+N -150 -290 -150 -310 {}
+C {lab_wire.sym} -150 -310 0 0 {name=l4 sig_type=std_logic lab=coll_p}
+N -150 -230 -150 -210 {}
+C {lab_wire.sym} -150 -210 0 0 {name=l5 sig_type=std_logic lab=base_n}
+C {sg13g2_pr/cap_cmim.sym} 150 -260 0 0 {name=C6 model=cap_cmim spiceprefix=X m=1 w=1.3u l=2u}
+N 150 -290 150 -310 {}
+C {lab_wire.sym} 150 -310 0 0 {name=l6 sig_type=std_logic lab=coll_n}
+N 150 -230 150 -210 {}
+C {lab_wire.sym} 150 -210 0 0 {name=l7 sig_type=std_logic lab=base_p}
+T {4.2 fF cross-coupled: cancels the current that Cbc feeds into the inductive base} -120 -300 0 0 0.2 0.2 {}

@@ -20,6 +20,7 @@ Crossing
    The fast-HBT slow-passive crossing on the extracted Gm stage gave K 0.953
    at 60 GHz (``make crossings``), because the slow rppd raises the
    collector resistor and with it the stage's output Q. The resistor went
-   from 3 to 2.2 kohm (l 11.2 to 8 um). K is now 1.52 at that crossing and
+   from 3 to 2.2 kohm (l 11.2 to 8 um). K was then 1.52 at that crossing and
    1.41 at ff, its least at the locked corners, and the gain at 26 GHz at
-   ss is -3.14 dB on the extracted core.
+   ss was -3.14 dB on the extracted core. That bench lacked the core's
+   routes; ``gm_routes_stability.rst`` gives what they showed.
