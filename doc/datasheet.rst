@@ -219,11 +219,14 @@ What was not run
   sides at -36, -30 and -24 dBm a tone, with the products' slopes and the
   floor with the tones off. No compression point was run.
 - The case of 3 dB more LO than the 0 dBm of the specification was not run.
-- The crossings beyond the locked corners (ff at 85 C and 1.08 V, and slow
-  transistors against fast passives and the reverse) run outside CI in
-  ``make crossings``; ``doc/records/crossings.txt`` holds their last run,
-  which names its commit.
+- The crossings beyond the locked corners (ff at 85 C and 1.08 V, slow
+  transistors against fast passives and the reverse, and ff at -40 C and
+  1.32 V against slow passives) run outside CI in ``make crossings``;
+  ``doc/records/crossings.txt`` holds their last run, which names its
+  commit.
 - The curves above, the image and spurs, and the model's sweep come from
   runs made before the tail loop's cascode and the follower's power-down
   switch were added to the bias block, which moved the quad's tail by up to
-  +1.5 % at tt and +11.6 % at ss_cold, and were not run again.
+  +1.5 % at tt and +11.6 % at ss_cold, and before the Gm stage's
+  neutralising capacitors, which raised the gain at ss and 26 GHz by
+  0.19 dB. They were not run again.
