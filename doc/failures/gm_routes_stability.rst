@@ -31,7 +31,11 @@ Fix
    least 2.06 from 1 to 60 GHz at the four locked corners and at the four
    crossings of ``benches/crossings.toml``, and at that crossing it stays
    above 1 to 95 GHz. The gain at 26 GHz at ss rose from -3.114 to
-   -2.922 dB. DRC and LVS are clean.
+   -2.922 dB. The capacitors add to the RF primary's capacitance, so the
+   trim's RF code fell by one at three of sixteen points
+   (``doc/records/code_search.txt``); at ss and 29.5 GHz it takes code 0,
+   whose peak sits at 30.5 GHz, and the gain there is -0.64 dB. DRC and LVS
+   are clean.
 
 Other cures tried
    In scratch runs at the crossing, ideal elements, not drawn: R3 cut from
