@@ -7,7 +7,11 @@ dufband-mixer model block runs: the quad at frozen LO phases
 * gate through a resistor, are held at their rest values the same way,
 * because the tail loop is far slower than the LO and holds its average. With
 * the tail's gate alone held, the operating point of one phase failed to
-* converge at ss.
+* converge at ss. The 1 Tohm shunt at every node steadies the operating
+* point: without it, phase 0 at ss under the planted fault
+* ifbuf_stopper_swapped failed every stepping method once the Gm stage's
+* neutralising capacitors changed the extracted netlist. The phases'
+* results move by under 1e-5 of full scale with it.
 * The forcing follows the cosine of the phase, so phases past half a period
 * repeat earlier ones; the bench runs phases 0 to N/2 and mirrors them.
 .include @HEADER@
@@ -20,7 +24,7 @@ dufband-mixer model block runs: the quad at frozen LO phases
 .param lo_on=0
 .include @ROOT@/benches/reference.spice
 .include @ROOT@/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * freeze the LO phase at the bases
 vfreeze_p freeze_p 0 dc @VB_P@

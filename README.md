@@ -83,18 +83,18 @@ Stretch row oip3 is met at +2.73 dBm, its upper side, with +3.07 dBm from the lo
 
 The plot comes from `make gain-sweep` (extracted core, tt), recorded in `doc/records/gain_sweep_tt.txt`. The trim reaches both ends of both ranges at tt: code 14 serves 24.25 GHz and code 3 serves 29.5 GHz, and the high range runs on code 0, whose upper peak sits at 42 GHz. The datasheet's curves are in `doc/plots/`.
 
-These records come from make targets outside CI, each on the extracted core or on the model built from it. The first table's records were made on this design, with the tail loop's cascode and the follower's power-down switch, and each names the commit it ran on:
+These records come from make targets outside CI, each on the extracted core or on the model built from it. The first table's records were made on this design, with the Gm stage's neutralising capacitors C5 and C6, and each names the commit it ran on. The tail loop's cross-check was made before those capacitors, on a deck that holds no Gm stage, so its circuit is this design's:
 
 | Record | What it shows | Source |
 |---|---|---|
-| `doc/records/tail_step.txt` | the quad tail's step when the LO starts, at ff and ss_cold and 28 GHz, in 1 ns windows of a 24 ns gain run: +15.0 % and +18.1 % in the first nanosecond, an undershoot of 1.11 % and 0.72 %, within 0.1 % of its final value from 7 and 9 ns, and the gain in the CI window within 0.018 dB of the settled gain | `make tail-step` |
+| `doc/records/tail_step.txt` | the quad tail's step when the LO starts, at ff and ss_cold and 28 GHz, in 1 ns windows of a 24 ns gain run: +15.0 % and +18.1 % in the first nanosecond, an undershoot of 1.11 % and 0.72 %, within 0.1 % of its final value from 7 and 9 ns, and the gain in the CI window within 0.019 dB of the settled gain | `make tail-step` |
 | `doc/records/tail_loop_crosscheck.txt` | the tail loop broken at `tail_sense`, as row tail_loop_margin is, and at `vg_loop`: the margins agree within 0.6 degrees at tt, ss_cold and ff; at ss the break at `vg_loop` gives no margin, because a positive path through `vg_tail` and the quad's base current stays closed there | `make tail-loop-crosscheck` |
-| `doc/records/mismatch_tt_26.txt` | 24 samples at tt and 26 GHz: the tail's sigma is 1.6 % with the LO off and on, and the least gain -1.75 dB | `make mismatch` |
-| `doc/records/crossings.txt` | pd, wake, s11, rollett and gain at 24.25, 26, 41 and 43.5 GHz at the three crossings beyond the locked corners (ff at 85 C and 1.08 V, slow transistors with fast passives, and the reverse): all 27 figures met | `make crossings` |
-| `doc/records/code_search.txt` | the trim's RF code search against a sweep of all sixteen codes at 24.25, 29.5, 37 and 43.5 GHz at every corner: the same code at all 16 points | `make code-search` |
-| `doc/records/oip3_levels.txt` | both sides of the intercept at -36, -30 and -24 dBm a tone: +3.07 and +2.73 dBm at -30 dBm, rising to +3.68 and +3.38 dBm at -24 dBm as the products fall from 3.0 to 2.8 dB per dB; the floor with the tones off sits at least 77 dB under the products | `make oip3-levels` |
+| `doc/records/mismatch_tt_26.txt` | 24 samples at tt and 26 GHz: the tail's sigma is 1.8 % with the LO off and on, and the least gain -1.21 dB | `make mismatch` |
+| `doc/records/crossings.txt` | pd, wake, s11, rollett and gain at 24.25, 26, 41 and 43.5 GHz at the four crossings beyond the locked corners (ff at 85 C and 1.08 V, slow transistors with fast passives, the reverse, and ff at -40 C and 1.32 V with slow passives): all 36 figures met, the least Rollett K 2.06 | `make crossings` |
+| `doc/records/code_search.txt` | the trim's RF code search against a sweep of all sixteen codes at 24.25, 29.5, 37 and 43.5 GHz at every corner: the same code at all 16 points; at ss and 29.5 GHz both take code 0 | `make code-search` |
+| `doc/records/oip3_levels.txt` | both sides of the intercept at -36, -30 and -24 dBm a tone: +3.56 and +3.18 dBm at -30 dBm, rising to +4.13 and +3.78 dBm at -24 dBm as the products' slope falls from 3.0 to 2.8 dB per dB; the floor with the tones off sits at least 78 dB under the products | `make oip3-levels` |
 
-The records below were made on earlier designs and were not run again, so their figures describe those designs. All but the last two predate the tail loop's 100 uA follower, the bias block's wider switches, the trim's search and the gain bench's step and window, and all of them predate the tail loop's cascode. The intercept's section of the step study was run again on this design.
+The records below were made on earlier designs and were not run again, so their figures describe those designs. All but the last two predate the tail loop's 100 uA follower, the bias block's wider switches, the trim's search and the gain bench's step and window, and all of them predate the tail loop's cascode and the Gm stage's neutralising capacitors. The intercept's section of the step study was run again after the cascode, before the capacitors.
 
 | Record | What it shows | Source |
 |---|---|---|
