@@ -228,5 +228,7 @@ What was not run
   runs made before the tail loop's cascode and the follower's power-down
   switch were added to the bias block, which moved the quad's tail by up to
   +1.5 % at tt and +11.6 % at ss_cold, and before the Gm stage's
-  neutralising capacitors, which raised the gain at ss and 26 GHz by
-  0.19 dB. They were not run again.
+  neutralising capacitors, which moved the gain at ss from -3.11 to
+  -2.92 dB at 26 GHz and from -4.01 to -4.99 dB at 43.5 GHz (the
+  clean-clone runs of commits 98402d6 and 9649646). They were not run
+  again.

@@ -34,28 +34,28 @@ The figures come from one whole run of `.ci/run` in a clean clone (the run that 
 
 | Row | Limit | Result (worst corner) | Where | Source |
 |---|---|---|---|---|
-| convert_tt: gain at 28 GHz, tt | at least -6 dB | +0.71 dB | tt | extracted core |
-| convert: gain at 28 GHz | at least -6 dB | -1.86 dB | ss | extracted core |
-| gain_26: gain at 26 GHz | at least -6 dB | -3.11 dB | ss | extracted core |
-| gain_41: gain at 41 GHz | at least -6 dB | -2.07 dB | ss | extracted core |
-| gain_26_mismatch: 8 samples | at least -6 dB | -0.78 dB | tt, sample 8 | extracted core |
-| gain_41_mismatch: 8 samples | at least -6 dB | +0.08 dB | tt, sample 6 | extracted core |
+| convert_tt: gain at 28 GHz, tt | at least -6 dB | +0.72 dB | tt | extracted core |
+| convert: gain at 28 GHz | at least -6 dB | -1.83 dB | ss | extracted core |
+| gain_26: gain at 26 GHz | at least -6 dB | -2.92 dB | ss | extracted core |
+| gain_41: gain at 41 GHz | at least -6 dB | -2.36 dB | ss | extracted core |
+| gain_26_mismatch: 8 samples | at least -6 dB | -1.21 dB | tt, sample 5 | extracted core |
+| gain_41_mismatch: 8 samples | at least -6 dB | -0.67 dB | tt, sample 5 | extracted core |
 | if_bw: IF 1 dB bandwidth, RF at 26 GHz | at least 0.8 GHz | 0.89 GHz | ss_cold | extracted core |
-| s11: worst across the selected range | at most -7 dB | -12.6 dB | ff, low range | extracted core |
-| nf_28: SSB noise figure at 28 GHz, an estimate from `.noise` | at most 16 dB | 18.2 dB, **missed** (15.8 at tt, 15.5 at ss_cold, 13.3 at ff) | ss | model |
+| s11: worst across the selected range | at most -7 dB | -12.9 dB | ff, low range | extracted core |
+| nf_28: SSB noise figure at 28 GHz, an estimate from `.noise` | at most 16 dB | 18.2 dB, **missed** (15.8 at tt, 15.2 at ss_cold, 13.3 at ff) | ss | model |
 | wake: enable to every bias current within 2 % | at most 150 ns | 37.7 ns | ss | extracted core |
 | power_down: supply current, en low | at most 2 uA | 1.20 uA | ff, 85 C | extracted core |
 | power: supply power, LO excluded | at most 28 mW | 19.5 mW | tt | extracted core |
-| gm_stability: least Rollett K, 1 to 60 GHz | at least 1 | 1.41 | ff | extracted Gm stage |
+| gm_stability: least Rollett K, 1 to 60 GHz | at least 1 | 2.33 | ss_cold | extracted Gm stage with the core's routes |
 | tail_loop_margin: phase margin of the tail's replica loop, LO off | at least 45 deg | 68.6 deg | tt | extracted core |
-| model_agree: model against transistors, gain at 28 GHz | at most 1 dB | 0.24 dB | ff | model and extracted core |
+| model_agree: model against transistors, gain at 28 GHz | at most 1 dB | 0.25 dB | ff | model and extracted core |
 | ctrl_bench: failed checks of the logic's bench around the model | 0 | 0 | one run | logic, Verilator |
 | ctrl_reset: unknown outputs after reset | 0 | 0 | one run | RTL and gate netlist, Icarus |
 | ctrl_slack_slow: worst slack, slow corner, 5 % derate | at least 0 ns | 1.20 ns | slow Liberty | logic, OpenROAD flow |
 | ctrl_slack_fast: worst slack, fast corner, 5 % derate | at least 0 ns | 0.52 ns | fast Liberty | logic, OpenROAD flow |
 | ctrl_routed: violations after detailed routing | 0 | 0 | one run | logic, OpenROAD flow |
-| oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | +2.73 dBm | tt | extracted core |
-| gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -4.01 dB | ss, 85 C | extracted core |
+| oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | +3.18 dBm | tt | extracted core |
+| gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -4.99 dB | ss, 85 C | extracted core |
 
 The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run, on each block's extracted netlist at the same four corners. Every block has zero DRC errors and an LVS match. The RF bank's rows are the architecture's figures; the IF bank's rows hold the drawn IF array at the tuning range and loss with which the whole macro meets if_bw, because the architecture asks the IF array only to centre the IF on 8 GHz.
 
@@ -75,9 +75,11 @@ The run was on commit 98402d6, on 2026-12-21, on this 8-core machine with nothin
 
 Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`.
 
-The quad's tail carries 4.34 mA at tt with the LO off and 4.27 mA with it on (28 GHz), and at worst 4.16 mA at ss_cold (41 GHz, 4.2 % under its typical value) and 4.61 mA at ff (6.2 % over), within the 10 % that the design review asks. A cascode in the bias block now holds the tail loop's PMOS diode at its copy's drain voltage, which at ss_cold sat at the copy's knee and left the tail 12.7 % low; a switch in the loop follower's drain pays for the cascode's gate leakage in power-down, and power-down fell from 1.74 to 1.20 uA (`doc/failures/tail_follows_lo.rst`). The loop keeps 68.6 to 76.4 degrees of phase margin, broken at `tail_sense`, where both of its feedback paths open (`benches/tail_loop.sp`). The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.3 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold).
+The quad's tail carries 4.34 mA at tt with the LO off and 4.27 mA with it on (28 GHz), and at worst 4.16 mA at ss_cold (41 GHz, 4.2 % under its typical value) and 4.61 mA at ff (6.2 % over), within the 10 % that the design review asks. A cascode in the bias block now holds the tail loop's PMOS diode at its copy's drain voltage, which at ss_cold sat at the copy's knee and left the tail 12.7 % low; a switch in the loop follower's drain pays for the cascode's gate leakage in power-down, and power-down fell from 1.74 to 1.20 uA (`doc/failures/tail_follows_lo.rst`). The loop keeps 68.6 to 76.4 degrees of phase margin, broken at `tail_sense`, where both of its feedback paths open (`benches/tail_loop.sp`). The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.1 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold).
 
-Stretch row oip3 is met at +2.73 dBm, its upper side, with +3.07 dBm from the lower. The bench reads its 10 ns window 25 ns after the LO starts, with the trapezoidal rule at 2 pi f h = 0.13, within 0.01 dB of a run at half the step on both sides and within 0.05 dB of one read after 35 ns (`doc/records/step_study.txt`); read after 3 ns, the earlier setting put the lower side 10 dB high.
+Stretch row oip3 is met at +3.18 dBm, its upper side, with +3.56 dBm from the lower. The bench reads its 10 ns window 25 ns after the LO starts, with the trapezoidal rule at 2 pi f h = 0.13, within 0.01 dB of a run at half the step on both sides and within 0.05 dB of one read after 35 ns (`doc/records/step_study.txt`); read after 3 ns, the earlier setting put the lower side 10 dB high.
+
+Row gm_stability's bench places the core's own routes between the Gm stage, xfmr_gm and the RF primary (`dufband_gm_routes` in `spice/dufband_core.spice`). With them, K is at least 2.33 at the locked corners and 2.06 at the crossings of `make crossings`, because two cross-coupled 4.2 fF capacitors cancel the current that the pair's Cbc feeds into its inductive base (`doc/failures/gm_routes_stability.rst`). The capacitors add to the RF primary's capacitance, so the high range's top edge lost about 1 dB at ss: gain_43p5 is -4.99 dB, against -4.01 dB in the run of commit 98402d6.
 
 ![Conversion gain across both ranges at tt](doc/gain_tt.png)
 
@@ -291,12 +293,12 @@ If the operating point does not converge at a corner, start the bias block's ref
 
 ## Building and testing
 
-Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-21, on commit 98402d6, with the netlists, logic and layouts already built, `make sim` took 1 min 13 s of wall time and 73 s of CPU time on an 8-core machine with nothing else running. It printed:
+Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-22, on commit 37040ce, whose gain bench and circuit are those of the CI run below, with the netlists, logic and layouts already built, `make sim` took 3 min 43 s of wall time and 223 s of CPU time on this 8-core machine with nothing else running; on 2026-12-21 the machine of that day's run had taken 73 s for it. It printed:
 
 ```
 sim_summary: reading build/sim
 Conversion at 28 GHz, tt, 1.2 V, 27 C
-  conversion gain            +0.71 dB
+  conversion gain            +0.72 dB
   supply power, LO excluded  19.48 mW
   trim codes                 rf_code 5, if_code 9
   quad tail current          4.34 mA with the LO off, 4.27 mA with it on
