@@ -236,28 +236,29 @@ set cross_low_y1 $base_y1
 set cross_low_y2 [expr {$base_y1 + 0.4}]
 set cross_high_y1 [expr {$base_y2 - 0.42}]
 set cross_high_y2 [expr {$base_y2 - 0.02}]
-set strap_x1 [expr {$bx2 - 1.0}]
-set strap_x2 $bx2
+set strap_x1 [expr {-$bx2}]
+set strap_x2 [expr {-$bx2 + 1.0}]
+
+# paint a box given in p-half coordinates, mirrored on the n half
+proc side_box {side layer x1 y1 x2 y2} {
+    if {$side eq "p"} {
+        paint_box $layer $x1 $y1 $x2 $y2
+    } else {
+        paint_box $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+    }
+}
+
+# run one plate to the other half's base strap
 proc cross_run {side y1 y2} {
     global riser_x1 riser_x2 neut_y strap_x1 strap_x2
-    # mirror the x coordinates on the n half
-    set s [expr {$side eq "p" ? 1 : -1}]
-    set r1 [expr {$s * $riser_x1}]
-    set r2 [expr {$s * $riser_x2}]
-    set rx1 [expr {min($r1, $r2)}]
-    set rx2 [expr {max($r1, $r2)}]
-    set t1 [expr {-$s * $strap_x1}]
-    set t2 [expr {-$s * $strap_x2}]
-    set tx1 [expr {min($t1, $t2)}]
-    set tx2 [expr {max($t1, $t2)}]
     # drop from the Metal5 plate to Metal4
-    paint_box via4 [expr {$rx1 + 0.05}] [expr {$neut_y + 0.3}] [expr {$rx2 - 0.05}] [expr {$neut_y + 1.7}]
-    paint_box metal4 $rx1 $y1 $rx2 [expr {$neut_y + 1.85}]
+    side_box $side via4 [expr {$riser_x1 + 0.05}] [expr {$neut_y + 0.3}] [expr {$riser_x2 - 0.05}] [expr {$neut_y + 1.7}]
+    side_box $side metal4 $riser_x1 $y1 $riser_x2 [expr {$neut_y + 1.85}]
     # cross the axis on Metal3
-    paint_box via3 [expr {$rx1 + 0.05}] [expr {$y1 + 0.05}] [expr {$rx2 - 0.05}] [expr {$y2 - 0.05}]
-    paint_box metal3 [expr {min($rx1, $tx1)}] $y1 [expr {max($rx2, $tx2)}] $y2
+    side_box $side via3 [expr {$riser_x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$riser_x2 - 0.05}] [expr {$y2 - 0.05}]
+    side_box $side metal3 $riser_x1 $y1 $strap_x2 $y2
     # land on the other half's base strap
-    paint_box via2 [expr {$tx1 + 0.125}] [expr {$y1 + 0.05}] [expr {$tx2 - 0.125}] [expr {$y2 - 0.05}]
+    side_box $side via2 [expr {$strap_x1 + 0.125}] [expr {$y1 + 0.05}] [expr {$strap_x2 - 0.125}] [expr {$y2 - 0.05}]
 }
 cross_run p $cross_low_y1 $cross_low_y2
 cross_run n $cross_high_y1 $cross_high_y2
