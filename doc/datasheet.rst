@@ -170,7 +170,10 @@ Spurious outputs and image
 
 From ``make image`` at tt on the extracted core, recorded in
 ``doc/records/image_tt.txt``. The image is a tone at RF minus 16 GHz, with
-the same LO and codes as the tone at RF.
+the same LO and codes as the tone at RF. The figures are for the matched
+circuit, without device mismatch. Mismatch breaks the balance that cancels
+the LO at if_out and raises it above the table, so do not size your IF
+filtering from that column.
 
 .. list-table::
    :header-rows: 1

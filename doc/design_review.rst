@@ -10,8 +10,8 @@ from a review of the plan for drawing the core, M1 to M3, M7, N3 and N4
 from a review of the model landing and of the plan that followed it, and S1,
 S2, S4, S5, T1 and T5 from a review of the verification-cost landing and of
 the plan for the tail loop and the IF buffer. G1 was found in a crossing
-run. A run named here is one bench of ``signoff/dufband.toml`` unless the
-row says otherwise.
+run and I1 in a review of the datasheet. A run named here is one bench of
+``signoff/dufband.toml`` unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -371,4 +371,10 @@ row says otherwise.
      - medium
      - C5 and C6 cancel Cbc's current into the inductive base.
      - Bench ``rollett``, routes included; ``make crossings``.
+   * - I1
+     - The spur table's LO at if_out is from the matched circuit, yet the
+       datasheet did not say so; device mismatch raises it.
+     - low
+     - The datasheet says the table is for the matched circuit.
+     - Documents only; no run.
 

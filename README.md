@@ -75,7 +75,7 @@ The run was on commit 9649646, on 2026-12-22, on this 8-core machine with nothin
 
 Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`.
 
-The quad's tail carries 4.34 mA at tt with the LO off and 4.27 mA with it on (28 GHz), and at worst 4.16 mA at ss_cold (41 GHz, 4.2 % under its typical value) and 4.61 mA at ff (6.2 % over), within the 10 % that the design review asks. A cascode in the bias block now holds the tail loop's PMOS diode at its copy's drain voltage, which at ss_cold sat at the copy's knee and left the tail 12.7 % low; a switch in the loop follower's drain pays for the cascode's gate leakage in power-down, and power-down fell from 1.74 to 1.20 uA (`doc/failures/tail_follows_lo.rst`). The loop keeps 68.6 to 76.4 degrees of phase margin, broken at `tail_sense`, where both of its feedback paths open (`benches/tail_loop.sp`). The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.1 dBm, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold).
+The quad's tail carries 4.34 mA at tt with the LO off and 4.27 mA with it on (28 GHz), and at worst 4.16 mA at ss_cold (41 GHz, 4.2 % under its typical value) and 4.61 mA at ff (6.2 % over), within the 10 % that the design review asks. A cascode in the bias block now holds the tail loop's PMOS diode at its copy's drain voltage, which at ss_cold sat at the copy's knee and left the tail 12.7 % low; a switch in the loop follower's drain pays for the cascode's gate leakage in power-down, and power-down fell from 1.74 to 1.20 uA (`doc/failures/tail_follows_lo.rst`). The loop keeps 68.6 to 76.4 degrees of phase margin, broken at `tail_sense`, where both of its feedback paths open (`benches/tail_loop.sp`). The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.1 dBm for the matched circuit, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold).
 
 Stretch row oip3 is met at +3.18 dBm, its upper side, with +3.56 dBm from the lower. The bench reads its 10 ns window 25 ns after the LO starts, with the trapezoidal rule at 2 pi f h = 0.13, within 0.01 dB of a run at half the step on both sides and within 0.05 dB of one read after 35 ns (`doc/records/step_study.txt`); read after 3 ns, the earlier setting put the lower side 10 dB high.
 
@@ -102,7 +102,7 @@ The records below were made on earlier designs and were not run again, so their 
 |---|---|---|
 | `doc/records/gain_sweep_tt.txt` | the plot above | `make gain-sweep` |
 | `doc/records/ifbw_lo_stepped.txt` | the IF bandwidth at tt from LO-stepped transients, 0.994 GHz, against 0.975 GHz from the IF injection of bench ifbw | `make ifbw-lo` |
-| `doc/records/image_tt.txt` | the image rejection at tt, with the RF tone moved 16 GHz down after the trim: 26.9 dB at 26 GHz and 8.1 dB at 41 GHz, where code 0's lower peak at 32.5 GHz lies 7.5 GHz above the image; the LO at `if_out` at -88.5 and -97.5 dBm, the 2LO at -50.6 and -54.6 dBm | `make image` |
+| `doc/records/image_tt.txt` | the image rejection at tt, with the RF tone moved 16 GHz down after the trim: 26.9 dB at 26 GHz and 8.1 dB at 41 GHz, where code 0's lower peak at 32.5 GHz lies 7.5 GHz above the image; the LO at `if_out` at -88.5 and -97.5 dBm for the matched circuit (device mismatch raises it), the 2LO at -50.6 and -54.6 dBm | `make image` |
 | `doc/records/datasheet_tt.txt` | the datasheet's runs at tt: the IF 1 dB bandwidth 0.975 GHz, the worst S11 -17.4 dB (low range) and -21.7 dB (high range), and the wake-up within 2 % after 29.9 ns | `make datasheet-runs` |
 | `doc/records/model_sweep_tt.txt` | the model's gain and NF for every code across both ranges at tt, and the model against `doc/records/gain_sweep_tt.txt`: 0.03 to 0.45 dB low across the low range, 0.6 to 1.6 dB low across the high range | `make model-sweep` |
 | `doc/records/step_study.txt` | the transient benches' step, method and length against settled runs at half the step: the gain bench's trapezoidal step at 2 pi f h = 0.13 after 3 ns holds at ss (28 and 43.5 GHz) and ss_cold (26 and 28 GHz), but for 0.051 dB at 43.5 GHz against the trapezoidal reference; gear at that step read the gain 0.25 dB low there. Its intercept section sets the oip3 bench's setting | `make step-study` |
