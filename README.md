@@ -71,7 +71,7 @@ The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run
 | quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.158 V | ss_cold |
 | bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 38.1 ns | ss |
 
-The run was on commit 9649646, on 2026-12-22, on this 8-core machine with nothing else running, and took 54 min 48 s and 16,693 CPU-seconds; `make sim` took 223 CPU-seconds on it. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss, all five planted faults were caught, and all that failed stands in `signoff/pending`. The commits after it change documents and, in commit e7ed60b, how the Gm stage's script draws the cross-coupling runs: its GDS is the same on every layer (an XOR is empty), DRC and LVS pass, and the planted layout fault's patch applies at its new line; that commit had no whole run of its own. The section [Verification cost](#verification-cost) gives what the run cost.
+The run was on commit 6d9f2fb, on 2026-12-22, on this 8-core machine with nothing else running, and took 52 min 25 s and 16,605 CPU-seconds; `make sim` took 170.7 CPU-seconds just before it and 201.4 just after. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss, all five planted faults were caught, and all that failed stands in `signoff/pending`. The section [Verification cost](#verification-cost) gives what the run cost.
 
 Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`.
 
@@ -114,27 +114,25 @@ The floorplan places the five blocks around the coil terminals; the route estima
 
 ## Verification cost
 
-The last whole run, of commit 9649646 on 2026-12-22, took 54 min 48 s and 16,693 CPU-seconds on this machine, where `make sim` took 223 CPU-seconds; the per-bench figures below are from the earlier run of 98402d6 and were not regenerated.
-
-One whole `.ci/run` in a clean clone of commit 98402d6, with an empty HOME and `CI=true`, on this 8-core machine on 2026-12-21 with nothing else running, took 28 min 21 s of wall time and 9,356 CPU-seconds (user plus system, from `/usr/bin/time -v`). `make sim`, run on the same machine right after it, took 73 CPU-seconds and 1 min 13 s. A CPU-second differs between machines and with load, so compare these two figures with each other: under other simulations a gain run here took about twice its idle CPU time. The verification budget is 10,000 CPU-seconds and 25 minutes on 8 cores, so that a 2-core machine finishes within 100 minutes. The CPU time is within it, the wall time on 8 cores is not, and no run under `taskset -c 0,1` has been made here, so the budget stands in `signoff/pending`.
+One whole `.ci/run` in a clean clone of commit 6d9f2fb, with an empty HOME and `CI=true`, on this 8-core machine on 2026-12-22 with nothing else running, took 52 min 25 s of wall time and 16,605 CPU-seconds (user plus system, from `/usr/bin/time -v`). `make sim` on the same machine took 170.7 CPU-seconds just before it and 201.4 just after. On 2026-12-21 the whole run of commit 98402d6 took 28 min 21 s and 9,356 CPU-seconds on a machine where `make sim` took 73 CPU-seconds. A CPU-second differs between machines and with load, so compare each run with its `make sim` figure: scaled by `make sim`, this run is 6,000 to 7,100 CPU-seconds on the machine of 2026-12-21. Under other simulations a gain run here took about twice its idle CPU time. The verification budget is 10,000 CPU-seconds and 25 minutes on 8 cores, so that a 2-core machine finishes within 100 minutes. The CPU time is within it, the wall time on 8 cores is not, and no run under `taskset -c 0,1` has been made here, so the budget stands in `signoff/pending`.
 
 `doc/records/verification_cost.txt` gives each bench's runs and CPU time in that run, from `benches/cost_sample.py`, which reads every ngspice process's CPU time once a second, and `benches/cost_record.py`:
 
 | Bench | Runs | Slowest run (CPU-s) | At | Total (CPU-s) | Share |
 |---|---|---|---|---|---|
-| gain | 29 | 173 | tt, 41 GHz, sample 2 | 3,906 | 41.8 % |
-| model | 4 | 605 | ss | 2,051 | 21.9 % |
-| model, under the planted fault ifbuf_stopper_swapped | 4 | 409 | ss | 1,461 | 15.6 % |
-| oip3 | 1 | 485 | tt, 28 GHz | 485 | 5.2 % |
-| s11 | 8 | 43 | ss, high range | 266 | 2.8 % |
-| quad_vcb (drawn core) | 4 | 67 | ff | 247 | 2.6 % |
-| wake | 4 | 57 | ff | 208 | 2.2 % |
-| ifbw | 4 | 42 | ss | 117 | 1.2 % |
-| pd, and pd under the planted fault ifbuf_enable_polarity | 2 | 57 | ff, 85 C | 107 | 1.1 % |
-| bias_wake (drawn core) | 4 | 18 | ff | 69 | 0.7 % |
-| tail_loop | 4 | 4 | ss_cold | 12 | 0.1 % |
-| rollett, gm_rollett, rfarray_bank, ifarray_bank | 14 | 2 | | 10 | 0.1 % |
-| builds, DRC, LVS, extraction, logic, the model's Verilator builds and tests | | | | 415 | 4.4 % |
+| gain | 29 | 274 | tt, 41 GHz, sample 1 | 6,187 | 37.3 % |
+| model | 4 | 1,014 | ss | 3,554 | 21.4 % |
+| model, under the planted fault ifbuf_stopper_swapped | 4 | 969 | ff | 3,267 | 19.7 % |
+| oip3 | 1 | 962 | tt, 28 GHz | 962 | 5.8 % |
+| quad_vcb (drawn core) | 4 | 169 | ff | 629 | 3.8 % |
+| s11 | 8 | 60 | ff, high range | 397 | 2.4 % |
+| wake | 4 | 94 | ff | 335 | 2.0 % |
+| pd, and pd under the planted fault ifbuf_enable_polarity | 2 | 101 | ff, 85 C | 201 | 1.2 % |
+| bias_wake (drawn core) | 4 | 49 | ff | 187 | 1.1 % |
+| ifbw | 4 | 53 | ff | 182 | 1.1 % |
+| tail_loop | 4 | 6 | ss | 20 | 0.1 % |
+| rollett, gm_rollett, rfarray_bank, ifarray_bank | 14 | 3 | | 21 | 0.1 % |
+| builds, DRC, LVS, extraction, logic, the model's Verilator builds and tests | | | | 663 | 4.0 % |
 
 Since the review's run of commit c8a34ae (9,671 CPU-seconds and 27.5 minutes on an idle machine, 75.4 minutes under `taskset -c 0,1`), the intercept reads 22 ns more of transient (its run took 222 CPU-seconds with the old setting and 483 with the new one in the same batch of the study), the loop's cascode and the follower's switch add 34 extracted MOS to the bias block, which made a gain run at tt and 28 GHz about 7 % slower (124 against 134 CPU-seconds, side by side on a loaded machine), and the tail loop's bench adds 12 CPU-seconds. The two machines' CPU-seconds are not comparable without a `make sim` figure from the review's machine beside them.
 
@@ -295,7 +293,7 @@ If the operating point does not converge at a corner, start the bias block's ref
 
 ## Building and testing
 
-Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-22, on commit 37040ce, whose gain bench and circuit are those of the CI run below, with the netlists, logic and layouts already built, `make sim` took 3 min 43 s of wall time and 223 s of CPU time on this 8-core machine with nothing else running; on 2026-12-21 the machine of that day's run had taken 73 s for it. It printed:
+Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-22, on commit 6d9f2fb, with the netlists, logic and layouts already built, `make sim` took 2 min 50 s of wall time and 171 s of CPU time on this 8-core machine with nothing else running, just before the CI run below; on 2026-12-21 the machine of that day's run had taken 73 s for it. It printed:
 
 ```
 sim_summary: reading build/sim
@@ -310,7 +308,7 @@ Netlists
 Run folder build/sim/spec/gain/tt_rf_ghz_28.0
 ```
 
-Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the gain bench serves, each at the one point that ran, so rows gain_26 and gain_41 show the gain at 28 GHz there. Only `make test` judges each row at its own frequency and corners. `make test` runs the whole sign-off, which took 28 minutes on 8 cores in the CI run above; it uses the Python packages that `make sim` installed.
+Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the gain bench serves, each at the one point that ran, so rows gain_26 and gain_41 show the gain at 28 GHz there. Only `make test` judges each row at its own frequency and corners. `make test` runs the whole sign-off, which took about 52 minutes on 8 cores in the CI run above; it uses the Python packages that `make sim` installed.
 
 | Command | What it does |
 |---|---|
