@@ -293,7 +293,7 @@ If the operating point does not converge at a corner, start the bias block's ref
 
 ## Building and testing
 
-Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-22, on commit 6d9f2fb, with the netlists, logic and layouts already built, `make sim` took 2 min 50 s of wall time and 171 s of CPU time on this 8-core machine with nothing else running, just before the CI run below; on 2026-12-21 the machine of that day's run had taken 73 s for it. It printed:
+Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-22, on commit 6d9f2fb, with the netlists, logic and layouts already built, `make sim` took 2 min 50 s of wall time and 171 s of CPU time on this 8-core machine with nothing else running, just before the CI run above; on 2026-12-21 the machine of that day's run had taken 73 s for it. It printed:
 
 ```
 sim_summary: reading build/sim
