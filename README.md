@@ -114,7 +114,7 @@ The floorplan places the five blocks around the coil terminals; the route estima
 
 ## Verification cost
 
-One whole `.ci/run` in a clean clone of commit 6d9f2fb, with an empty HOME and `CI=true`, on this 8-core machine on 2026-12-22 with nothing else running, took 52 min 25 s of wall time and 16,605 CPU-seconds (user plus system, from `/usr/bin/time -v`). `make sim` on the same machine took 170.7 CPU-seconds just before it and 201.4 just after. On 2026-12-21 the whole run of commit 98402d6 took 28 min 21 s and 9,356 CPU-seconds on a machine where `make sim` took 73 CPU-seconds. A CPU-second differs between machines and with load, so compare each run with its `make sim` figure: scaled by `make sim`, this run is 6,000 to 7,100 CPU-seconds on the machine of 2026-12-21. Under other simulations a gain run here took about twice its idle CPU time. The verification budget is 10,000 CPU-seconds and 25 minutes on 8 cores, so that a 2-core machine finishes within 100 minutes. The CPU time is within it, the wall time on 8 cores is not, and no run under `taskset -c 0,1` has been made here, so the budget stands in `signoff/pending`.
+One whole `.ci/run` in a clean clone of commit 6d9f2fb, with an empty HOME and `CI=true`, on this 8-core machine on 2026-12-22 with nothing else running, took 52 min 25 s of wall time and 16,605 CPU-seconds (user plus system, from `/usr/bin/time -v`). `make sim` on the same machine took 170.7 CPU-seconds just before it and 201.4 just after. On 2026-12-21 the whole run of commit 98402d6 took 28 min 21 s and 9,356 CPU-seconds on a machine where `make sim` took 73 CPU-seconds. A CPU-second differs between machines and with load, so compare each run with its `make sim` figure: scaled by `make sim`, this run is 6,000 to 7,100 CPU-seconds on the machine of 2026-12-21. Under other simulations a gain run here took about twice its idle CPU time. The verification budget is 10,000 CPU-seconds and 25 minutes on 8 cores, so that a 2-core machine finishes within 100 minutes. On this machine the run's CPU time exceeds that budget, and on two cores of its speed the run would take at least 138 minutes, past CI's cap of 120 minutes; scaled by `make sim` it is within the budget. The wall time on 8 cores exceeds 25 minutes, and no run under `taskset -c 0,1` has been made here, so the budget stands in `signoff/pending`.
 
 `doc/records/verification_cost.txt` gives each bench's runs and CPU time in that run, from `benches/cost_sample.py`, which reads every ngspice process's CPU time once a second, and `benches/cost_record.py`:
 
