@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists ctrl layout model sim test unit ctrl-check signoff pending clean ifbw-lo gain-sweep mismatch \
+.PHONY: all netlists ctrl layout model sim test unit ctrl-check tie-check signoff pending clean ifbw-lo gain-sweep mismatch \
 	crossings model-sweep image code-search tail-step step-study values-record ctrl-tb ctrl-reset ctrl-flow netlist-compare datasheet-runs datasheet-plots
 
 all: netlists ctrl layout model
@@ -85,6 +85,11 @@ ctrl-reset: ctrl
 ctrl-flow:
 	flow/run_flow.sh
 
+# check each drawn block's latch-up ties part by part
+# The kit's deck passes a whole Activ shape when any part of it is within reach.
+tie-check: layout
+	$(PYTHON) layout/check_ties.py $(LAYOUTS)
+
 # sign off every configuration
 signoff: all
 	@for config in signoff/*.toml; do \
@@ -97,7 +102,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: unit ctrl-check signoff pending
+test: unit ctrl-check tie-check signoff pending
 
 clean:
 	rm -rf build

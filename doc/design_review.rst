@@ -10,7 +10,8 @@ from a review of the plan for drawing the core, M1 to M3, M7, N3 and N4
 from a review of the model landing and of the plan that followed it, and S1,
 S2, S4, S5, T1 and T5 from a review of the verification-cost landing and of
 the plan for the tail loop and the IF buffer. G1 was found in a crossing
-run and I1 in a review of the datasheet. A run named here is one bench of
+run, I1 in a review of the datasheet and K1 in a part-by-part check of the
+kit's latch-up rules. A run named here is one bench of
 ``signoff/dufband.toml`` unless the row says otherwise.
 
 .. list-table::
@@ -377,4 +378,15 @@ run and I1 in a review of the datasheet. A run named here is one bench of
      - low
      - The datasheet says the table is for the matched circuit.
      - Documents only; no run.
-
+   * - K1
+     - With a vss tap below the bias block's NMOS row alone, the gate ends of
+       its 20 um fingers lie 20.45 um from a tie, past the 20 um of the kit's
+       rule LU.b, at 22 places. The kit's deck passes them, because it
+       judges a whole Activ shape by its nearest part.
+     - high
+     - A second vss tap runs above the NMOS row's gate bars, strapped to the
+       lower tap on Metal1 at the west edge.
+     - ``make tie-check`` (``layout/check_ties.py``, part by part, LU.a and
+       LU.b, on every drawn block), in ``make test``;
+       ``tests/test_check_ties.py``; DRC and LVS in
+       ``signoff/dufband_core.toml``.

@@ -4,7 +4,7 @@
 # and PMOS row B are 20 um tall and row A 25 um, so that the switches
 # take few, wide fingers. The NMOS row
 # lies below the channel (Activ hung from its top edge, gates on top, vss
-# tap below); PMOS row A lies above it (gates below, vdd tap above) and
+# taps below and above); PMOS row A lies above it (gates below, vdd tap above) and
 # PMOS row B, flipped, shares that vdd tap. Each group of units carries
 # its source/drain nets on Metal2 buses across its fingers; Metal3 risers
 # take the NMOS row and row A into the channel, whose tracks run on Metal4
@@ -363,6 +363,13 @@ set top [expr {$y_cap + $cgm + 0.6 + 0.5}]
 tap ps 0.5 $y_ptap [expr {$right - 0.5}] [expr {$y_ptap + $tap_h}]
 stack 1 2 0.6 $y_ptap 1.3 [expr {$y_ptap + $tap_h}]
 riser3 vss 0.95 [expr {$y_ptap + 0.3}]
+
+# A tap below the NMOS row alone leaves the gate ends of its 20 um fingers
+# 20.45 um from a tie, so a second tap above the gate bars keeps every part
+# of that Activ within 20 um of one (LU.b).
+set y_ptap_gate [expr {$y_nmos + 0.9}]
+tap ps 0.5 $y_ptap_gate [expr {$right - 0.5}] [expr {$y_ptap_gate + $tap_h}]
+rect metal1 0.5 $y_ptap 1.3 [expr {$y_ptap_gate + $tap_h}]
 
 # vdd tap between rows A and B in one NWell, down to its track
 tap ns 1.5 $y_ntap [expr {$right - 1.0}] [expr {$y_ntap + $ntap_h}]
