@@ -7,10 +7,14 @@ dufband-mixer model block runs: the quad converting under its LO
 * terminals, and the collectors are shorted differentially at the IF through
 * 100 pF, with 100 nH chokes from vdd. The IF current per volt of RF across
 * the emitters is the quad's conversion, with its switching dynamics.
+* The 1 Tohm shunt at every node steadies the transient's first steps: without
+* it the run at ff in the low range stops at 17 fs with 'timestep too small'
+* in the tail replica's npn. It moves the conversion by under 2e-4 of its
+* value at every corner.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/coils.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .param rail={vdd}
 .param lo_vpk=@LO_VPK@ lo_hz=@LO_HZ@ rf_hz=@RF_HZ@ drive=1m
 .param wire_quad_emit_l=6p wire_quad_emit_c=3f
