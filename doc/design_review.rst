@@ -381,12 +381,12 @@ kit's latch-up rules. A run named here is one bench of
    * - K1
      - With a vss tap below the bias block's NMOS row alone, the gate ends of
        its 20 um fingers lie 20.45 um from a tie, past the 20 um of the kit's
-       rule LU.b, at 22 places. The kit's deck passes them, because it
+       rule LU.b, at 22 places. The kit's main deck passes them, because it
        judges a whole Activ shape by its nearest part.
      - high
      - A second vss tap runs above the NMOS row's gate bars, strapped to the
        lower tap on Metal1 at the west edge.
-     - ``make tie-check`` (``layout/check_ties.py``, part by part, LU.a and
-       LU.b, on every drawn block), in ``make test``;
+     - ``make tie-check`` (``layout/check_ties.py``, LU.b part by part on
+       every drawn block), in ``make test``;
        ``tests/test_check_ties.py``; DRC and LVS in
        ``signoff/dufband_core.toml``.

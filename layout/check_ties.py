@@ -1,10 +1,11 @@
 # Latch-up tie check
 #
 # Checks that every part of each drawn block's N+Activ in PWell lies within
-# 20 um of a pSD-PWell tie (the kit's LU.b), and every part of its P+Activ in
-# NWell within 20 um of an nSD-NWell tie (LU.a). The kit's KLayout deck,
-# which signoff runs, passes a whole Activ shape when any part of it is within
-# reach, so a 20 um finger tied at one end only passes there.
+# 20 um of a pSD-PWell tie (the kit's rule LU.b). The kit's main KLayout
+# deck, which signoff runs, passes a whole N+Activ shape when any part of it
+# is within reach, so a 20 um finger tied at one end only passes there. LU.a,
+# for P+Activ in NWell, is left to signoff, whose second deck
+# (sg13g2_maximal.drc) checks it part by part.
 # Run it with a Python that has klayout: check_ties.py BLOCK.gds ...
 # Each file's top cell is the cell named as the file.
 import sys
@@ -38,9 +39,9 @@ def within_reach(ties, dbu):
 
 
 def far_parts(path, cell_name):
-    """Return each rule's Activ parts beyond reach of a tie, in um boxes.
+    """Return the N+Activ parts in PWell beyond reach of a tie, in um boxes.
 
-    A rule whose Activ the cell doesn't have gets None.
+    A cell with no N+Activ in PWell gets None.
     """
     if not Path(path).is_file():
         raise TieError(f"{path}: no such file")
@@ -64,19 +65,14 @@ def far_parts(path, cell_name):
     digisub = layer_region(layout, cell, 16, 0)
     digisub_edge = digisub - digisub.sized(-1)
     pwell = db.Region(cell.bbox()) - pwell_block - nwell - digisub_edge
-    nactiv = activ - (psd + nsd_block)
-    pactiv = activ & psd
+    devices = (activ - (psd + nsd_block)) & pwell
+    ties = activ & psd & pwell
+    if devices.is_empty():
+        return None
 
     # take away what lies within reach of a tie
-    found = {}
-    for rule, devices, ties in (("LU.b", nactiv & pwell, pactiv & pwell),
-                                ("LU.a", pactiv & nwell, nactiv & nwell)):
-        if devices.is_empty():
-            found[rule] = None
-            continue
-        far = devices - within_reach(ties, layout.dbu)
-        found[rule] = [box_um(polygon.bbox(), layout.dbu) for polygon in far.each()]
-    return found
+    far = devices - within_reach(ties, layout.dbu)
+    return [box_um(polygon.bbox(), layout.dbu) for polygon in far.each()]
 
 
 def box_um(box, dbu):
@@ -91,23 +87,22 @@ def main(paths):
     for path in paths:
         cell_name = Path(path).stem
         try:
-            found = far_parts(path, cell_name)
+            boxes = far_parts(path, cell_name)
         except TieError as error:
             print(f"check_ties: {error}", flush=True)
             return 1
-        for rule, boxes in found.items():
-            if boxes is None:
-                print(f"check_ties: {cell_name} {rule}: no such Activ", flush=True)
-                continue
-            if not boxes:
-                print(f"check_ties: {cell_name} {rule}: every part within {REACH_UM:g} um of a tie",
-                      flush=True)
-                continue
-            misses += len(boxes)
-            print(f"check_ties: {cell_name} {rule}: {len(boxes)} parts beyond {REACH_UM:g} um of a tie",
+        if boxes is None:
+            print(f"check_ties: {cell_name} LU.b: no N+Activ in PWell", flush=True)
+            continue
+        if not boxes:
+            print(f"check_ties: {cell_name} LU.b: every part within {REACH_UM:g} um of a tie",
                   flush=True)
-            for x1, y1, x2, y2 in boxes[:10]:
-                print(f"  ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f})")
+            continue
+        misses += len(boxes)
+        print(f"check_ties: {cell_name} LU.b: {len(boxes)} parts beyond {REACH_UM:g} um of a tie",
+              flush=True)
+        for x1, y1, x2, y2 in boxes[:10]:
+            print(f"  ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f})")
     print(f"check_ties: {misses} parts beyond reach in {len(paths)} blocks", flush=True)
     return 1 if misses else 0
 

@@ -35,24 +35,22 @@ def test_finger_tied_at_one_end(tmp_path):
     path = write_block(tmp_path / "block.gds", ptap(0, 0, 10, 0.6) + [(ACTIV, 2, 1.05, 2.8, 21.05)])
     found = check_ties.far_parts(path, "block")
     print(found)
-    assert found["LU.a"] is None
-    assert len(found["LU.b"]) == 1
-    x1, y1, x2, y2 = found["LU.b"][0]
+    assert len(found) == 1
+    x1, y1, x2, y2 = found[0]
     assert (x1, x2, y2) == pytest.approx((2.0, 2.8, 21.05))
     assert y1 == pytest.approx(20.6, abs=0.01)
 
 
 def test_finger_tied_at_both_ends(tmp_path):
     shapes = ptap(0, 0, 10, 0.6) + ptap(0, 21.5, 10, 22.1) + [(ACTIV, 2, 1.05, 2.8, 21.05)]
-    found = check_ties.far_parts(write_block(tmp_path / "block.gds", shapes), "block")
-    assert found["LU.b"] == []
+    assert check_ties.far_parts(write_block(tmp_path / "block.gds", shapes), "block") == []
 
 
 @pytest.mark.parametrize("top, far", [(20.5, False), (20.7, True), (40.0, True)])
 def test_reach_is_twenty_um(tmp_path, top, far):
     # The finger's top lies top - 0.6 um from the tie
     path = write_block(tmp_path / "block.gds", ptap(0, 0, 10, 0.6) + [(ACTIV, 2, 1.0, 2.8, top)])
-    assert bool(check_ties.far_parts(path, "block")["LU.b"]) == far
+    assert bool(check_ties.far_parts(path, "block")) == far
 
 
 @pytest.mark.parametrize("corner, far", [(12.0, False), (15.0, True)])
@@ -60,7 +58,7 @@ def test_reach_is_round_at_a_corner(tmp_path, corner, far):
     # A square reach would take a part 15 um across and 15 um up, 21.2 um away, as near
     shapes = ptap(0, 0, 1, 1) + [(ACTIV, 1 + corner, 1 + corner, 2 + corner, 2 + corner)]
     path = write_block(tmp_path / "block.gds", shapes)
-    assert bool(check_ties.far_parts(path, "block")["LU.b"]) == far
+    assert bool(check_ties.far_parts(path, "block")) == far
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -70,19 +68,19 @@ def test_each_tie_counts_in_either_order(tmp_path, order):
     shapes = ties[order] + ties[1 - order]
     shapes += [(ACTIV, 1, 1.0, 2, 15), (ACTIV, 1, 45, 2, 59.5), (ACTIV, 1, 29, 2, 31)]
     found = check_ties.far_parts(write_block(tmp_path / "block.gds", shapes), "block")
-    assert len(found["LU.b"]) == 1
-    assert found["LU.b"][0][1] == pytest.approx(29.0)
+    assert len(found) == 1
+    assert found[0][1] == pytest.approx(29.0)
 
 
-def test_pmos_in_nwell_needs_an_nwell_tie(tmp_path):
-    # P+ Activ in NWell from 8 to 28 um above the N+ tie; the pSD-PWell tie beside it doesn't count
-    shapes = [(NWELL, 0, 0, 10, 40), (ACTIV, 1, 1, 9, 2)] + ptap(12, 30, 14, 31)
-    shapes += [(ACTIV, 2, 10, 3, 30), (PSD, 1.9, 9.9, 3.1, 30.1)]
+def test_nwell_is_not_pwell(tmp_path):
+    # N+ Activ in NWell is a well tie, not a device in PWell
+    shapes = [(NWELL, 0, 0, 10, 40), (ACTIV, 1, 1, 9, 2), (ACTIV, 2, 10, 3, 30), (PSD, 1.9, 9.9, 3.1, 30.1)]
+    assert check_ties.far_parts(write_block(tmp_path / "well.gds", shapes), "well") is None
+    # P+ Activ inside NWell ties no substrate, so the NMOS beside the well has no tie
+    shapes += [(ACTIV, 12, 26, 13, 30)]
     found = check_ties.far_parts(write_block(tmp_path / "block.gds", shapes), "block")
     print(found)
-    assert len(found["LU.a"]) == 1
-    assert found["LU.a"][0][1] == pytest.approx(22.0, abs=0.05)
-    assert found["LU.b"] is None
+    assert found == [pytest.approx((12.0, 26.0, 13.0, 30.0))]
 
 
 def test_main_fails_on_a_miss_and_passes_when_tied(tmp_path, capsys):

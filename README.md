@@ -57,7 +57,7 @@ The figures come from one whole run of `.ci/run` in a clean clone (the run that 
 | oip3 (stretch): OIP3 at 28 GHz | at least 0 dBm | +3.18 dBm | tt | extracted core |
 | gain_43p5 (stretch): gain at 43.5 GHz | at least -6 dB | -4.99 dB | ss, 85 C | extracted core |
 
-The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run, on each block's extracted netlist at the same four corners. Every block has zero DRC errors and an LVS match. The kit's deck, as `signoff` runs it, judges the latch-up rules LU.a and LU.b for a whole Activ shape by its nearest part, so `make tie-check` (`layout/check_ties.py`) checks each part: in every block, every part of the N+Activ in PWell lies within 20 um of a pSD-PWell tie and every part of the P+Activ in NWell within 20 um of an nSD-NWell tie. The RF bank's rows are the architecture's figures; the IF bank's rows hold the drawn IF array at the tuning range and loss with which the whole macro meets if_bw, because the architecture asks the IF array only to centre the IF on 8 GHz.
+The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run, on each block's extracted netlist at the same four corners. Every block has zero DRC errors and an LVS match. The kit's main deck, as `signoff` runs it, judges latch-up rule LU.b for a whole N+Activ shape by its nearest part, so `make tie-check` (`layout/check_ties.py`) checks each part: in every block, every part of the N+Activ in PWell lies within 20 um of a pSD-PWell tie. Rule LU.a, for P+Activ in NWell, is checked part by part in the kit's second deck, which `signoff` also runs. The RF bank's rows are the architecture's figures; the IF bank's rows hold the drawn IF array at the tuning range and loss with which the whole macro meets if_bw, because the architecture asks the IF array only to centre the IF on 8 GHz.
 
 | Block row | Limit | Result (worst corner) | Where |
 |---|---|---|---|
@@ -316,7 +316,7 @@ Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the
 | `make layout` | Draws the five core blocks from their Magic scripts into `build/layout/` |
 | `make sim` | Installs the Python packages, runs the typical conversion at 28 GHz alone into `build/sim/` and prints its summary |
 | `make test` | The test command: the measurement tests, the logic's transistor check, the tie check, `signoff run` on every configuration in `signoff/`, and `signoff/pending` |
-| `make tie-check` | Draws the core's blocks and checks, part by part, that their N+Activ in PWell and P+Activ in NWell lie within 20 um of a tie (LU.b and LU.a); it prints each part beyond reach and fails on any |
+| `make tie-check` | Draws the core's blocks and checks, part by part, that their N+Activ in PWell lies within 20 um of a substrate tie (LU.b); it prints each part beyond reach and fails on any |
 | `make ifbw-lo` | Repeats the IF bandwidth with LO-stepped transients at tt and records it in `doc/records/ifbw_lo_stepped.txt` |
 | `make gain-sweep` | Sweeps the conversion gain across both ranges at tt, records it in `doc/records/gain_sweep_tt.txt` and plots `doc/gain_tt.png` |
 | `make mismatch` | Runs 24 mismatch samples of the gain bench at tt and 26 GHz and records each sample's tail current and gain in `doc/records/mismatch_tt_26.txt` |
