@@ -69,13 +69,13 @@ The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run
 | if_bank_ratio_sec: IF secondary bank, code 15 over code 0 at 8 GHz | at least 1.4 | 1.617 | ff |
 | if_bank_q: least Q of the IF banks with the secondary's damping, 8 GHz | at least 6 | 6.15 | ss |
 | quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.158 V | ss_cold |
-| bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 38.1 ns | ss |
+| bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 38.2 ns | ss |
 
-The run was on commit 6d9f2fb, on 2026-12-22, on this 8-core machine with nothing else running, and took 52 min 25 s and 16,605 CPU-seconds; `make sim` took 170.7 CPU-seconds just before it and 201.4 just after. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss, all five planted faults were caught, and all that failed stands in `signoff/pending`. The commits after it change only the README, the datasheet's table, the cost record and the pending list's text. The section [Verification cost](#verification-cost) gives what the run cost.
+The run was on commit 1b6d22b, on 2026-12-24, on this 8-core machine with nothing else running, and took 25 min 50 s and 8,057 CPU-seconds; `make sim` took 92.2 CPU-seconds just before it and 106.1 just after. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss, all five planted faults were caught, and all that failed stands in `signoff/pending`. The commits after it change only the README, the datasheet's table, the cost record and the pending list's text. The section [Verification cost](#verification-cost) gives what the run cost.
 
 Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`.
 
-The quad's tail carries 4.34 mA at tt with the LO off and 4.27 mA with it on (28 GHz), and at worst 4.16 mA at ss_cold (41 GHz, 4.2 % under its typical value) and 4.61 mA at ff (6.2 % over), within the 10 % that the design review asks. A cascode in the bias block now holds the tail loop's PMOS diode at its copy's drain voltage, which at ss_cold sat at the copy's knee and left the tail 12.7 % low; a switch in the loop follower's drain pays for the cascode's gate leakage in power-down, and power-down fell from 1.74 to 1.20 uA (`doc/failures/tail_follows_lo.rst`). The loop keeps 68.6 to 76.4 degrees of phase margin, broken at `tail_sense`, where both of its feedback paths open (`benches/tail_loop.sp`). The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.1 dBm for the matched circuit, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold).
+The quad's tail carries 4.34 mA at tt with the LO off and 4.27 mA with it on (28 GHz), and at worst 4.16 mA at ss_cold (41 GHz, 4.2 % under its typical value) and 4.61 mA at ff (6.2 % over), within the 10 % that the design review asks. A cascode in the bias block now holds the tail loop's PMOS diode at its copy's drain voltage, which at ss_cold sat at the copy's knee and left the tail 12.7 % low; a switch in the loop follower's drain pays for the cascode's gate leakage in power-down, and power-down fell from 1.74 to 1.20 uA (`doc/failures/tail_follows_lo.rst`). The loop keeps 68.6 to 76.3 degrees of phase margin, broken at `tail_sense`, where both of its feedback paths open (`benches/tail_loop.sp`). The gain bench also prints, at tt and 28 GHz, the LO at `if_out` at -91.1 dBm for the matched circuit, the 2LO at -51.4 dBm and the quad's least collector-to-base voltage at -0.16 V (-0.17 V at ss_cold).
 
 Stretch row oip3 is met at +3.18 dBm, its upper side, with +3.56 dBm from the lower. The bench reads its 10 ns window 25 ns after the LO starts, with the trapezoidal rule at 2 pi f h = 0.13, within 0.01 dB of a run at half the step on both sides and within 0.05 dB of one read after 35 ns (`doc/records/step_study.txt`); read after 3 ns, the earlier setting put the lower side 10 dB high.
 
@@ -114,25 +114,25 @@ The floorplan places the five blocks around the coil terminals; the route estima
 
 ## Verification cost
 
-One whole `.ci/run` in a clean clone of commit 6d9f2fb, with an empty HOME and `CI=true`, on this 8-core machine on 2026-12-22 with nothing else running, took 52 min 25 s of wall time and 16,605 CPU-seconds (user plus system, from `/usr/bin/time -v`). `make sim` on the same machine took 170.7 CPU-seconds just before it and 201.4 just after. On 2026-12-21 the whole run of commit 98402d6 took 28 min 21 s and 9,356 CPU-seconds on a machine where `make sim` took 73 CPU-seconds. A CPU-second differs between machines and with load, so compare each run with its `make sim` figure: scaled by `make sim`, this run is 6,000 to 7,100 CPU-seconds on the machine of 2026-12-21. Under other simulations a gain run here took about twice its idle CPU time. The verification budget is 10,000 CPU-seconds and 25 minutes on 8 cores, so that a 2-core machine finishes within 100 minutes. On this machine the run's CPU time exceeds that budget, and on two cores of its speed the run would take at least 138 minutes, past CI's cap of 120 minutes; scaled by `make sim` it is within the budget. The wall time on 8 cores exceeds 25 minutes, and no run under `taskset -c 0,1` has been made here, so the budget stands in `signoff/pending`.
+One whole `.ci/run` in a clean clone of commit 1b6d22b, with an empty HOME and `CI=true`, on this 8-core machine on 2026-12-24 with nothing else running, took 25 min 50 s of wall time and 8,057 CPU-seconds (user plus system, from `/usr/bin/time -v`). `make sim` on the same machine took 92.2 CPU-seconds just before it and 106.1 just after. On 2026-12-22 the whole run of commit 6d9f2fb took 52 min 25 s and 16,605 CPU-seconds on a machine where `make sim` took 170.7 and 201.4 CPU-seconds, and on 2026-12-21 the run of commit 98402d6 took 28 min 21 s and 9,356 CPU-seconds where `make sim` took 73. A CPU-second differs between machines and with load, so compare each run with its `make sim` figure: scaled by `make sim` to the machine of 2026-12-21, this run is 5,500 to 6,400 CPU-seconds and the run of 6d9f2fb 6,000 to 7,100. Under other simulations a gain run here took about twice its idle CPU time. The verification budget is 10,000 CPU-seconds and 25 minutes on 8 cores, so that a 2-core machine finishes within 100 minutes. This run's CPU time is within that budget on this machine, and on two cores of its speed it would need at least 67 minutes. Its wall time on 8 cores exceeds 25 minutes by 50 s, and no run under `taskset -c 0,1` has been made here, so the budget stands in `signoff/pending`.
 
 `doc/records/verification_cost.txt` gives each bench's runs and CPU time in that run, from `benches/cost_sample.py`, which reads every ngspice process's CPU time once a second, and `benches/cost_record.py`:
 
 | Bench | Runs | Slowest run (CPU-s) | At | Total (CPU-s) | Share |
 |---|---|---|---|---|---|
-| gain | 29 | 274 | tt, 41 GHz, sample 1 | 6,187 | 37.3 % |
-| model | 4 | 1,014 | ss | 3,554 | 21.4 % |
-| model, under the planted fault ifbuf_stopper_swapped | 4 | 969 | ff | 3,267 | 19.7 % |
-| oip3 | 1 | 962 | tt, 28 GHz | 962 | 5.8 % |
-| quad_vcb (drawn core) | 4 | 169 | ff | 629 | 3.8 % |
-| s11 | 8 | 60 | ff, high range | 397 | 2.4 % |
-| wake | 4 | 94 | ff | 335 | 2.0 % |
-| pd, and pd under the planted fault ifbuf_enable_polarity | 2 | 101 | ff, 85 C | 201 | 1.2 % |
-| bias_wake (drawn core) | 4 | 49 | ff | 187 | 1.1 % |
-| ifbw | 4 | 53 | ff | 182 | 1.1 % |
-| tail_loop | 4 | 6 | ss | 20 | 0.1 % |
-| rollett, gm_rollett, rfarray_bank, ifarray_bank | 14 | 3 | | 21 | 0.1 % |
-| builds, DRC, LVS, extraction, logic, the model's Verilator builds and tests | | | | 663 | 4.0 % |
+| gain | 29 | 140 | ff, 41 GHz | 2,988 | 37.1 % |
+| model | 4 | 493 | ss | 1,703 | 21.1 % |
+| model, under the planted fault ifbuf_stopper_swapped | 4 | 486 | ss | 1,536 | 19.1 % |
+| oip3 | 1 | 478 | tt, 28 GHz | 478 | 5.9 % |
+| quad_vcb (drawn core) | 4 | 73 | ff | 269 | 3.3 % |
+| s11 | 8 | 32 | ff, low range | 212 | 2.6 % |
+| wake | 4 | 53 | ff | 186 | 2.3 % |
+| pd, and pd under the planted fault ifbuf_enable_polarity | 2 | 64 | ff, 85 C | 110 | 1.4 % |
+| ifbw | 4 | 25 | ss | 89 | 1.1 % |
+| bias_wake (drawn core) | 4 | 19 | ff | 74 | 0.9 % |
+| tail_loop | 4 | 3 | ss | 10 | 0.1 % |
+| rollett, gm_rollett, rfarray_bank (ifarray_bank's runs ended between two samples) | 12 | 1 | | 10 | 0.1 % |
+| builds, DRC, LVS, extraction, logic, the model's Verilator builds and tests | | | | 394 | 4.9 % |
 
 Since the review's run of commit c8a34ae (9,671 CPU-seconds and 27.5 minutes on an idle machine, 75.4 minutes under `taskset -c 0,1`), the intercept reads 22 ns more of transient (its run took 222 CPU-seconds with the old setting and 483 with the new one in the same batch of the study), the loop's cascode and the follower's switch add 34 extracted MOS to the bias block, which made a gain run at tt and 28 GHz about 7 % slower (124 against 134 CPU-seconds, side by side on a loaded machine), and the tail loop's bench adds 12 CPU-seconds. The two machines' CPU-seconds are not comparable without a `make sim` figure from the review's machine beside them.
 
@@ -293,7 +293,7 @@ If the operating point does not converge at a corner, start the bias block's ref
 
 ## Building and testing
 
-Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-22, on commit 6d9f2fb, with the netlists, logic and layouts already built, `make sim` took 2 min 50 s of wall time and 171 s of CPU time on this 8-core machine with nothing else running, just before the CI run above; on 2026-12-21 the machine of that day's run had taken 73 s for it. It printed:
+Your first two commands are `make sim` and `make test`, with the tools of [Tools you need](#tools-you-need) and `PDK_ROOT` set. `make sim` installs the Python packages of `requirements.txt` with pip, netlists the leaf cells, synthesises the logic and draws the core's blocks. It then runs the gain bench once, at tt and 28 GHz with no mismatch samples, as one ngspice process, into `build/sim/`. Last, `benches/sim_summary.py` reads the run's `spec/values.csv`, deck and logs and prints a summary; it stops with a message when a file or a figure is missing. On 2026-12-24, with the netlists, logic and layouts of commit 1b6d22b's circuits already built, `make sim` took 1 min 32 s of wall time and 92 s of CPU time on this 8-core machine with nothing else running, just before the CI run above; on 2026-12-21 the machine of that day's run had taken 73 s for it. It printed:
 
 ```
 sim_summary: reading build/sim
@@ -308,7 +308,7 @@ Netlists
 Run folder build/sim/spec/gain/tt_rf_ghz_28.0
 ```
 
-Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the gain bench serves, each at the one point that ran, so rows gain_26 and gain_41 show the gain at 28 GHz there. Only `make test` judges each row at its own frequency and corners. `make test` runs the whole sign-off, which took about 52 minutes on 8 cores in the CI run above; it uses the Python packages that `make sim` installed.
+Above the summary, `signoff` prints every row of `signoff/dufband.toml` that the gain bench serves, each at the one point that ran, so rows gain_26 and gain_41 show the gain at 28 GHz there. Only `make test` judges each row at its own frequency and corners. `make test` runs the whole sign-off, which took about 26 minutes on 8 cores in the CI run above; it uses the Python packages that `make sim` installed.
 
 | Command | What it does |
 |---|---|
