@@ -385,7 +385,8 @@ kit's latch-up rules. A run named here is one bench of
        judges a whole Activ shape by its nearest part.
      - high
      - A second vss tap runs above the NMOS row's gate bars, strapped to the
-       lower tap on Metal1 at the west edge.
+       lower tap on Metal1 at the west edge
+       (``doc/failures/bias_substrate_tie_reach.rst``).
      - ``make tie-check`` (``layout/check_ties.py``, LU.b part by part on
        every drawn block), in ``make test``;
        ``tests/test_check_ties.py``; DRC and LVS in

@@ -71,7 +71,7 @@ The drawn blocks' own rows come from `signoff/dufband_core.toml` in the same run
 | quad_vcb_min: least collector-to-base voltage of the quad under the LO | at least -0.3 V | -0.158 V | ss_cold |
 | bias_wake_time: bias currents within 2 % after bias_en rises | at most 150 ns | 38.2 ns | ss |
 
-The run was on commit 1b6d22b, on 2026-12-24, on this 8-core machine with nothing else running, and took 25 min 50 s and 8,057 CPU-seconds; `make sim` took 92.2 CPU-seconds just before it and 106.1 just after. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss, all five planted faults were caught, and all that failed stands in `signoff/pending`. The commits after it change only the README, the datasheet's table, the cost record and the pending list's text. The section [Verification cost](#verification-cost) gives what the run cost.
+The run was on commit 1b6d22b, on 2026-12-24, on this 8-core machine with nothing else running, and took 25 min 50 s and 8,057 CPU-seconds; `make sim` took 92.2 CPU-seconds just before it and 106.1 just after. Its verdict was `SIGNOFF OPEN` on `signoff/dufband.toml` and `SIGNOFF PASS` on `signoff/dufband_core.toml`: every row is met but nf_28 at ss, all five planted faults were caught, and all that failed stands in `signoff/pending`. The commits after it change only documents: the README, the datasheet's table, the cost record, a design-failure note and the pending list's text. The section [Verification cost](#verification-cost) gives what the run cost.
 
 Row nf_28 is missed at ss: the switching quad's on devices pass their shot noise to the IF around the RF secondary, which joins the two pairs' emitters at 8 GHz. `doc/failures/quad_noise_at_if.rst` gives the cause and three attempts, which reached 16.3 dB at best, and the row stands in `signoff/pending`.
 
